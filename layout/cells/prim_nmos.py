@@ -1,0 +1,22 @@
+"""Test cell prim_nmos: one sg13_hv_nmos w=4u l=1u ng=2 with a ptap body tie; ports D G S B.
+
+Build: make build/gds/prim_nmos.gds (klayout -zz -rd output=... -r layout/cells/prim_nmos.py).
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from primitives import mos, route  # noqa: E402
+
+CELL = "prim_nmos"
+layout = route.new_layout()
+top = layout.create_cell(CELL)
+device, terms = mos.hv_nmos(layout, w=4, l=1, ng=2, tap="ptap")
+terms = route.place(top, device, terms, 0, 0)
+for port in ("D", "G", "S", "B"):
+    metal, box = terms[port]
+    route.port(top, metal, box, port)
+target = globals().get("output") or f"build/gds/{CELL}.gds"
+os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
+layout.write(target)
+print(f"{CELL}: {top.dbbox()} um -> {target}")

@@ -1,0 +1,22 @@
+"""Test cell prim_pmos: one sg13_hv_pmos w=8u l=2u ng=4 in its NWell with an ntap; ports D G S B.
+
+Build: make build/gds/prim_pmos.gds (klayout -zz -rd output=... -r layout/cells/prim_pmos.py).
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from primitives import mos, route  # noqa: E402
+
+CELL = "prim_pmos"
+layout = route.new_layout()
+top = layout.create_cell(CELL)
+device, terms = mos.hv_pmos(layout, w=8, l=2, ng=4)
+terms = route.place(top, device, terms, 0, 0)
+for port in ("D", "G", "S", "B"):
+    metal, box = terms[port]
+    route.port(top, metal, box, port)
+target = globals().get("output") or f"build/gds/{CELL}.gds"
+os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
+layout.write(target)
+print(f"{CELL}: {top.dbbox()} um -> {target}")
