@@ -1,0 +1,1 @@
+"""Risotron: sizing of low-noise chopper preamplifiers on IHP SG13G2."""

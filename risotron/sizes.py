@@ -1,0 +1,40 @@
+"""Reading and checking design/sizes.toml."""
+
+import re
+import tomllib
+from pathlib import Path
+
+LENGTH = re.compile(r"^(\d+(\.\d+)?)u$")
+COUNTS = ("ng", "nx")
+
+
+class SizeError(Exception):
+    pass
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"{path}: no sizes file")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizeError(f"{path}: not TOML ({error})") from error
+
+
+def value(sizes, cell, group, key):
+    """One size as the literal a SPICE deck takes, after checking its form."""
+    try:
+        raw = sizes[cell][group][key]
+    except (KeyError, TypeError):
+        raise SizeError(f"{cell}: no size {group}.{key}") from None
+
+    if key in COUNTS:
+        if isinstance(raw, bool) or not isinstance(raw, int) or raw < 1:
+            raise SizeError(f"{cell}: {group}.{key} = {raw!r} is not a positive whole count")
+        return str(raw)
+
+    match = LENGTH.match(raw) if isinstance(raw, str) else None
+    if not match or float(match.group(1)) <= 0:
+        raise SizeError(f"{cell}: {group}.{key} = {raw!r} is not a length such as \"4u\"")
+    return raw

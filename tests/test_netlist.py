@@ -1,0 +1,93 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from risotron import netlist, sizes
+
+ROOT = Path(__file__).resolve().parents[1]
+SCHEMATIC = ROOT / "xschem" / "main_amp.sch"
+
+CELL = """.subckt amp A B VSS
+XM1 A B VSS VSS sg13_hv_nmos w=tail.w l=tail.l ng=tail.ng m=1
+XQ1 A B VSS VSS npn13G2 Nx=pair.nx
+.ends
+"""
+
+
+def table(**tail):
+    return {"amp": {"tail": {"w": "34u", "l": "4u", "ng": 17, **tail}, "pair": {"nx": 1}}}
+
+
+def test_sizes_are_put_in_literally():
+    text = netlist.fill(CELL, "amp", table())
+    assert "w=34u l=4u ng=17 m=1" in text
+    assert "Nx=1" in text
+
+
+@pytest.mark.parametrize("tail, message", [
+    ({"w": "34"}, "not a length"),
+    ({"w": "34 um"}, "not a length"),
+    ({"w": "-3u"}, "not a length"),
+    ({"w": "0u"}, "not a length"),
+    ({"w": 34}, "not a length"),
+    ({"ng": 0}, "positive whole count"),
+    ({"ng": "17"}, "positive whole count"),
+    ({"ng": 2.5}, "positive whole count"),
+    ({"ng": True}, "positive whole count"),
+])
+def test_garbled_size_stops(tail, message):
+    with pytest.raises(sizes.SizeError, match=message):
+        netlist.fill(CELL, "amp", table(**tail))
+
+
+def test_missing_size_stops():
+    sized = table()
+    del sized["amp"]["tail"]["l"]
+    with pytest.raises(sizes.SizeError, match="no size tail.l"):
+        netlist.fill(CELL, "amp", sized)
+
+
+def test_missing_cell_table_stops():
+    with pytest.raises(sizes.SizeError, match="no size"):
+        netlist.fill(CELL, "amp", {"other": {}})
+
+
+def test_netlist_without_its_subckt_stops():
+    with pytest.raises(sizes.SizeError, match="no .subckt amp"):
+        netlist.fill(CELL.replace(".subckt amp", ".subckt other"), "amp", table())
+
+
+def test_bench_must_end():
+    with pytest.raises(sizes.SizeError, match="does not end"):
+        netlist.fill("* bench\nV1 a 0 1\n", "amp", table(), bench=True)
+
+
+def test_missing_and_garbled_files_stop(tmp_path):
+    with pytest.raises(sizes.SizeError, match="no sizes file"):
+        sizes.load(tmp_path / "absent.toml")
+    broken = tmp_path / "broken.toml"
+    broken.write_text("[main_amp.tail\nw = 4u\n")
+    with pytest.raises(sizes.SizeError, match="not TOML"):
+        sizes.load(broken)
+
+
+def test_command_stops_with_a_message_and_writes_nothing(tmp_path):
+    garbled = tmp_path / "sizes.toml"
+    garbled.write_text((ROOT / "design" / "sizes.toml").read_text().replace('w = "34u"', 'w = "34x"'))
+    output = tmp_path / "main_amp.spice"
+    run = subprocess.run([sys.executable, "-m", "risotron.netlist", str(SCHEMATIC), str(garbled), str(output)],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 1
+    assert "tail.w = '34x' is not a length" in run.stderr
+    assert not output.exists()
+
+
+def test_main_amp_netlist_has_every_size(tmp_path):
+    output = tmp_path / "main_amp.spice"
+    assert netlist.main([str(SCHEMATIC), str(ROOT / "design" / "sizes.toml"), str(output)]) == 0
+    text = output.read_text()
+    assert ".subckt main_amp INP INN OUT VYP VYN IBP IBF VDD VSS" in text
+    assert not netlist.NAMED.search(text)
+    assert text.count("npn13G2") == 6

@@ -1,0 +1,91 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tb_loop: main_amp as a unity-gain follower with the preamplifier's load, loop broken at OUT by a Tian probe (Vi, Ii)} -400 -420 0 0 0.35 0.35 {}
+C {main_amp.sym} 0 0 0 0 {name=xdut}
+C {lab_pin.sym} -80 -60 0 0 {name=l1 lab=inp}
+C {lab_pin.sym} -80 -40 0 0 {name=l2 lab=inn}
+C {lab_pin.sym} 80 0 0 1 {name=l3 lab=y}
+C {lab_pin.sym} -80 0 0 0 {name=l4 lab=ref}
+C {lab_pin.sym} -80 20 0 0 {name=l5 lab=ref}
+C {lab_pin.sym} -80 40 0 0 {name=l6 lab=ibp}
+C {lab_pin.sym} -80 60 0 0 {name=l7 lab=ibf}
+C {lab_pin.sym} 0 -100 0 0 {name=l8 lab=vdd}
+C {lab_pin.sym} 0 100 0 0 {name=l9 lab=0}
+C {vsource.sym} -300 -200 0 0 {name=VDD value=\{vdd\}}
+C {lab_pin.sym} -300 -230 0 0 {name=l10 lab=vdd}
+C {lab_pin.sym} -300 -170 0 0 {name=l11 lab=0}
+C {vsource.sym} -200 -200 0 0 {name=VREF value=\{vdd/2\}}
+C {lab_pin.sym} -200 -230 0 0 {name=l12 lab=ref}
+C {lab_pin.sym} -200 -170 0 0 {name=l13 lab=0}
+C {isource.sym} -100 -200 0 0 {name=IIBF value=5u}
+C {lab_pin.sym} -100 -230 0 0 {name=l14 lab=vdd}
+C {lab_pin.sym} -100 -170 0 0 {name=l15 lab=ibf}
+C {vsource.sym} 200 0 1 0 {name=Vi value="dc 0 ac 0"}
+C {lab_pin.sym} 170 0 0 0 {name=l16 lab=y}
+C {lab_pin.sym} 230 0 0 1 {name=l17 lab=x}
+C {isource.sym} 150 80 0 0 {name=Ii value="dc 0 ac 0"}
+C {lab_pin.sym} 150 50 0 0 {name=l18 lab=0}
+C {lab_pin.sym} 150 110 0 0 {name=l19 lab=x}
+C {res.sym} 300 80 0 0 {name=Rin value=1k m=1}
+C {lab_pin.sym} 300 50 0 0 {name=l20 lab=x}
+C {lab_pin.sym} 300 110 0 0 {name=l21 lab=inn}
+C {capa.sym} 400 80 0 0 {name=CL value=10p m=1}
+C {lab_pin.sym} 400 50 0 0 {name=l22 lab=y}
+C {lab_pin.sym} 400 110 0 0 {name=l23 lab=ref}
+C {res.sym} 500 80 0 0 {name=RL value=100k m=1}
+C {lab_pin.sym} 500 50 0 0 {name=l24 lab=y}
+C {lab_pin.sym} 500 110 0 0 {name=l25 lab=ref}
+C {res.sym} 600 80 0 0 {name=RFB value=50.5k m=1}
+C {lab_pin.sym} 600 50 0 0 {name=l26 lab=y}
+C {lab_pin.sym} 600 110 0 0 {name=l27 lab=ref}
+C {res.sym} -200 -60 0 0 {name=RSRC value=\{rsrc+1m\} m=1}
+C {lab_pin.sym} -200 -90 0 0 {name=l28 lab=ref}
+C {lab_pin.sym} -200 -30 0 0 {name=l29 lab=inp}
+T {RSRC is the source resistance that drives the follower's input (rsrc per leg, 0 by default)} -400 -130 0 0 0.2 0.2 {}
+T {RFB stands for RF + R of the feedback network (50 kOhm + 500 Ohm) as seen from OUT} 450 140 0 0 0.2 0.2 {}
+C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
+.param rsrc=0
+
+* PTAT tail bias, as the bias cell will give it
+Bibp vdd ibp I=5u*(temper+273.15)/300.15
+
+* The follower has a second, latched DC solution with OUT at VDD, where the saturated
+* pair starves the mirror. These clamps keep inn out of it and are off at the operating point.
+Dhi inn hi dclamp
+Vhi hi ref 0.3
+Dlo lo inn dclamp
+Vlo ref lo 0.3
+.model dclamp d is=1e-15
+
+.nodeset v(y)=\{vdd/2\} v(x)=\{vdd/2\} v(inn)=\{vdd/2\} v(xdut.e)=\{vdd/2-0.7\} v(xdut.c1)=\{vdd/2+0.1\} v(xdut.c2)=\{vdd/2+0.1\}
+.nodeset v(xdut.n1)=\{vdd-0.75\} v(xdut.d2)=\{vdd-1.05\} v(xdut.vcg)=\{vdd/2+1.15\} v(xdut.nz)=\{vdd-0.75\}
+
+.control
+* Newton's method fails above 27 C with the kit's npn self-heating network in this loop,
+* and a transient operating point gives a wrong linearisation. At 10 uA and 0.8 V a device
+* heats by about 0.1 K, so the bench sets each npn's thermal resistance to zero.
+foreach device xq1a xq1b xq2a xq2b xqd1 xqd2
+  altermod @xdut.$device:npn13g2_nx_vbic[rth]=0
+end
+op
+alter vi acmag=1
+ac dec 40 10 1G
+alter vi acmag=0
+alter ii acmag=1
+ac dec 40 10 1G
+let tv = -ac1.v(y)/ac1.v(x)
+let ti = ac2.i(vi)/(1 - ac2.i(vi))
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac ugf when loop_db=0
+meas ac phase_ugf find loop_deg when loop_db=0
+let pm = 180 + phase_ugf
+print pm
+.endc
+"}
