@@ -1,0 +1,60 @@
+"""The loop bench's figures at tt against a hand estimate from the operating point."""
+
+from pathlib import Path
+
+import pytest
+
+from risotron import miller, sizes, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+
+PROBES = """let gm_q1a = @q.xdut.xq1a.qnpn13g2[gm]
+let gm_q1b = @q.xdut.xq1b.qnpn13g2[gm]
+let gm_m6 = @n.xdut.xm6.nsg13_hv_pmos[gm]
+let cgg_m6 = @n.xdut.xm6.nsg13_hv_pmos[cgg]
+print gm_q1a gm_q1b gm_m6 cgg_m6
+"""
+
+
+def farads(size):
+    return float(size.rstrip("u")) * 1e-6
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    deck = (ROOT / "build/benches/loop.sp").read_text()
+    deck = deck.replace("print pm\n", "print pm\n" + PROBES)
+    corner = spice.corners(ROOT / "signoff/preamp.limits.toml")["tt"]
+    return spice.run(deck, tmp_path_factory.mktemp("loop"), corner)
+
+
+def test_hand_estimate_matches_the_bench(bench):
+    table = sizes.load(ROOT / "design/sizes.toml")["main_amp"]
+    side = table["comp_cap"]
+    cs = 2 * 1.5e-3 * (farads(side["w"]) * 1e6) * (farads(side["l"]) * 1e6) * 1e-12
+    rz = 260 * farads(table["zero_res"]["l"]) / farads(table["zero_res"]["w"])
+    # first-stage output node: M6's gate plus about as much again of drain and wiring
+    c1 = 2 * bench["cgg_m6"]
+    cl = 10e-12
+
+    unity, margin = miller.loop(bench["gm_q1a"] + bench["gm_q1b"], bench["gm_m6"], cs, cl, c1, rz)
+    assert unity == pytest.approx(bench["ugf"], rel=0.3)
+    assert margin == pytest.approx(bench["pm"], abs=12)
+
+
+def test_estimate_sees_a_quarter_capacitor():
+    full = miller.loop(0.75e-3, 0.38e-3, 15e-12, 10e-12, 0.15e-12, 4.2e3)
+    quarter = miller.loop(0.75e-3, 0.38e-3, 15e-12 / 4, 10e-12, 0.15e-12, 4.2e3)
+    assert quarter[0] == pytest.approx(4 * full[0])
+    assert quarter[1] < full[1] - 20
+
+
+def test_zero_sign_follows_the_resistor():
+    lead = miller.loop(0.75e-3, 0.4e-3, 15e-12, 10e-12, 0.15e-12, 5e3)
+    lag = miller.loop(0.75e-3, 0.4e-3, 15e-12, 10e-12, 0.15e-12, 1e3)
+    assert lead[1] > lag[1]
+
+
+def test_bad_element_is_refused():
+    with pytest.raises(ValueError):
+        miller.loop(0.75e-3, 0.4e-3, 0, 10e-12, 0.15e-12, 5e3)
