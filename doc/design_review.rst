@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, and the cases of a second
+review were added later. Each row gives the failing case, its severity, the fix or the reason for none, and
+the test or run that covers it. A row whose part is not built yet says so and names the part that brings it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A negative-R cell on 12 uA cannot reach alpha near 1.25; 2/gm alone is about 12 kOhm against a
+       1.24 kOhm target, so the amplifiers' noise is not attenuated.
+     - high
+     - Cross-coupled npn13G2 pair with small rppd degeneration, PTAT-biased so that 2/gm tracks rppd;
+       alpha about 2 is a tool variable, about 62 uA for the cell.
+     - Not built yet; comes with neg_r and its bench (abs(RN) and alpha at three corners and 40 samples).
+   * - 2
+     - 175 Ohm of source resistance per leg pushes alpha below 1 and the amplifier latches; every bench
+       used an ideal source.
+     - high
+     - Alpha at least 1.15 at 175 Ohm; closed-loop phase margin at rsrc 0 and 175 Ohm; a recovery row.
+     - The loop bench already runs at rsrc 0 and 175 Ohm; pm_closed and recover are not built yet
+       (preamp top cell, startup bench).
+   * - 3
+     - With the probe in the preamplifier loop (feedback 1/101) a quarter CS cannot fail the phase margin.
+     - high
+     - The phase-margin row is measured on main_amp in unity-gain feedback with the preamplifier's load.
+     - Fault comp_cap_quarter must fail spec:phase_margin; on the schematic it gives 41 to 43 degrees against
+       82 to 84 clean (doc/main_amp.md).
+   * - 4
+     - Static .noise counts the 1/f noise of chopped devices at 1 kHz.
+     - high
+     - A post script moves the flicker noise of chopped devices to the odd harmonics of 120 kHz.
+     - Not built yet; comes with the noise bench and the trnoise run.
+   * - 5
+     - An offset bench started from one static operating point reads millivolts after 40 periods.
+     - high
+     - Preset the integrator to the mean of the two static points and check the drift between windows.
+     - Not built yet; comes with the offset bench. See also case 11.
+   * - 6
+     - Removing the clock delay cannot fail the offset row (Eq. 5 gives well under 1 uV here).
+     - medium
+     - Keep the entry as a listed miss with the Eq. 5 figure, and add a companion fault on the clock
+       generator's own dt/tau_c test.
+     - Not built yet; comes with the clock generator (signoff/pending).
+   * - 7
+     - Deleting the input-pair guard ring does not break LU.b, because the kit's npn cell draws its own p+
+       ring.
+     - high
+     - An own ring check: one closed, contacted p+ ring on Metal1, tied to VSS, whose one hole holds every
+       npn and dummy of the cell.
+     - layout/checks/guard_ring.py with tests/test_guard_ring.py; fault guard_ring_deleted.
+   * - 8
+     - An RC delay cell switching at 0.475 VDD skews m2's duty cycle by 1.5%.
+     - medium
+     - 240 kHz CLK, a toggle flip-flop for m1, two RC cells that each switch on a rising node into a latch.
+     - Not built yet; comes with the clock generator.
+   * - 9
+     - An operating-point supply figure misses the clock and delay circuits.
+     - medium
+     - The supply bench averages a transient over 10 chopping periods.
+     - Not built yet; comes with the supply bench (issue 3).
+   * - 10
+     - The amplifier line of the noise budget was 2 to 3.5 times low at ss_hot_low.
+     - medium
+     - The tool budgets the raw main path device by device at ss_hot_low and holds it at 8 nV or less.
+     - Not built yet; comes with the sizing relations (issue 3).
+   * - 11
+     - The offset loop's 1.5 ms time constant is much longer than 40 periods, so a sample with a 40 uV
+       switching residual reads 7 uV and still passes the 2 uV drift check.
+     - high
+     - For each sample run two presets and interpolate to the VY of zero drift; check one sample against a
+       run of at least five time constants.
+     - Not built yet; the rule is in signoff/pending (risotron:case:offset_drift) for the offset bench.
+   * - 12
+     - A dead or latched block passes start-up and recovery, because the load and RF hold OUT at REF.
+     - high
+     - Apply 5 mV of differential input throughout and time settling to OUT - REF = 500 mV, failing when the
+       final value is outside the gain and offset limits.
+     - Not built yet; the rule is in signoff/pending (risotron:case:startup_dead) for the startup bench.
+   * - 13
+     - Two closed chopper switches in series with the negative-R cell lower alpha; 360 Ohm switches at
+       175 Ohm of source resistance give 1.09 against 1.15.
+     - high
+     - Count 2 Ron when sizing the cell, and measure alpha through its chopper at 175 Ohm at every corner and
+       sample, failing below 1.15.
+     - Not built yet; the rule is in signoff/pending (risotron:case:alpha_chopper) for neg_r.
+   * - 14
+     - main_amp as a unity-gain follower has a second DC solution with OUT at VDD, where the saturated pair
+       starves the mirror and the nulling pair holds N1 low; ngspice finds it at 50 C and above.
+     - medium
+     - The loop bench clamps the follower's input with two diodes that are off at the operating point. The
+       state cannot arise in the preamplifier, whose divider keeps the inputs near REF.
+     - Loop bench at three corners (operating point checked in doc/main_amp.md).
+   * - 15
+     - ngspice's DC Newton iteration fails with the kit's npn self-heating at 50 C and above in the loop, and
+       a transient operating point gave a loop gain of 6 dB at ss_hot_low.
+     - medium
+     - The loop bench sets each npn's thermal resistance to zero (altermod); the heating it leaves out is
+       about 0.1 K. Other benches with the npn will need the same.
+     - Loop bench at ss_hot_low against the tt and ff figures; doc/main_amp.md.
