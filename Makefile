@@ -15,7 +15,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.sp)
 
-.PHONY: all gds netlists benches test clean
+.PHONY: all gds netlists benches check-ring check-rules test clean
 all: netlists benches gds
 
 gds: $(GDS)
@@ -32,8 +32,15 @@ build/netlist/%.spice: xschem/%.sch design/sizes.toml risotron/netlist.py risotr
 build/benches/%.sp: xschem/tb_%.sch xschem/main_amp.sym design/sizes.toml risotron/netlist.py risotron/sizes.py
 	$(PYTHON) -m risotron.netlist $< design/sizes.toml $@ --bench main_amp
 
+check-ring: build/gds/main_amp.gds
+	$(PYTHON) layout/checks/guard_ring.py $< main_amp --net VSS
+
+check-rules: $(GDS)
+	@for cell in $(CELLS); do echo "$$cell:"; $(PYTHON) layout/checks/kit_rules.py build/gds/$$cell.gds $$cell || exit 1; done
+
 test: all
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) check-ring check-rules
 	signoff run signoff/preamp.toml
 
 clean:
