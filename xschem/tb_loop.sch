@@ -51,6 +51,9 @@ T {RFB stands for RF + R of the feedback network (50 kOhm + 500 Ohm) as seen fro
 C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
 .param rsrc=0
 
+* 1 TOhm from every node to ground lets the extracted netlist find its operating point at -40 C
+.option rshunt=1e12
+
 * PTAT tail bias, as the bias cell will give it
 Bibp vdd ibp I=5u*(temper+273.15)/300.15
 
@@ -68,10 +71,9 @@ Vlo ref lo 0.3
 .control
 * Newton's method fails above 27 C with the kit's npn self-heating network in this loop,
 * and a transient operating point gives a wrong linearisation. At 10 uA and 0.8 V a device
-* heats by about 0.1 K, so the bench sets each npn's thermal resistance to zero.
-foreach device xq1a xq1b xq2a xq2b xqd1 xqd2
-  altermod @xdut.$device:npn13g2_nx_vbic[rth]=0
-end
+* heats by about 0.1 K, so the bench turns self-heating off in every npn13G2.
+alterparam npn13g2 selft=0
+reset
 op
 alter vi acmag=1
 ac dec 40 10 1G

@@ -137,12 +137,10 @@ def build(layout, sizes):
     # Compensation capacitors
     cap_size = sizes["comp_cap"]
     cap = cmim.cmim(layout, cap_size["w"], cap_size["l"])
-    cs1 = put(top, cap, 0, 0)
-    cs2 = put(top, cap, cs1.bbox.right, 0)
-    total_width = cs2.bbox.right
-    plate_top = cs1["B_plate"][1].top
-    t1, t2 = cs1["T_plate"][1], cs2["T_plate"][1]
-    route.rect(top, "TopMetal1", box(t1.right - 1.0, t1.top - 10.0, t2.left + 1.0, t1.top))
+    cap_width = cap[1].bbox.width()
+    # the bottom row sets the width when the capacitors are narrower than it
+    total_width = max(2 * cap_width, 1.0 + width("MT") + 1.5 + width("MBP") + 5.0 + width("M7"))
+    plate_top = cap[1]["B_plate"][1].top
 
     # Row 1: tail, its bias diode, second-stage load
     y1 = plate_top + 4.8
@@ -384,11 +382,23 @@ def build(layout, sizes):
     head = rz["B"][1]
     x_nz_column = snap(head.right - 0.15)
     x_out_column = snap(x_nz_column - 0.7)
+    x_nz = snap(x_nz_column + 3.0)
+    exits = (snap(x_out_column - 0.85), snap(term("M7", "D").left + 8.0))
+
+    # Capacitors, moved along x so that both plates lie under the exits
+    span_left, span_right = min(exits) - 3.0, max(exits + (x_nz,)) + 3.0
+    if span_right - span_left > 2 * cap_width:
+        raise ValueError("the plate exits are farther apart than the two capacitors are wide")
+    x0 = snap(min(max(0.0, (span_left + span_right) / 2 - cap_width), total_width - 2 * cap_width))
+    cs1 = put(top, cap, x0, 0)
+    cs2 = put(top, cap, cs1.bbox.right, 0)
+    t1, t2 = cs1["T_plate"][1], cs2["T_plate"][1]
+    route.rect(top, "TopMetal1", box(t1.right - 1.0, t1.bottom, t2.left + 1.0, t1.top))
+
     out_pads = []
-    for x in (snap(x_out_column - 0.85), snap(term("M7", "D").left + 8.0)):
+    for x in exits:
         route.rect(top, "Metal5", box(x - 1.1, plate_top - 1.0, x + 1.1, plate_top + 2.6))
         out_pads.append(stack(top, "Metal3", "Metal5", x - 1.1, plate_top + 0.4, x + 1.1, plate_top + 2.6)["Metal3"])
-    x_nz = snap(x_nz_column + 3.0)
     pad = box(x_nz - 1.1, plate_top + 0.6, x_nz + 1.1, plate_top + 2.8)
     route.rect(top, "Metal5", pad)
     route.rect(top, "TopMetal1", box(pad.left, t1.top - 0.4, pad.right, pad.top))
