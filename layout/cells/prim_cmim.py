@@ -1,7 +1,4 @@
-"""Test cell prim_cmim: one cap_cmim w=l=20u, both plates brought down to Metal2; ports T (top plate) B.
-
-Build: make build/gds/prim_cmim.gds (klayout -zz -rd output=... -r layout/cells/prim_cmim.py).
-"""
+# Test cell: one cap_cmim of 20 x 20 um, both plates brought down to Metal2.
 import os
 import sys
 

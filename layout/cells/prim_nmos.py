@@ -1,7 +1,4 @@
-"""Test cell prim_nmos: one sg13_hv_nmos w=4u l=1u ng=2 with a ptap body tie; ports D G S B.
-
-Build: make build/gds/prim_nmos.gds (klayout -zz -rd output=... -r layout/cells/prim_nmos.py).
-"""
+# Test cell: one sg13_hv_nmos w=4u l=1u ng=2 with a ptap.
 import os
 import sys
 

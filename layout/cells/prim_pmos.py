@@ -1,7 +1,4 @@
-"""Test cell prim_pmos: one sg13_hv_pmos w=8u l=2u ng=4 in its NWell with an ntap; ports D G S B.
-
-Build: make build/gds/prim_pmos.gds (klayout -zz -rd output=... -r layout/cells/prim_pmos.py).
-"""
+# Test cell: one sg13_hv_pmos w=8u l=2u ng=4 with its ntap.
 import os
 import sys
 

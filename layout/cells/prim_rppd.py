@@ -1,7 +1,4 @@
-"""Test cell prim_rppd: one rppd w=0.5u l=10u drawn as 2 series segments of 5 um; ports A B.
-
-Build: make build/gds/prim_rppd.gds (klayout -zz -rd output=... -r layout/cells/prim_rppd.py).
-"""
+# Test cell: one rppd w=0.5u l=10u in two segments.
 import os
 import sys
 

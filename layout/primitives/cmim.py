@@ -1,19 +1,4 @@
-"""cap_cmim: MIM capacitor between Metal5 (bottom plate) and TopMetal1 (top plate, through Vmim).
-
-MIM is w x l. Metal5 encloses it by 0.6 um (MIM.c); a Vmim array (0.42 um squares at a 1.26 um
-pitch, 0.36 um inside MIM, as the kit's PCell draws) joins the top plate, a TopMetal1 box
-0.42 um around the array. In the schematic a MIM's top plate comes first: XC1 T B cap_cmim.
-
-With stack="Metal2" (or any metal from Metal5 down to Metal1) each plate is brought down
-beside the capacitor: the top plate by a TopMetal1 tab to the right, TopVia1 onto a Metal5 pad
-0.6 um clear of the bottom plate, then vias down; the bottom plate by a Metal5 tab to the left
-and vias down. Both pads are 2.2 um square and centred on the capacitor's height. The
-capacitor's area alone is what LVS compares; MIM.g caps one device at 5625 um2 (75 x 75 um),
-so a larger capacitance is several devices in parallel.
-
-Origin: the returned cell's bounding box has its lower-left corner at (0, 0); terms.bbox is
-that box, in um.
-"""
+"""cap_cmim between Metal5 and TopMetal1, with optional pads stacked down beside it."""
 
 import klayout.db as db
 

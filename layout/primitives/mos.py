@@ -1,23 +1,4 @@
-"""Thick-oxide (3.3 V) MOS transistors: sg13_hv_nmos and sg13_hv_pmos.
-
-Drawing (before the shift to the origin), fingers run vertically, side by side along x:
-
-    y top     Metal2 drain bar  (D)      joins Metal2 strips that rise from every drain strip
-              Metal1 gate bar   (G)      over the GatPoly bar that joins all gates, contacted
-    0..wf     Activ: S | gate | D | gate | S ...   (strips alternate, the first is a source)
-              Metal1 source bar (S)      joins Metal1 strips that fall from every source strip
-    y bottom  body tap strip    (B)      ntap in the PMOS's NWell; optional ptap for the NMOS
-
-Ties are plain Activ (with pSD for a ptap) under ThickGateOx, without nBuLay (32/0) or the
-Substrate marker (40/0): Magic reads them as well/substrate contacts (hvnsd/hvpsd), not as the
-kit's ntap1/ptap1 devices, and NBL.a (the kit ntap1 PCell's 1 um trap) does not arise.
-
-Every source/drain strip carries a column of contacts (contacts on both sides of every finger);
-drain strips carry Via1 up to their Metal2 strip. The whole device lies in ThickGateOx.
-
-Origin: the returned cell's bounding box (all layers, wells and implants included) has its
-lower-left corner at (0, 0); terms.bbox is that box, in um.
-"""
+"""Thick-oxide sg13_hv_nmos and sg13_hv_pmos with strapped fingers and a body tie."""
 
 import klayout.db as db
 

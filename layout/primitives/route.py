@@ -1,9 +1,4 @@
-"""Routing helpers for the cell scripts: rectangles, wires, via stacks, port labels and placement.
-
-Coordinates given to these functions are in um (floats, or klayout.db.DBox/DPoint); they are
-converted to the layout's 1 nm dbu and must land on the 5 nm grid (a ValueError says where not).
-Metals are named as in tech.METALS: "Metal1" ... "Metal5", "TopMetal1".
-"""
+"""Rectangles, wires, via stacks, port labels and placement for the cell scripts (um)."""
 
 import klayout.db as db
 

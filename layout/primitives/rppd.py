@@ -1,15 +1,4 @@
-"""rppd: unsalicided p+ poly resistor, in straight segments joined in series by Metal1.
-
-Each segment is a vertical GatPoly stripe, w wide; its body (PolyRes 128/0, SalBlock 28/0)
-is exactly l/segments long, so that Magic and the kit's deck read that length; the contacted
-heads (one ContBar of w - 0.14 um, as the kit's PCell draws) sit 0.2 um beyond each body end
-(Rppd.c). pSD and EXTBlock cover the whole array. Segments stand side by side along x, gap
-apart (poly edge to poly edge); segment k's top head is joined to k+1's when k is even, its
-bottom head when k is odd. LVS merges the series segments into one rppd of length l.
-
-Origin: the returned cell's bounding box (pSD/EXTBlock included) has its lower-left corner
-at (0, 0); terms.bbox is that box, in um.
-"""
+"""rppd resistor in straight segments joined in series by Metal1."""
 
 import klayout.db as db
 

@@ -1,10 +1,4 @@
-"""IHP SG13G2 layers and rule constants that the primitives draw with.
-
-Units: the layout's dbu is 1 nm; every constant below is an integer number of nm,
-and every drawn coordinate lies on the kit's 5 nm grid (GRID).
-Layers are (GDS layer, datatype) pairs, as in the kit's sg13g2.lyp / sg13g2.map and as
-the kit's LVS deck (layers_definitions.lvs) and Magic (ihp-sg13g2-cifin.tech) read them.
-"""
+"""IHP SG13G2 layers and rule constants, in nm on the 5 nm grid."""
 
 DBU = 0.001  # um per database unit
 GRID = 5  # nm, the kit's manufacturing grid (rule "grid": 0.005)
