@@ -32,8 +32,8 @@ the test or run that covers it. A row whose part is not built yet says so and na
      - With the probe in the preamplifier loop (feedback 1/101) a quarter CS cannot fail the phase margin.
      - high
      - The phase-margin row is measured on main_amp in unity-gain feedback with the preamplifier's load.
-     - Fault comp_cap_quarter must fail spec:phase_margin; on the schematic it gives 41 to 43 degrees against
-       82 to 84 clean (doc/main_amp.md).
+     - Fault comp_cap_quarter fails spec:phase_margin after extraction with 42.6 to 44.9 degrees against
+       84.0 to 85.6 clean (signoff run, commit 10c3e2d; doc/main_amp.md).
    * - 4
      - Static .noise counts the 1/f noise of chopped devices at 1 kHz.
      - high
@@ -56,7 +56,9 @@ the test or run that covers it. A row whose part is not built yet says so and na
      - high
      - An own ring check: one closed, contacted p+ ring on Metal1, tied to VSS, whose one hole holds every
        npn and dummy of the cell.
-     - layout/checks/guard_ring.py with tests/test_guard_ring.py; fault guard_ring_deleted.
+     - layout/checks/guard_ring.py with tests/test_guard_ring.py; fault guard_ring_deleted is caught by
+       the ring check, and on the patched copy the kit's DRC and LVS stay clean (run once by hand with
+       signoff run --only drc,lvs at commit 10c3e2d).
    * - 8
      - An RC delay cell switching at 0.475 VDD skews m2's duty cycle by 1.5%.
      - medium
@@ -103,6 +105,7 @@ the test or run that covers it. A row whose part is not built yet says so and na
      - ngspice's DC Newton iteration fails with the kit's npn self-heating at 50 C and above in the loop, and
        a transient operating point gave a loop gain of 6 dB at ss_hot_low.
      - medium
-     - The loop bench sets each npn's thermal resistance to zero (altermod); the heating it leaves out is
-       about 0.1 K. Other benches with the npn will need the same.
+     - The loop bench turns self-heating off in every npn13G2 (alterparam selft=0 and reset); the heating it
+       leaves out is about 0.1 K. The extracted netlist also needs rshunt=1e12 at -40 C. Other benches with
+       the npn will need the same.
      - Loop bench at ss_hot_low against the tt and ff figures; doc/main_amp.md.

@@ -70,16 +70,18 @@ tt it predicts 7.9 MHz and 83 degrees where the loop bench measures 6.9 MHz and 
 ## Phase margin
 
 The phase-margin row is judged on main_amp as a unity-gain follower, with the preamplifier's load (10 pF
-and 100 kOhm to REF, and RF + R = 50.5 kOhm) and the loop broken at OUT by a Tian probe. On the schematic
-(`signoff sim signoff/preamp.toml loop --schematic`, commit e920534) it gives:
+and 100 kOhm to REF, and RF + R = 50.5 kOhm) and the loop broken at OUT by a Tian probe.
 
-| Corner | Unity-gain frequency | Phase margin |
+| Corner | Schematic | After RC extraction |
 |---|---|---|
-| tt | 6.9 MHz | 83.2 deg |
-| ss_hot_low | 6.3 MHz | 84.4 deg |
-| ff_cold_high | 7.8 MHz | 82.5 deg |
+| tt | 83.2 deg at 6.9 MHz | 84.5 deg at 7.0 MHz |
+| ss_hot_low | 84.4 deg at 6.3 MHz | 85.6 deg at 6.4 MHz |
+| ff_cold_high | 82.5 deg at 7.8 MHz | 84.0 deg at 7.9 MHz |
 
-With CS cut to a quarter the same bench gives 41.9, 43.3 and 40.8 degrees, below the 55 degrees of the row.
+The schematic column comes from `signoff sim signoff/preamp.toml loop --schematic` and the extracted column
+from `signoff sim signoff/preamp.toml loop` and `signoff run signoff/preamp.toml`, all at commit 10c3e2d.
+With CS cut to a quarter (fault comp_cap_quarter) the extracted figures fall to 42.6 to 44.9 degrees, below
+the 55 degrees of the row.
 
 ## Bench notes
 
@@ -88,6 +90,7 @@ the nulling pair holds N1 low. The bench keeps its input out of that state with 
 off at the operating point.
 
 ngspice's Newton iteration fails with the kit's npn self-heating network at 50 C and above in this loop,
-and a transient operating point (optran) gave a wrong linearisation at ss_hot_low (a loop gain of 6 dB). The
-bench therefore sets each npn model's thermal resistance to zero with altermod before the operating point.
-At 10 uA and 0.8 V the kit's 11 kK/W would heat a device by about 0.1 K, so the figures do not move.
+and a transient operating point (optran) gave a wrong linearisation at ss_hot_low (a loop gain of 6 dB).
+The bench therefore turns self-heating off in every npn13G2 (`alterparam npn13g2 selft=0`, then `reset`).
+At 10 uA and 0.8 V the kit's 11 kK/W would heat a device by about 0.1 K, so the figures do not move. The
+extracted netlist also needs `.option rshunt=1e12` to find its operating point at -40 C.
