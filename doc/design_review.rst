@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and the cases of a second
-review were added later. Each row gives the failing case, its severity, the fix or the reason for none, and
-the test or run that covers it. A row whose part is not built yet says so and names the part that brings it.
+Rows 1 to 10 are the findings of the design review held on the plan before design work, rows 11 to 13 the
+cases of a second review of the plan, and rows 14 and 15 faults found while building main_amp. Each row
+gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A
+row whose part is not built yet says so and names the part that brings it.
 
 .. list-table::
    :header-rows: 1
