@@ -110,3 +110,11 @@ row whose part is not built yet says so and names the part that brings it.
        leaves out is about 0.1 K. The extracted netlist also needs rshunt=1e12 at -40 C. Other benches with
        the npn will need the same.
      - Loop bench at ss_hot_low against the tt and ff figures; doc/main_amp.md.
+   * - 16
+     - The cascodes' sources sit at the collectors, about 1.7 V above the substrate at every corner, past
+       the 1.6 V source-body limit that the kit's hv NMOS model card states (vsb_max). Nothing checks it.
+     - low
+     - None yet. The limit is the model's safe-operating flag, and a junction reverse-biased by 1.7 V in a
+       3.3 V device is not stressed; bringing Vce down to 0.65 V would need the cascode-bias diode MD1 run
+       at a lower current density than the cascodes. To be decided with the noise budget (issue 3).
+     - Operating points in doc/main_amp.md (collector at VDD/2 + 0.1 V or so).
