@@ -445,7 +445,4 @@ def build(layout, sizes):
 layout = route.new_layout()
 layout.technology_name = "sg13g2"
 top = build(layout, load_sizes(SIZES))
-target = globals().get("output") or f"build/gds/{CELL}.gds"
-os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
-layout.write(target)
-print(f"{CELL}: {top.dbbox()} um -> {target}")
+route.save(layout, top, globals().get("output"))

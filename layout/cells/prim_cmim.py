@@ -10,10 +10,5 @@ layout = route.new_layout()
 top = layout.create_cell(CELL)
 device, terms = cmim.cmim(layout, w=20, l=20, stack="Metal2")
 terms = route.place(top, device, terms, 0, 0)
-for port in ("T", "B"):
-    metal, box = terms[port]
-    route.port(top, metal, box, port)
-target = globals().get("output") or f"build/gds/{CELL}.gds"
-os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
-layout.write(target)
-print(f"{CELL}: {top.dbbox()} um -> {target}")
+route.ports(top, terms, ("T", "B"))
+route.save(layout, top, globals().get("output"))

@@ -10,10 +10,5 @@ layout = route.new_layout()
 top = layout.create_cell(CELL)
 device, terms = mos.hv_pmos(layout, w=8, l=2, ng=4)
 terms = route.place(top, device, terms, 0, 0)
-for port in ("D", "G", "S", "B"):
-    metal, box = terms[port]
-    route.port(top, metal, box, port)
-target = globals().get("output") or f"build/gds/{CELL}.gds"
-os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
-layout.write(target)
-print(f"{CELL}: {top.dbbox()} um -> {target}")
+route.ports(top, terms, ("D", "G", "S", "B"))
+route.save(layout, top, globals().get("output"))

@@ -1,5 +1,7 @@
 """Rectangles, wires, via stacks, port labels and placement for the cell scripts (um)."""
 
+import os
+
 import klayout.db as db
 
 from . import tech
@@ -195,3 +197,18 @@ def place(parent, child, terms, x=0.0, y=0.0, rot=0, mirror=False):
     trans = db.Trans(rot // 90 % 4, mirror, _nm(x), _nm(y))
     parent.insert(db.CellInstArray(child.cell_index(), trans))
     return terms.transformed(db.DTrans(rot // 90 % 4, mirror, x, y))
+
+
+def ports(cell, terms, names):
+    """Label each named terminal as a port of the same name."""
+    for name in names:
+        metal, box = terms[name]
+        port(cell, metal, box, name)
+
+
+def save(layout, cell, output=None):
+    """Write the layout to output (the -rd output= of klayout), or to build/gds/CELL.gds."""
+    target = output or f"build/gds/{cell.name}.gds"
+    os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
+    layout.write(target)
+    print(f"{cell.name}: {cell.dbbox()} um -> {target}")
