@@ -38,3 +38,9 @@ def value(sizes, cell, group, key):
     if not match or float(match.group(1)) <= 0:
         raise SizeError(f"{cell}: {group}.{key} = {raw!r} is not a length such as \"4u\"")
     return raw
+
+
+def number(sizes, cell, group, key):
+    """One size as a number: a count as int, a length in um as float, after the same check."""
+    literal = value(sizes, cell, group, key)
+    return int(literal) if key in COUNTS else float(literal.removesuffix("u"))

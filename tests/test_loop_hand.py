@@ -16,10 +16,6 @@ print gm_q1a gm_q1b gm_m6 cgg_m6
 """
 
 
-def farads(size):
-    return float(size.rstrip("u")) * 1e-6
-
-
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     deck = (ROOT / "build/benches/loop.sp").read_text()
@@ -29,10 +25,14 @@ def bench(tmp_path_factory):
 
 
 def test_hand_estimate_matches_the_bench(bench):
-    table = sizes.load(ROOT / "design/sizes.toml")["main_amp"]
-    side = table["comp_cap"]
-    cs = 2 * 1.5e-3 * (farads(side["w"]) * 1e6) * (farads(side["l"]) * 1e6) * 1e-12
-    rz = 260 * farads(table["zero_res"]["l"]) / farads(table["zero_res"]["w"])
+    table = sizes.load(ROOT / "design/sizes.toml")
+
+    def um(group, key):
+        return sizes.number(table, "main_amp", group, key)
+
+    # two MIMs at 1.5 fF/um2, and rppd at 260 Ohm per square
+    cs = 2 * 1.5e-15 * um("comp_cap", "w") * um("comp_cap", "l")
+    rz = 260 * um("zero_res", "l") / um("zero_res", "w")
     # first-stage output node: M6's gate plus about as much again of drain and wiring
     c1 = 2 * bench["cgg_m6"]
     cl = 10e-12

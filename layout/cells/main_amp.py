@@ -2,13 +2,14 @@
 
 import os
 import sys
-import tomllib
 
 import klayout.db as db
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(HERE))
+sys.path.insert(0, os.path.dirname(os.path.dirname(HERE)))
 from primitives import cmim, mos, route, rppd  # noqa: E402
+from risotron import sizes as sizefile  # noqa: E402
 
 CELL = "main_amp"
 SIZES = os.path.join(os.path.dirname(os.path.dirname(HERE)), "design", "sizes.toml")
@@ -34,15 +35,10 @@ def box(x1, y1, x2, y2):
     return db.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
 
 
-def length(text):
-    return float(text.removesuffix("u"))
-
-
 def load_sizes(path):
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle)["main_amp"]
-    return {group: {key: value if key in ("ng", "nx") else length(value) for key, value in entry.items()}
-            for group, entry in table.items()}
+    table = sizefile.load(path)
+    return {group: {key: sizefile.number(table, CELL, group, key) for key in entry}
+            for group, entry in table[CELL].items()}
 
 
 def put(top, device, x, y, flip_x=False, flip_y=False):
