@@ -1,4 +1,4 @@
-# Risotron preamplifier: sizes, netlists, layouts and views into build/
+# Risotron preamplifier: sizes into design/, netlists, layouts and views into build/
 
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT ?= klayout
@@ -9,18 +9,24 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PRIMITIVES := prim_nmos prim_pmos prim_rppd prim_cmim
 CELLS := $(PRIMITIVES) main_amp
 SCHEMATICS := main_amp
-BENCHES := loop
+BENCHES := loop amp_noise
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.sp)
 
-.PHONY: all gds netlists benches check-ring check-rules test clean
+.PHONY: main all gds netlists benches sizes setup check-ring check-rules test clean
+main: sizes all
+
 all: netlists benches gds
 
 gds: $(GDS)
 netlists: $(NETLISTS)
 benches: $(DECKS)
+
+# Sizes: characterise the kit's devices, size main_amp, confirm it in ngspice, write design/
+sizes:
+	$(PYTHON) -m risotron size
 
 build/gds/%.gds: layout/cells/%.py $(wildcard layout/primitives/*.py) design/sizes.toml
 	@mkdir -p $(dir $@)
@@ -38,7 +44,14 @@ check-ring: build/gds/main_amp.gds
 check-rules: $(GDS)
 	@for cell in $(CELLS); do echo "$$cell:"; $(PYTHON) layout/checks/kit_rules.py build/gds/$$cell.gds $$cell || exit 1; done
 
-test: all
+# Test tools
+# pytest goes into the interpreter that has klayout; patch and rsync are used by the sign-off faults.
+setup:
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check pytest
+	@command -v patch >/dev/null && command -v rsync >/dev/null || \
+		{ apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq patch rsync >/dev/null; }
+
+test: setup all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) check-ring check-rules
 	signoff run signoff/preamp.toml

@@ -44,3 +44,22 @@ def number(sizes, cell, group, key):
     """One size as a number: a count as int, a length in um as float, after the same check."""
     literal = value(sizes, cell, group, key)
     return int(literal) if key in COUNTS else float(literal.removesuffix("u"))
+
+
+def length(value):
+    """A length in um as the sizes file writes it, such as "0.5u" or "120u"."""
+    if not value > 0:
+        raise SizeError(f"{value!r} is not a positive length")
+    text = f"{round(value, 3):.3f}".rstrip("0").rstrip(".")
+    return text + "u"
+
+
+def dump(cell, groups, first_line):
+    """The text of a sizes file: first_line, then one table a group with counts as integers."""
+    lines = [first_line, ""]
+    for group, entry in groups.items():
+        lines.append(f"[{cell}.{group}]")
+        for key, raw in entry.items():
+            lines.append(f"{key} = {int(raw)}" if key in COUNTS else f'{key} = "{length(raw)}"')
+        lines.append("")
+    return "\n".join(lines)

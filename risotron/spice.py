@@ -4,10 +4,11 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
+from . import spec
+
+KIT = spec.KIT
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)\s*$")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
@@ -26,15 +27,9 @@ def kit_root():
 def corners(limits):
     """The [[corner]] tables of a limits file, by name; a file of another kit is refused."""
     try:
-        table = tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SimulationError(f"{limits}: cannot read the specification ({error})") from error
-    if table.get("kit") != KIT:
-        raise SimulationError(f"{limits}: kit {table.get('kit')!r} is not {KIT}")
-    found = {corner["name"]: corner for corner in table.get("corner", [])}
-    if not found:
-        raise SimulationError(f"{limits}: no corners")
-    return found
+        return spec.load(limits).corners
+    except spec.SpecError as error:
+        raise SimulationError(str(error)) from error
 
 
 def header(corner):
@@ -72,6 +67,11 @@ def run(deck, folder, corner, timeout=600):
     (folder / "run.log").write_text(log)
     if result.returncode != 0 or re.search(r"(?im)^\s*error\b|simulation\(s\) aborted|failed!", log):
         raise SimulationError(f"ngspice failed in {folder}, see run.log")
+
+    # ngspice drops an unreadable element line or a second .subckt of one name with only a warning
+    dropped = re.search(r"(?im)^warning\b.*(ignored|not available).*$", log)
+    if dropped:
+        raise SimulationError(f"ngspice failed in {folder}: {dropped.group(0).strip()}")
     return figures(log)
 
 

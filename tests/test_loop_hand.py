@@ -1,5 +1,6 @@
 """The loop bench's figures at tt against a hand estimate from the operating point."""
 
+import math
 from pathlib import Path
 
 import pytest
@@ -12,7 +13,10 @@ PROBES = """let gm_q1a = @q.xdut.xq1a.qnpn13g2[gm]
 let gm_q1b = @q.xdut.xq1b.qnpn13g2[gm]
 let gm_m6 = @n.xdut.xm6.nsg13_hv_pmos[gm]
 let cgg_m6 = @n.xdut.xm6.nsg13_hv_pmos[cgg]
-print gm_q1a gm_q1b gm_m6 cgg_m6
+let gm_mp2 = @n.xdut.xmp2.nsg13_hv_pmos[gm]
+let cgg_mp1 = @n.xdut.xmp1.nsg13_hv_pmos[cgg]
+let cgg_mp2 = @n.xdut.xmp2.nsg13_hv_pmos[cgg]
+print gm_q1a gm_q1b gm_m6 cgg_m6 gm_mp2 cgg_mp1 cgg_mp2
 """
 
 
@@ -37,7 +41,10 @@ def test_hand_estimate_matches_the_bench(bench):
     c1 = 2 * bench["cgg_m6"]
     cl = 10e-12
 
-    unity, margin = miller.loop(bench["gm_q1a"] + bench["gm_q1b"], bench["gm_m6"], cs, cl, c1, rz)
+    # mirror pole: the diode's gm over both gates at D2
+    mirror = bench["gm_mp2"] / (2 * math.pi * (bench["cgg_mp1"] + bench["cgg_mp2"]))
+
+    unity, margin = miller.loop(bench["gm_q1a"] + bench["gm_q1b"], bench["gm_m6"], cs, cl, c1, rz, mirror)
     assert unity == pytest.approx(bench["ugf"], rel=0.3)
     assert margin == pytest.approx(bench["pm"], abs=12)
 
@@ -45,8 +52,17 @@ def test_hand_estimate_matches_the_bench(bench):
 def test_estimate_sees_a_quarter_capacitor():
     full = miller.loop(0.75e-3, 0.38e-3, 15e-12, 10e-12, 0.15e-12, 4.2e3)
     quarter = miller.loop(0.75e-3, 0.38e-3, 15e-12 / 4, 10e-12, 0.15e-12, 4.2e3)
-    assert quarter[0] == pytest.approx(4 * full[0])
+    # the crossing moves up, though less than four times, because the output pole now shapes it
+    assert quarter[0] > 1.5 * full[0]
     assert quarter[1] < full[1] - 20
+
+
+def test_mirror_halves_the_unity_gain_frequency():
+    # a mirror pole a decade under gm1/CS leaves only one side's current at the crossover
+    plain = miller.loop(0.75e-3, 0.4e-3, 15e-12, 10e-12, 0.15e-12, 4.2e3)
+    slow = miller.loop(0.75e-3, 0.4e-3, 15e-12, 10e-12, 0.15e-12, 4.2e3, mirror=0.8e6)
+    assert slow[0] == pytest.approx(plain[0] / 2, rel=0.15)
+    assert slow[1] < plain[1]
 
 
 def test_zero_sign_follows_the_resistor():

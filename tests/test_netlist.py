@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -75,12 +76,15 @@ def test_missing_and_garbled_files_stop(tmp_path):
 
 def test_command_stops_with_a_message_and_writes_nothing(tmp_path):
     garbled = tmp_path / "sizes.toml"
-    garbled.write_text((ROOT / "design" / "sizes.toml").read_text().replace('w = "34u"', 'w = "34x"'))
+    text = (ROOT / "design" / "sizes.toml").read_text()
+    # the first width of the file loses its unit
+    garbled.write_text(re.sub(r'^(w = "[0-9.]+)u"', r'\1x"', text, count=1, flags=re.M))
+    assert garbled.read_text() != text
     output = tmp_path / "main_amp.spice"
     run = subprocess.run([sys.executable, "-m", "risotron.netlist", str(SCHEMATIC), str(garbled), str(output)],
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 1
-    assert "tail.w = '34x' is not a length" in run.stderr
+    assert "bias_diode.w = '4x' is not a length" in run.stderr
     assert not output.exists()
 
 

@@ -1,0 +1,149 @@
+"""Design relations of the lead paper and the second reference, in SI units.
+
+The lead paper is "A 5-nV/sqrt(Hz) Chopper Negative-R Stabilization Preamplifier for Audio Applications",
+the second reference "Study of Fully Differential Low-Noise Amplifier".
+"""
+
+import math
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+ZERO_CELSIUS = 273.15
+
+
+def kelvin(celsius):
+    return celsius + ZERO_CELSIUS
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN * kelvin(celsius) / CHARGE
+
+
+def _positive(**values):
+    for name, value in values.items():
+        if not value > 0:
+            raise ValueError(f"{name} must be positive, not {value}")
+
+
+# Two-stage amplifier current, lead paper section 4
+
+def eq10_current(gbw, vov, cs, cl):
+    """Lead paper Eq. 10: total current of the paper's two-stage OTA, every device at one overdrive."""
+    _positive(gbw=gbw, vov=vov, cs=cs, cl=cl)
+    return 2 * math.pi * gbw * vov * (4 * cs + 3 * cl)
+
+
+def eq16_current(gbw, vov, lambda_n, lambda_p, cl):
+    """Lead paper Eq. 16: total current of the uncompensated alternative, compensated by the load."""
+    _positive(gbw=gbw, vov=vov, lambda_n=lambda_n, lambda_p=lambda_p, cl=cl)
+    return gbw * math.pi * vov ** 2 * (lambda_n + lambda_p) * 2 * cl
+
+
+def output_stage_current(gbw, vov, cl, ratio):
+    """Current of one single-ended output stage whose pole gm/CL sits at ratio times GBW.
+
+    This is the CL term of Eq. 10 read with gm = 2 I / Vov (Eq. 13). Eq. 10 charges 6 pi GBW Vov CL
+    to the output, which with Eq. 13 puts the pole of one branch at 3 GBW only if the current
+    feeds two output branches, so we read it as two branches and keep one: pi ratio GBW Vov CL.
+    """
+    _positive(gbw=gbw, vov=vov, cl=cl, ratio=ratio)
+    return math.pi * ratio * gbw * vov * cl
+
+
+# Miller compensation
+
+def unity_gain_frequency(gm1, cs):
+    _positive(gm1=gm1, cs=cs)
+    return gm1 / (2 * math.pi * cs)
+
+
+def compensation_capacitor(gm1, gbw):
+    _positive(gm1=gm1, gbw=gbw)
+    return gm1 / (2 * math.pi * gbw)
+
+
+def nulling_resistor(gm2, cs, cl):
+    """Series resistor whose left-half-plane zero 1/(CS (RZ - 1/gm2)) lands on the output pole gm2/CL."""
+    _positive(gm2=gm2, cs=cs, cl=cl)
+    return (1 + cl / cs) / gm2
+
+
+def gbw_for_droop(frequency, noise_gain, droop_db):
+    """Unity-gain frequency at which a one-pole closed loop loses droop_db at frequency."""
+    _positive(frequency=frequency, noise_gain=noise_gain, droop_db=droop_db)
+    return frequency * noise_gain / math.sqrt(10 ** (droop_db / 10) - 1)
+
+
+# Noise
+
+def eq2_thermal(gm1, gm3, gm7, celsius, gamma=2 / 3):
+    """Second reference Eq. 2: input-referred thermal noise (V^2/Hz) of the current-mirror OTA.
+
+    16kT/3 is two input devices at 4kT gamma with the long-channel gamma = 2/3; gamma is left open so
+    that the kit's own value can be used.
+    """
+    _positive(gm1=gm1, gm3=gm3, gm7=gm7, gamma=gamma)
+    return 8 * BOLTZMANN * kelvin(celsius) * gamma / gm1 * (1 + 2 * gm3 / gm1 + gm7 / gm1)
+
+
+def load_thermal(gm_load, gm_input, celsius, gamma=2 / 3):
+    """One load device's share of Eq. 2, referred to the input: 4kT gamma gm_load / gm_input^2."""
+    _positive(gm_load=gm_load, gm_input=gm_input, gamma=gamma)
+    return 4 * BOLTZMANN * kelvin(celsius) * gamma * gm_load / gm_input ** 2
+
+
+def flicker_referred(coefficient, gm, w, l, frequency, gm_input):
+    """A MOS device's flicker noise referred to the input: K gm^2 / (W L f gm_input^2) (lead paper Eq. 17).
+
+    coefficient is K = KF/Cox in V^2 m^2, which the kit makes a function of the overdrive.
+    """
+    _positive(coefficient=coefficient, gm=gm, w=w, l=l, frequency=frequency, gm_input=gm_input)
+    return coefficient * gm ** 2 / (w * l * frequency * gm_input ** 2)
+
+
+def eq22_flicker(kf1, kf3, mobility_n, mobility_p, cox, w1, l1, l3, frequency):
+    """Lead paper Eq. 22: input-referred flicker noise of a PMOS pair (M1) with an NMOS load (M3).
+
+    The converted text prints the ratio as (K_F3 mu_n / K_F1 mu_p); the derivation from Eqs. 19 to 21
+    gives (K_F3 mu_n) / (K_F1 mu_p), which is what is coded.
+    """
+    _positive(kf1=kf1, kf3=kf3, mobility_n=mobility_n, mobility_p=mobility_p, cox=cox, w1=w1, l1=l1, l3=l3,
+              frequency=frequency)
+    ratio = kf3 * mobility_n / (kf1 * mobility_p)
+    return 2 * kf1 / (cox * w1 * frequency) * (1 / l1 + ratio * l1 / l3 ** 2)
+
+
+def eq22_optimum_l1(kf1, kf3, mobility_n, mobility_p, l3):
+    """The L1 that minimises Eq. 22: 1/L1 + c L1/L3^2 is least at L1 = L3 / sqrt(c)."""
+    _positive(kf1=kf1, kf3=kf3, mobility_n=mobility_n, mobility_p=mobility_p, l3=l3)
+    return l3 / math.sqrt(kf3 * mobility_n / (kf1 * mobility_p))
+
+
+def pair_device_noise(collector_current, devices_per_side, base_resistance, celsius):
+    """One npn of a differential pair, referred to the input (V^2/Hz).
+
+    Each side has devices_per_side equal devices in parallel. A device adds its collector shot noise
+    2qIc and its base resistance 4kT rb, which drives only its own gm, and both are referred through the
+    gm of the whole side. base_resistance is the kit device's noise resistance at 1 kHz, which also
+    holds its emitter resistance and flicker noise.
+    """
+    _positive(collector_current=collector_current, devices_per_side=devices_per_side)
+    if base_resistance < 0:
+        raise ValueError(f"base_resistance must not be negative, not {base_resistance}")
+    gm = collector_current / thermal_voltage(celsius)
+    side = devices_per_side * gm
+    return (2 * CHARGE * collector_current + 4 * BOLTZMANN * kelvin(celsius) * base_resistance * gm ** 2) / side ** 2
+
+
+def noise_resistance(input_noise, collector_current, celsius):
+    """The base_resistance of pair_device_noise that a lone device's input noise (V^2/Hz) implies."""
+    _positive(input_noise=input_noise, collector_current=collector_current)
+    shot = 2 * CHARGE * collector_current / (collector_current / thermal_voltage(celsius)) ** 2
+    return (input_noise - shot) / (4 * BOLTZMANN * kelvin(celsius))
+
+
+def nef(vrms, total_current, bandwidth, celsius):
+    """Lead paper Eq. 23: noise efficiency factor."""
+    _positive(vrms=vrms, total_current=total_current, bandwidth=bandwidth)
+    kt4 = 4 * BOLTZMANN * kelvin(celsius)
+    return vrms * math.sqrt(2 * total_current / (math.pi * thermal_voltage(celsius) * kt4 * bandwidth))

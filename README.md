@@ -4,22 +4,29 @@ Risotron is a Python sizing tool for low-noise chopper preamplifiers on IHP SG13
 block, an audio and bridge-sensor preamplifier of the delay-time, negative-R kind, which is drawn here
 down to a layout that is clean in DRC and LVS and re-simulated after extraction.
 
-The first central cell, the main amplifier `main_amp`, is built: its xschem schematic and symbol, its first
-sizes (doc/main_amp.md), a klayout.db layout with the npn pair in a common-centroid row inside a guard ring,
-and the loop bench that judges its phase margin at three corners after extraction. The rest of the
-preamplifier is listed in signoff/pending.
+The first central cell, the main amplifier `main_amp`, is built and sized by the tool: its xschem schematic
+and symbol, its sizes written by `risotron size` (design/sizes.toml, with the noise budget in
+design/main_amp_budget.md), a klayout.db layout with the npn pair in a common-centroid row inside a guard
+ring, and the loop and noise benches that judge it at three corners after extraction. doc/sizing.md
+explains the tool and doc/main_amp.md the amplifier. The rest of the preamplifier is listed in
+signoff/pending.
 
 ## Set-up and use
 
 On a machine with the tools below, two commands do all the work:
 
 ```
-make        # netlists, testbench decks and GDS into build/
-make test   # pytest, the own layout checks, then signoff run signoff/preamp.toml
+make        # risotron size, then netlists, testbench decks and GDS into build/
+make test   # installs pytest, patch and rsync where missing, then pytest, the own layout checks and signoff run
 ```
 
-`.ci/run` installs the packages that these commands use (make, patch, rsync and pytest) and then calls
-`make test`.
+`make sizes` runs the sizing tool alone: `python -m risotron size` characterises the kit's devices in
+ngspice, sizes main_amp, checks its predictions against ngspice and writes design/sizes.toml and
+design/main_amp_budget.md, or writes nothing and says why. `make test` installs pytest into the
+interpreter that has the klayout module (`$PYTHON_EXE`, else python3) when it is missing, and patch and
+rsync through apt when they are missing. `.ci/run` installs the same packages and then calls `make test`.
+The tool itself needs only the Python standard library. Its searches run over discrete sizes, so no
+optimiser package is used yet.
 
 ## Tools
 
@@ -39,8 +46,8 @@ make test   # pytest, the own layout checks, then signoff run signoff/preamp.tom
 
 | Folder | Contents |
 |---|---|
-| risotron/ | the sizing tool: size file checks, netlister, ngspice runner, hand estimates |
-| design/ | sizes.toml, read by the netlister and the layout generators |
+| risotron/ | the sizing tool: specification reader, relations, device characterisation, sizing and confirmation, netlister, ngspice runner, hand estimates |
+| design/ | sizes.toml and main_amp_budget.md, written by `risotron size`; the netlister and the layout generators read sizes.toml |
 | xschem/ | schematics, symbols and testbenches |
 | layout/ | primitives, cell generators and the own layout checks |
 | signoff/ | preamp.toml, the locked limits copy and the pending list |
