@@ -2,9 +2,10 @@ Design review
 =============
 
 Rows 1 to 10 are the findings of the design review held on the plan before design work, rows 11 to 13 the
-cases of a second review of the plan, and rows 14 and 15 faults found while building main_amp. Each row
-gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A
-row whose part is not built yet says so and names the part that brings it.
+cases of a second review of the plan, and rows 14 to 16 faults found while building main_amp. Rows N1 to N5
+are the findings of the review of the revised noise budget, and rows 17 to 20 faults found while the tool
+sized main_amp. Each row gives the failing case, its severity, the fix or the reason for none, and the test
+or run that covers it. A row whose part is not built yet says so and names the part that brings it.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +75,8 @@ row whose part is not built yet says so and names the part that brings it.
      - The amplifier line of the noise budget was 2 to 3.5 times low at ss_hot_low.
      - medium
      - The tool budgets the raw main path device by device at ss_hot_low and holds it at 8 nV or less.
-     - Not built yet; comes with the sizing relations (issue 3).
+     - ``risotron size`` budgets it (design/main_amp_budget.md) and stops unless the simulated total at
+       ss_hot_low meets the noise row; tests/test_size.py.
    * - 11
      - The offset loop's 1.5 ms time constant is much longer than 40 periods, so a sample with a 40 uV
        switching residual reads 7 uV and still passes the 2 uV drift check.
@@ -118,3 +120,69 @@ row whose part is not built yet says so and names the part that brings it.
        3.3 V device is not stressed; bringing Vce down to 0.65 V would need the cascode-bias diode MD1 run
        at a lower current density than the cascodes. To be decided with the noise budget (issue 3).
      - Operating points in doc/main_amp.md (collector at VDD/2 + 0.1 V or so).
+   * - N1
+     - The first mirror (20/2 um, 20 uA) gives about 16 nV a device at 1 kHz, 94% of the main path's noise
+       power, so the total stays near 14.5 nV at ss_hot_low even with the negative-R cell.
+     - high
+     - The mirror gets a long channel, sized by the tool from the kit's flicker: 112 um by 18 um in four
+       fingers.
+     - Raw noise 7.48 nV at ss_hot_low and 6.68 nV at tt on the schematic, mirror 4.11 and 3.59 nV for both
+       devices (design/main_amp_budget.md, from ``risotron size``); the amp_noise bench after extraction.
+   * - N2
+     - A longer channel at the same width starves the mirror-side cascode at ss_hot_low (10 mV left at
+       20/10 um, 23 dB of gain lost).
+     - high
+     - The tool holds the mirror's Vsg at or below 1.25 V at ss_hot_low, which gives W/L of 6.2.
+     - Loop bench prints d2_c2: 0.42, 0.13 and 0.74 V at tt, ss_hot_low and ff_cold_high on the schematic;
+       the tool's Vsg against the operating point within 0.2%.
+   * - N3
+     - The kit's gate-referred flicker grows with the overdrive, so I/L^2 at a fixed width misjudges a long
+       mirror by 1.6 times.
+     - high
+     - K is fitted over the effective overdrive 2 Id/gm at eleven lengths and used only inside the fitted
+       range.
+     - tests/test_fit.py (a Vov 1% past either end of the fit is refused); the mirror's noise against
+       .noise within 5.4% at both corners and both bias currents.
+   * - N4
+     - About 10 um of length cannot meet the mirror's line of 4.0 nV.
+     - medium
+     - The tool searches lengths from 8 um to 30 um for the least gate area on the line and chose 18 um,
+       4,030 um2 for both devices. The phase margin with it is 68 to 70 degrees on the schematic, and the
+       quarter-CS fault falls to 43 to 46 degrees.
+     - Loop bench at three corners; fault comp_cap_quarter.
+   * - N5
+     - The recovery row sets a floor under the offset loop's crossover that "well below 1 kHz" misses.
+     - medium
+     - Not built yet: the crossover and the nulling tail are sized with the auxiliary path and the bias cell.
+       main_amp keeps a one-finger nulling tail (2.5 uA).
+     - Comes with aux_amp and the startup bench (signoff/pending).
+   * - 17
+     - With the long mirror the follower's unity-gain frequency falls from 6.9 to 3.3 MHz at tt, because
+       above the mirror's pole (0.94 MHz) only one side's current reaches N1.
+     - low
+     - None needed for the gain row: the preamplifier's loop crosses near GBW / 101, about 67 kHz, far below
+       the mirror's pole. risotron.miller now carries the mirror's pole and zero.
+     - tests/test_loop_hand.py (3.79 MHz and 74.7 degrees by hand against 3.29 MHz and 68.6 degrees); the
+       ac bench comes with the preamp top cell.
+   * - 18
+     - Eq. 10 of the lead paper puts the output pole at three times GBW, which for this output stage would
+       take about 100 uA and most of the supply row's margin.
+     - medium
+     - The output pole is left at GBW and cancelled by RZ's zero; the tool sizes the second stage with
+       Eq. 10's output term at that ratio and widens M6 to 100 um, which gives 30 uA.
+     - Loop bench at three corners; M6's current and gm against the operating point within 2.4%.
+   * - 19
+     - The kit's PSP model puts about a third of a long device's white drain noise in its correlated
+       gate-noise generator (igig), and its channel's gamma is not 2/3, so Eq. 2 as printed reads the mirror
+       low.
+     - medium
+     - The tool fits gamma from every generator but flicker of the characterised device and passes it to
+       Eq. 2 (about 1.0 for the hv PMOS, 0.78 for the hv NMOS).
+     - The mirror and nulling pair's noise against .noise within 5.4%.
+   * - 20
+     - The tool's own flicker fit does not hold at 2 um (7% high) or in weak inversion, where 2 Id/gm stops
+       following the bias.
+     - low
+     - The fit leaves out lengths under 4 um and overdrives under 0.15 V, and any device outside it is not
+       predicted.
+     - tests/test_fit.py; the fit's worst residual (3.5%) must stay under 5% or the tool stops.

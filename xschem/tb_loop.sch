@@ -89,5 +89,10 @@ meas ac ugf when loop_db=0
 meas ac phase_ugf find loop_deg when loop_db=0
 let pm = 180 + phase_ugf
 print pm
+* cascode headroom on the mirror side, and the pair's collector-emitter voltages
+let d2_c2 = op1.v(xdut.d2) - op1.v(xdut.c2)
+let vce_q1 = op1.v(xdut.c1) - op1.v(xdut.e)
+let vce_q2 = op1.v(xdut.c2) - op1.v(xdut.e)
+print d2_c2 vce_q1 vce_q2
 .endc
 "}
