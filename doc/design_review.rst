@@ -172,9 +172,9 @@ or run that covers it. A row whose part is not built yet says so and names the p
        Eq. 10's output term at that ratio and widens M6 to 100 um, which gives 30 uA.
      - Loop bench at three corners; M6's current and gm against the operating point within 2.4%.
    * - 19
-     - The kit's PSP model puts about a third of a long device's white drain noise in its correlated
-       gate-noise generator (igig), and its channel's gamma is not 2/3, so Eq. 2 as printed reads the mirror
-       low.
+     - The kit's PSP model adds about a fifth to a long device's white drain noise power through its
+       correlated gate-noise generator (igig, 0.46 of the channel's thermal noise in amplitude), and its
+       channel's gamma is not 2/3, so Eq. 2 as printed reads the mirror low.
      - medium
      - The tool fits gamma from every generator but flicker of the characterised device and passes it to
        Eq. 2 (about 1.0 for the hv PMOS, 0.78 for the hv NMOS).

@@ -181,7 +181,7 @@ def parse_mos(kind, lengths, log):
             raise spice.SimulationError(f"hv {kind}, L = {lengths[i]} um: no flicker or idid generator in the log")
 
         # The white part is every generator but flicker. PSP's correlated gate-noise network (igig)
-        # reaches the drain at low frequency with about half the channel's own thermal noise.
+        # reaches the drain at low frequency with about half the channel's thermal noise in amplitude.
         white = sum(value ** 2 for name, value in generators.items() if name != "flicker")
 
         # the noise is referred to the gate, so the drain current noise is that times gm

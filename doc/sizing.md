@@ -31,11 +31,11 @@ left out of the fit. Weak inversion (2 Id/gm below 0.15 V) is left out as well, 
 overdrive stops following the bias. A device whose operating point falls outside the fitted range is never
 predicted: the tool skips it while searching and stops if the design needs it.
 
-The white noise of a PSP device is not only the channel's thermal generator (idid). The correlated
-gate-noise network (igig) reaches the drain at low frequency with about half as much again, so the tool
-counts every generator but flicker. The gamma that results is about 1.0 for the hv PMOS and 0.78 for the
-hv NMOS. Eq. 2 of the second reference is coded with its gamma of 2/3 left open, and the tool passes the
-kit's.
+The white noise of a PSP device is not only the channel's thermal generator (idid). The correlated gate-noise
+network (igig) reaches the drain at low frequency with about 0.46 of the channel's noise in amplitude, a fifth
+more power, so the tool counts every generator but flicker. The gamma that results is about 1.0 for the hv
+PMOS and 0.78 for the hv NMOS. Eq. 2 of the second reference is coded with its gamma of 2/3 left open, and the
+tool passes the kit's.
 
 ## Relations
 
