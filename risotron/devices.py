@@ -90,19 +90,25 @@ class MosTable:
 
 
 class NpnTable:
-    """Input noise of one npn13G2 (Nx = 1) at several collector currents, at one corner."""
+    """Input noise and gm of one npn13G2 (Nx = 1) at several collector currents, at one corner."""
 
     def __init__(self, corner, points, celsius):
         self.corner, self.celsius = corner, celsius
-        pairs = [(ic, relations.noise_resistance(vin, ic, celsius)) for ic, vin, _ in points]
+        pairs = [(ic, relations.noise_resistance(vin, ic, celsius)) for ic, vin, _, _ in points]
         self._resistance = fit.Curve(pairs, f"npn13G2 noise resistance at {corner}")
-        self._vbe = fit.Curve([(ic, vbe) for ic, _, vbe in points], f"npn13G2 Vbe at {corner}")
+        self._vbe = fit.Curve([(ic, vbe) for ic, _, vbe, _ in points], f"npn13G2 Vbe at {corner}")
+        ideal = [(ic, gm * relations.thermal_voltage(celsius) / ic) for ic, _, _, gm in points]
+        self._gm_share = fit.Curve(ideal, f"npn13G2 gm against Ic/VT at {corner}")
 
     def noise_resistance(self, collector_current):
         return self._resistance(collector_current)
 
     def vbe(self, collector_current):
         return self._vbe(collector_current)
+
+    def gm(self, collector_current):
+        """The kit device's gm, a few percent under Ic/VT."""
+        return self._gm_share(collector_current) * collector_current / relations.thermal_voltage(self.celsius)
 
 
 def _number(text, name):
@@ -204,7 +210,7 @@ def npn_deck(currents):
     lines += [".control", "alterparam npn13g2 selft=0", "reset"]
     for i in range(len(currents)):
         lines += [f"alter vin{i} acmag=1", "op", f"echo @@ {i} 0",
-                  f"let ic = -i(vm{i})", f"let vbe = v(b{i})", "print ic vbe",
+                  f"let ic = -i(vm{i})", f"let vbe = v(b{i})", f"let gm = @q.xq{i}.qnpn13g2[gm]", "print ic vbe gm",
                   f"noise v(out{i}) vin{i} lin 1 {FREQUENCY:g} {FREQUENCY:g} 1", "print all", "destroy all",
                   f"alter vin{i} acmag=0"]
     lines += [".endc", ".end"]
@@ -215,8 +221,8 @@ def parse_npn(currents, log):
     blocks = _blocks(log, [(i, 0) for i in range(len(currents))])
     points = []
     for (i, _), block in sorted(blocks.items()):
-        values = _scalars(block, ("ic", "vbe"))
-        points.append((values["ic"], noise.parse(block).total ** 2, values["vbe"]))
+        values = _scalars(block, ("ic", "vbe", "gm"))
+        points.append((values["ic"], noise.parse(block).total ** 2, values["vbe"], values["gm"]))
     return points
 
 

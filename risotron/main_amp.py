@@ -45,9 +45,9 @@ OUTPUT_POLE_RATIO = 1.0
 R_IN, R_F = 500.0, 50e3
 LOAD = 10e-12
 GAIN_FREQUENCY = 20e3
-# Share of the gain row's lower margin left to the one-pole droop at 20 kHz. The rppd ratio of an
-# interleaved array and the finite DC gain take under 0.1 dB of the rest.
-DROOP_SHARE = 0.75
+# Share of the gain row's lower margin left to the one-pole droop at 20 kHz. The closed loop loses about
+# 0.05 dB more than one pole at ss_hot_low, and the rppd ratio of the feedback array takes some of the rest.
+DROOP_SHARE = 0.6
 ZERO_RES_WIDTH = 1.0
 RPPD_END = 35e-6          # rppd head resistance, Ohm m, divided by the width (kit model rzspec)
 MIM_EDGE = 40e-18         # cap_cmim edge capacitance, F/um (kit model CJSW)
@@ -128,8 +128,8 @@ def predict(design, corner, tables, scale=1.0):
     """Operating point and raw noise (V^2/Hz a device) of main_amp at a corner."""
     name, celsius = corner["name"], corner["temp"]
     flow = currents(design, corner, scale)
-    gm_side = flow["side"] / relations.thermal_voltage(celsius)
     npn = tables["npn", name]
+    gm_side = 2 * npn.gm(flow["collector"])
     pair = relations.pair_device_noise(flow["collector"], 2, npn.noise_resistance(flow["collector"]), celsius)
     mirror = tables["pmos", name].input_noise(*design.mirror, flow["mirror"], gm_side)
     null = tables["nmos", name].input_noise(*design.null_pair, flow["null"] / 2, gm_side)
@@ -181,7 +181,7 @@ def size(spec, tables):
         raise ConfirmError(f"no tail of {TAIL_FINGERS.start} to {TAIL_FINGERS.stop - 1} fingers meets the pair's "
                            f"line of {LINES['pair'] * 1e9:.1f} nV")
     flow = currents(replace(probe, tail=tail), slow)
-    gm_side = flow["side"] / relations.thermal_voltage(celsius)
+    gm_side = 2 * tables["npn", slow["name"]].gm(flow["collector"])
 
     # Mirror: least W L that meets its line within the Vsg headroom
     pmos, nmos = tables["pmos", slow["name"]], tables["nmos", slow["name"]]
@@ -228,11 +228,11 @@ def size(spec, tables):
     gbw = relations.gbw_for_droop(GAIN_FREQUENCY, 1 + R_F / R_IN, droop)
     notes["gbw"] = gbw
 
-    # CS: the lowest gm1 over the largest capacitance of all corners must still reach GBW
+    # CS: the lowest gm1 over the largest capacitance of the characterised corners must still reach GBW
     worst = None
-    for corner in spec.corners.values():
-        side_current = currents(replace(probe, tail=tail), corner)["side"]
-        gm1 = side_current / relations.thermal_voltage(corner["temp"])
+    for corner in (typical, slow):
+        collector = currents(replace(probe, tail=tail), corner)["collector"]
+        gm1 = 2 * tables["npn", corner["name"]].gm(collector)
         factor = kit.mim_area_capacitance(corner) / kit.mim_area_capacitance(typical)
         if worst is None or gm1 / factor < worst:
             worst = gm1 / factor
@@ -262,11 +262,16 @@ def size(spec, tables):
     notes["stage2_vov"] = point["vov"]
     notes["eq10"] = relations.eq10_current(gbw, point["vov"], cs, LOAD)
 
-    # RZ puts the zero on the output pole at the typical corner
-    rz = relations.nulling_resistor(point["gm"], cs, LOAD)
-    sheet = kit.rppd_sheet(typical)
+    # RZ puts the zero on the output pole where that pole is lowest: least gm6 (slow corner), lowest
+    # rppd sheet and least MIM capacitance of every corner. Placed at tt instead, the zero's lead is gone
+    # with best-case rppd at 85 C and the margin falls to 54 degrees.
+    slow_point = tables["pmos", slow["name"]].operating_point(stage2_width, STAGE2_LENGTH, load * UNIT)
+    least_cs = cs * min(kit.mim_area_capacitance(corner) for corner in spec.corners.values()) \
+        / kit.mim_area_capacitance(typical)
+    rz = relations.nulling_resistor(slow_point["gm"], least_cs, LOAD)
+    sheet = min(kit.rppd_sheet(corner) for corner in spec.corners.values())
     heads = 2 * RPPD_END / (ZERO_RES_WIDTH * 1e-6)
-    zero_length = round((rz - heads) / sheet * ZERO_RES_WIDTH * 2) / 2
+    zero_length = math.ceil((rz - heads) / sheet * ZERO_RES_WIDTH * 2) / 2
     notes["rz"] = rz
 
     return Design(tail, mirror, null_pair, load, stage2_width, cap_side, zero_length, notes)

@@ -49,6 +49,22 @@ def test_hand_estimate_matches_the_bench(bench):
     assert margin == pytest.approx(bench["pm"], abs=12)
 
 
+@pytest.mark.xfail(reason="listed miss: the hand estimate reads the margin about 6.5 degrees high at every corner, "
+                          "the missing lag is not found yet (signoff/pending, risotron:prediction)", strict=False)
+def test_hand_margin_within_five_degrees(bench):
+    table = sizes.load(ROOT / "design/sizes.toml")
+
+    def um(group, key):
+        return sizes.number(table, "main_amp", group, key)
+
+    cs = 2 * 1.5e-15 * um("comp_cap", "w") * um("comp_cap", "l")
+    rz = 260 * um("zero_res", "l") / um("zero_res", "w")
+    mirror = bench["gm_mp2"] / (2 * math.pi * (bench["cgg_mp1"] + bench["cgg_mp2"]))
+    _, margin = miller.loop(bench["gm_q1a"] + bench["gm_q1b"], bench["gm_m6"], cs, 10e-12, 2 * bench["cgg_m6"], rz,
+                            mirror)
+    assert margin == pytest.approx(bench["pm"], abs=5)
+
+
 def test_estimate_sees_a_quarter_capacitor():
     full = miller.loop(0.75e-3, 0.38e-3, 15e-12, 10e-12, 0.15e-12, 4.2e3)
     quarter = miller.loop(0.75e-3, 0.38e-3, 15e-12 / 4, 10e-12, 0.15e-12, 4.2e3)

@@ -1,5 +1,6 @@
 """risotron size: the committed sizes are its output, a miss stops it, and its choices hold in any order."""
 
+import math
 from dataclasses import replace
 from pathlib import Path
 
@@ -52,8 +53,14 @@ def test_a_bench_without_its_bias_parameter_is_refused(monkeypatch):
 # Fake device tables: the choices depend only on the numbers these return
 
 class Npn:
+    def __init__(self, celsius):
+        self.celsius = celsius
+
     def noise_resistance(self, current):
         return 200.0
+
+    def gm(self, current):
+        return 0.96 * current / main_amp.relations.thermal_voltage(self.celsius)
 
 
 class Mos:
@@ -69,7 +76,8 @@ class Mos:
 
 def fake_tables(table, mirror, null_pair):
     slow, typical = table.slow["name"], table.typical["name"]
-    return {("npn", slow): Npn(), ("pmos", slow): mirror, ("nmos", slow): null_pair, ("pmos", typical): Mos(lambda w, l: 0)}
+    return {("npn", slow): Npn(table.slow["temp"]), ("npn", typical): Npn(table.typical["temp"]), ("pmos", slow): mirror,
+            ("nmos", slow): null_pair, ("pmos", typical): Mos(lambda w, l: 0)}
 
 
 # Noise power falling with W L^2 favours the longest length, with W^2 L the shortest. Each pair of
@@ -103,10 +111,18 @@ def test_compensation_takes_the_worst_corner_in_either_order():
     tables = fake_tables(table, Mos(LONG[0]), Mos(LONG[1]))
     forward = main_amp.size(table, tables)
     backward = main_amp.size(replace(table, corners=dict(reversed(list(table.corners.items())))), tables)
-    assert forward.cap_side == backward.cap_side
-    # the worst is the slow corner: 10% more capacitance per um2 than typical
-    slow_side = forward.notes["cs"]
-    assert slow_side == pytest.approx(min(
-        main_amp.currents(forward, corner)["side"] / main_amp.relations.thermal_voltage(corner["temp"])
-        / (main_amp.kit.mim_area_capacitance(corner) / main_amp.kit.mim_area_capacitance(table.typical))
-        for corner in table.corners.values()) / (2 * 3.141592653589793 * forward.notes["gbw"]), rel=1e-9)
+    assert (forward.cap_side, forward.zero_length) == (backward.cap_side, backward.zero_length)
+
+    # CS: the least gm1 over MIM capacitance, here the slow corner with 10% more capacitance per um2
+    kit, typical = main_amp.kit, table.typical
+    worst = min(2 * tables["npn", corner["name"]].gm(main_amp.currents(forward, corner)["collector"])
+                / (kit.mim_area_capacitance(corner) / kit.mim_area_capacitance(typical))
+                for corner in (table.typical, table.slow))
+    assert forward.notes["cs"] == pytest.approx(worst / (2 * math.pi * forward.notes["gbw"]), rel=1e-9)
+
+    # RZ: the fake gm6 is 10 times the current, with the least MIM and the lowest rppd sheet (ff_cold_high)
+    gm6 = 10 * forward.load * main_amp.UNIT
+    least = forward.notes["cs"] * 0.9
+    assert forward.notes["rz"] == pytest.approx((1 + 10e-12 / least) / gm6)
+    heads = 2 * main_amp.RPPD_END / 1e-6
+    assert forward.zero_length == math.ceil((forward.notes["rz"] - heads) / 234.0 * 2) / 2

@@ -7,9 +7,9 @@ Raw main path at 1 kHz, referred to the input, as predicted by risotron and as s
 | Group | Line | Predicted, ss_hot_low | Simulated, ss_hot_low | Predicted, tt | Simulated, tt |
 |---|---|---|---|---|---|
 | npn pair, four devices | 5.9 nV | 5.75 nV | 5.94 nV | 5.18 nV | 5.26 nV |
-| mirror, both devices | 4.0 nV | 3.89 nV | 4.11 nV | 3.43 nV | 3.59 nV |
-| nulling pair, both devices | 2.0 nV | 1.99 nV | 1.96 nV | 1.98 nV | 2.02 nV |
-| total, with the rest | 8 nV | 7.22 nV | 7.48 nV | 6.52 nV | 6.68 nV |
+| mirror, both devices | 4.0 nV | 4.00 nV | 4.06 nV | 3.51 nV | 3.57 nV |
+| nulling pair, both devices | 2.0 nV | 1.81 nV | 1.67 nV | 1.78 nV | 1.77 nV |
+| total, with the rest | 8 nV | 7.23 nV | 7.39 nV | 6.50 nV | 6.59 nV |
 
 The prediction leaves out the devices outside the three groups (cascodes, tail, bias and second stage), which the simulated total holds.
 
@@ -19,88 +19,88 @@ Every row must agree within 10%. Bias x0.5 is the half-current alternative: the 
 
 | Corner | Bias | Figure | Predicted | Simulated | Error |
 |---|---|---|---|---|---|
-| tt | x1 | supply current (A) | 8.5e-05 | 8.544e-05 | -0.5% |
-| tt | x1 | collector current of Q1A (A) | 9.375e-06 | 9.347e-06 | +0.3% |
-| tt | x1 | collector current of Q2A (A) | 9.375e-06 | 9.359e-06 | +0.2% |
-| tt | x1 | gm of one side (S) | 0.0007249 | 0.0007037 | +3.0% |
-| tt | x1 | mirror current, MP1 (A) | 2e-05 | 1.992e-05 | +0.4% |
-| tt | x1 | mirror current, MP2 (A) | 2e-05 | 1.994e-05 | +0.3% |
-| tt | x1 | mirror Vsg (V) | 1.15 | 1.151 | -0.0% |
-| tt | x1 | second-stage current, M6 (A) | 3e-05 | 3.049e-05 | -1.6% |
-| tt | x1 | second-stage gm, M6 (S) | 0.0004385 | 0.0004447 | -1.4% |
+| tt | x1 | supply current (A) | 9e-05 | 9.049e-05 | -0.5% |
+| tt | x1 | collector current of Q1A (A) | 9.375e-06 | 9.348e-06 | +0.3% |
+| tt | x1 | collector current of Q2A (A) | 9.375e-06 | 9.358e-06 | +0.2% |
+| tt | x1 | gm of one side (S) | 0.0007058 | 0.0007038 | +0.3% |
+| tt | x1 | mirror current, MP1 (A) | 2e-05 | 1.991e-05 | +0.4% |
+| tt | x1 | mirror current, MP2 (A) | 2e-05 | 1.993e-05 | +0.3% |
+| tt | x1 | mirror Vsg (V) | 1.126 | 1.125 | +0.0% |
+| tt | x1 | second-stage current, M6 (A) | 3.5e-05 | 3.555e-05 | -1.5% |
+| tt | x1 | second-stage gm, M6 (S) | 0.0004878 | 0.0004944 | -1.3% |
 | tt | x1 | noise of xdut.xq1a (V/rtHz) | 2.59e-09 | 2.629e-09 | -1.5% |
 | tt | x1 | noise of xdut.xq1b (V/rtHz) | 2.59e-09 | 2.629e-09 | -1.5% |
 | tt | x1 | noise of xdut.xq2a (V/rtHz) | 2.59e-09 | 2.627e-09 | -1.4% |
 | tt | x1 | noise of xdut.xq2b (V/rtHz) | 2.59e-09 | 2.627e-09 | -1.4% |
-| tt | x1 | noise of xdut.xmp1 (V/rtHz) | 2.428e-09 | 2.539e-09 | -4.4% |
-| tt | x1 | noise of xdut.xmp2 (V/rtHz) | 2.428e-09 | 2.537e-09 | -4.3% |
-| tt | x1 | noise of xdut.xmn1 (V/rtHz) | 1.399e-09 | 1.43e-09 | -2.1% |
-| tt | x1 | noise of xdut.xmn2 (V/rtHz) | 1.399e-09 | 1.43e-09 | -2.1% |
-| tt | x1 | raw noise, total (V/rtHz) | 6.522e-09 | 6.678e-09 | -2.3% |
-| ss_hot_low | x1 | supply current (A) | 9.37e-05 | 9.358e-05 | +0.1% |
+| tt | x1 | noise of xdut.xmp1 (V/rtHz) | 2.48e-09 | 2.524e-09 | -1.8% |
+| tt | x1 | noise of xdut.xmp2 (V/rtHz) | 2.48e-09 | 2.522e-09 | -1.7% |
+| tt | x1 | noise of xdut.xmn1 (V/rtHz) | 1.259e-09 | 1.249e-09 | +0.8% |
+| tt | x1 | noise of xdut.xmn2 (V/rtHz) | 1.259e-09 | 1.249e-09 | +0.8% |
+| tt | x1 | raw noise, total (V/rtHz) | 6.504e-09 | 6.595e-09 | -1.4% |
+| ss_hot_low | x1 | supply current (A) | 9.87e-05 | 9.849e-05 | +0.2% |
 | ss_hot_low | x1 | collector current of Q1A (A) | 1.131e-05 | 1.123e-05 | +0.7% |
 | ss_hot_low | x1 | collector current of Q2A (A) | 1.131e-05 | 1.125e-05 | +0.5% |
-| ss_hot_low | x1 | gm of one side (S) | 0.0007327 | 0.0007012 | +4.5% |
-| ss_hot_low | x1 | mirror current, MP1 (A) | 2.386e-05 | 2.357e-05 | +1.2% |
-| ss_hot_low | x1 | mirror current, MP2 (A) | 2.386e-05 | 2.361e-05 | +1.1% |
-| ss_hot_low | x1 | mirror Vsg (V) | 1.248 | 1.246 | +0.2% |
-| ss_hot_low | x1 | second-stage current, M6 (A) | 3e-05 | 3.043e-05 | -1.4% |
-| ss_hot_low | x1 | second-stage gm, M6 (S) | 0.0003817 | 0.0003869 | -1.3% |
+| ss_hot_low | x1 | gm of one side (S) | 0.000706 | 0.0007013 | +0.7% |
+| ss_hot_low | x1 | mirror current, MP1 (A) | 2.386e-05 | 2.352e-05 | +1.5% |
+| ss_hot_low | x1 | mirror current, MP2 (A) | 2.386e-05 | 2.355e-05 | +1.3% |
+| ss_hot_low | x1 | mirror Vsg (V) | 1.218 | 1.214 | +0.3% |
+| ss_hot_low | x1 | second-stage current, M6 (A) | 3.5e-05 | 3.546e-05 | -1.3% |
+| ss_hot_low | x1 | second-stage gm, M6 (S) | 0.0004258 | 0.0004311 | -1.2% |
 | ss_hot_low | x1 | noise of xdut.xq1a (V/rtHz) | 2.875e-09 | 2.97e-09 | -3.2% |
 | ss_hot_low | x1 | noise of xdut.xq1b (V/rtHz) | 2.875e-09 | 2.97e-09 | -3.2% |
 | ss_hot_low | x1 | noise of xdut.xq2a (V/rtHz) | 2.875e-09 | 2.968e-09 | -3.1% |
 | ss_hot_low | x1 | noise of xdut.xq2b (V/rtHz) | 2.875e-09 | 2.968e-09 | -3.1% |
-| ss_hot_low | x1 | noise of xdut.xmp1 (V/rtHz) | 2.748e-09 | 2.906e-09 | -5.4% |
-| ss_hot_low | x1 | noise of xdut.xmp2 (V/rtHz) | 2.748e-09 | 2.902e-09 | -5.3% |
-| ss_hot_low | x1 | noise of xdut.xmn1 (V/rtHz) | 1.409e-09 | 1.385e-09 | +1.7% |
-| ss_hot_low | x1 | noise of xdut.xmn2 (V/rtHz) | 1.409e-09 | 1.384e-09 | +1.8% |
-| ss_hot_low | x1 | raw noise, total (V/rtHz) | 7.221e-09 | 7.481e-09 | -3.5% |
-| tt | x0.5 | supply current (A) | 4.25e-05 | 4.293e-05 | -1.0% |
+| ss_hot_low | x1 | noise of xdut.xmp1 (V/rtHz) | 2.827e-09 | 2.876e-09 | -1.7% |
+| ss_hot_low | x1 | noise of xdut.xmp2 (V/rtHz) | 2.827e-09 | 2.872e-09 | -1.6% |
+| ss_hot_low | x1 | noise of xdut.xmn1 (V/rtHz) | 1.28e-09 | 1.178e-09 | +8.7% |
+| ss_hot_low | x1 | noise of xdut.xmn2 (V/rtHz) | 1.28e-09 | 1.177e-09 | +8.8% |
+| ss_hot_low | x1 | raw noise, total (V/rtHz) | 7.234e-09 | 7.387e-09 | -2.1% |
+| tt | x0.5 | supply current (A) | 4.5e-05 | 4.547e-05 | -1.0% |
 | tt | x0.5 | collector current of Q1A (A) | 4.688e-06 | 4.688e-06 | -0.0% |
-| tt | x0.5 | collector current of Q2A (A) | 4.688e-06 | 4.693e-06 | -0.1% |
-| tt | x0.5 | gm of one side (S) | 0.0003625 | 0.0003536 | +2.5% |
-| tt | x0.5 | mirror current, MP1 (A) | 1e-05 | 9.994e-06 | +0.1% |
+| tt | x0.5 | collector current of Q2A (A) | 4.688e-06 | 4.692e-06 | -0.1% |
+| tt | x0.5 | gm of one side (S) | 0.0003536 | 0.0003536 | -0.0% |
+| tt | x0.5 | mirror current, MP1 (A) | 1e-05 | 9.993e-06 | +0.1% |
 | tt | x0.5 | mirror current, MP2 (A) | 1e-05 | 1e-05 | -0.0% |
-| tt | x0.5 | mirror Vsg (V) | 1.001 | 1.002 | -0.1% |
-| tt | x0.5 | second-stage current, M6 (A) | 1.5e-05 | 1.536e-05 | -2.4% |
-| tt | x0.5 | second-stage gm, M6 (S) | 0.0002638 | 0.0002703 | -2.4% |
+| tt | x0.5 | mirror Vsg (V) | 0.9838 | 0.9838 | -0.0% |
+| tt | x0.5 | second-stage current, M6 (A) | 1.75e-05 | 1.79e-05 | -2.2% |
+| tt | x0.5 | second-stage gm, M6 (S) | 0.0002965 | 0.0003031 | -2.2% |
 | tt | x0.5 | noise of xdut.xq1a (V/rtHz) | 3.563e-09 | 3.601e-09 | -1.0% |
 | tt | x0.5 | noise of xdut.xq1b (V/rtHz) | 3.563e-09 | 3.601e-09 | -1.0% |
 | tt | x0.5 | noise of xdut.xq2a (V/rtHz) | 3.563e-09 | 3.6e-09 | -1.0% |
 | tt | x0.5 | noise of xdut.xq2b (V/rtHz) | 3.563e-09 | 3.6e-09 | -1.0% |
-| tt | x0.5 | noise of xdut.xmp1 (V/rtHz) | 3.378e-09 | 3.515e-09 | -3.9% |
-| tt | x0.5 | noise of xdut.xmp2 (V/rtHz) | 3.378e-09 | 3.512e-09 | -3.8% |
-| tt | x0.5 | noise of xdut.xmn1 (V/rtHz) | 1.859e-09 | 1.894e-09 | -1.8% |
-| tt | x0.5 | noise of xdut.xmn2 (V/rtHz) | 1.859e-09 | 1.894e-09 | -1.8% |
-| tt | x0.5 | raw noise, total (V/rtHz) | 8.974e-09 | 9.15e-09 | -1.9% |
-| ss_hot_low | x0.5 | supply current (A) | 4.685e-05 | 4.709e-05 | -0.5% |
+| tt | x0.5 | noise of xdut.xmp1 (V/rtHz) | 3.473e-09 | 3.523e-09 | -1.4% |
+| tt | x0.5 | noise of xdut.xmp2 (V/rtHz) | 3.473e-09 | 3.52e-09 | -1.3% |
+| tt | x0.5 | noise of xdut.xmn1 (V/rtHz) | 1.679e-09 | 1.664e-09 | +0.9% |
+| tt | x0.5 | noise of xdut.xmn2 (V/rtHz) | 1.679e-09 | 1.664e-09 | +0.9% |
+| tt | x0.5 | raw noise, total (V/rtHz) | 8.975e-09 | 9.066e-09 | -1.0% |
+| ss_hot_low | x0.5 | supply current (A) | 4.935e-05 | 4.961e-05 | -0.5% |
 | ss_hot_low | x0.5 | collector current of Q1A (A) | 5.654e-06 | 5.626e-06 | +0.5% |
 | ss_hot_low | x0.5 | collector current of Q2A (A) | 5.654e-06 | 5.632e-06 | +0.4% |
-| ss_hot_low | x0.5 | gm of one side (S) | 0.0003664 | 0.000352 | +4.1% |
+| ss_hot_low | x0.5 | gm of one side (S) | 0.0003538 | 0.0003521 | +0.5% |
 | ss_hot_low | x0.5 | mirror current, MP1 (A) | 1.193e-05 | 1.186e-05 | +0.6% |
-| ss_hot_low | x0.5 | mirror current, MP2 (A) | 1.193e-05 | 1.188e-05 | +0.5% |
-| ss_hot_low | x0.5 | mirror Vsg (V) | 1.063 | 1.062 | +0.1% |
-| ss_hot_low | x0.5 | second-stage current, M6 (A) | 1.5e-05 | 1.532e-05 | -2.1% |
-| ss_hot_low | x0.5 | second-stage gm, M6 (S) | 0.000227 | 0.000232 | -2.2% |
+| ss_hot_low | x0.5 | mirror current, MP2 (A) | 1.193e-05 | 1.187e-05 | +0.5% |
+| ss_hot_low | x0.5 | mirror Vsg (V) | 1.041 | 1.04 | +0.1% |
+| ss_hot_low | x0.5 | second-stage current, M6 (A) | 1.75e-05 | 1.785e-05 | -1.9% |
+| ss_hot_low | x0.5 | second-stage gm, M6 (S) | 0.0002556 | 0.0002609 | -2.0% |
 | ss_hot_low | x0.5 | noise of xdut.xq1a (V/rtHz) | 3.934e-09 | 3.996e-09 | -1.6% |
 | ss_hot_low | x0.5 | noise of xdut.xq1b (V/rtHz) | 3.934e-09 | 3.996e-09 | -1.6% |
 | ss_hot_low | x0.5 | noise of xdut.xq2a (V/rtHz) | 3.934e-09 | 3.994e-09 | -1.5% |
 | ss_hot_low | x0.5 | noise of xdut.xq2b (V/rtHz) | 3.934e-09 | 3.994e-09 | -1.5% |
-| ss_hot_low | x0.5 | noise of xdut.xmp1 (V/rtHz) | 3.749e-09 | 3.948e-09 | -5.1% |
-| ss_hot_low | x0.5 | noise of xdut.xmp2 (V/rtHz) | 3.749e-09 | 3.944e-09 | -5.0% |
-| ss_hot_low | x0.5 | noise of xdut.xmn1 (V/rtHz) | 1.881e-09 | 1.938e-09 | -2.9% |
-| ss_hot_low | x0.5 | noise of xdut.xmn2 (V/rtHz) | 1.881e-09 | 1.938e-09 | -2.9% |
-| ss_hot_low | x0.5 | raw noise, total (V/rtHz) | 9.853e-09 | 1.012e-08 | -2.7% |
+| ss_hot_low | x0.5 | noise of xdut.xmp1 (V/rtHz) | 3.88e-09 | 3.948e-09 | -1.7% |
+| ss_hot_low | x0.5 | noise of xdut.xmp2 (V/rtHz) | 3.88e-09 | 3.944e-09 | -1.6% |
+| ss_hot_low | x0.5 | noise of xdut.xmn1 (V/rtHz) | 1.715e-09 | 1.701e-09 | +0.8% |
+| ss_hot_low | x0.5 | noise of xdut.xmn2 (V/rtHz) | 1.715e-09 | 1.701e-09 | +0.8% |
+| ss_hot_low | x0.5 | raw noise, total (V/rtHz) | 9.894e-09 | 1.004e-08 | -1.4% |
 
 ## Second stage and compensation
 
 | Figure | Value |
 |---|---|
-| GBW that the gain row needs | 6.73 MHz |
-| CS | 15.76 pF, two MIMs of 72.5 um |
-| Second-stage current, Eq. 10's output term with its pole at GBW | 30.0 uA |
-| M6 effective overdrive 2 I/gm | 0.137 V |
-| RZ, zero on the output pole | 3.73 kOhm |
-| Eq. 10, whole amplifier at this GBW and overdrive | 538 uA |
-| Eq. 16, the uncompensated alternative (lambda from the typical run) | 0.5 uA |
-| Supply current at tt with the bench's two bias sources | 85.0 uA |
+| GBW that the gain row needs | 7.55 MHz |
+| CS | 13.52 pF, two MIMs of 67 um |
+| Second-stage current, Eq. 10's output term with its pole at GBW | 35.0 uA |
+| M6 effective overdrive 2 I/gm | 0.143 V |
+| RZ, zero on the output pole | 4.28 kOhm |
+| Eq. 10, whole amplifier at this GBW and overdrive | 573 uA |
+| Eq. 16, the uncompensated alternative (lambda from the typical run) | 0.6 uA |
+| Supply current at tt with the bench's two bias sources | 90.0 uA |
