@@ -3,8 +3,8 @@ Design review
 
 Rows 1 to 10 are the findings of the design review held on the plan before design work, rows 11 to 13 the
 cases of a second review of the plan, and rows 14 to 16 faults found while building main_amp. Rows N1 to N5
-are the findings of the review of the revised noise budget, and rows 17 to 20 faults found while the tool
-sized main_amp. Each row gives the failing case, its severity, the fix or the reason for none, and the test
+are the findings of the review of the revised noise budget, rows 17 to 20 faults found while the tool
+sized main_amp, and rows 21 to 24 those of the review of the resized main_amp. Each row gives the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. A row whose part is not built yet says so and names the part that brings it.
 
 .. list-table::
@@ -34,8 +34,9 @@ or run that covers it. A row whose part is not built yet says so and names the p
      - With the probe in the preamplifier loop (feedback 1/101) a quarter CS cannot fail the phase margin.
      - high
      - The phase-margin row is measured on main_amp in unity-gain feedback with the preamplifier's load.
-     - Fault comp_cap_quarter fails spec:phase_margin after extraction with 42.6 to 44.9 degrees against
-       84.0 to 85.6 clean (signoff run, commit 10c3e2d; doc/main_amp.md).
+     - Fault comp_cap_quarter fails spec:phase_margin after extraction, 43.6 degrees at ss_hot_low_bcs
+       against 72.3 clean (signoff run, commit 81c2e4e). With the resized main_amp it fails at the two hot
+       crossings only, see row 21.
    * - 4
      - Static .noise counts the 1/f noise of chopped devices at 1 kHz.
      - high
@@ -124,17 +125,19 @@ or run that covers it. A row whose part is not built yet says so and names the p
      - The first mirror (20/2 um, 20 uA) gives about 16 nV a device at 1 kHz, 94% of the main path's noise
        power, so the total stays near 14.5 nV at ss_hot_low even with the negative-R cell.
      - high
-     - The mirror gets a long channel, sized by the tool from the kit's flicker: 112 um by 18 um in four
+     - The mirror gets a long channel, sized by the tool from the kit's flicker: 124 um by 18 um in four
        fingers.
-     - Raw noise 7.48 nV at ss_hot_low and 6.68 nV at tt on the schematic, mirror 4.11 and 3.59 nV for both
-       devices (design/main_amp_budget.md, from ``risotron size``); the amp_noise bench after extraction.
+     - Raw noise 7.39 nV at ss_hot_low and 6.59 nV at tt on the schematic, mirror 4.06 and 3.57 nV for both
+       devices (design/main_amp_budget.md, from ``risotron size``); 7.39 and 6.60 nV after extraction
+       (``signoff sim signoff/preamp.toml amp_noise``, commit 81c2e4e).
    * - N2
      - A longer channel at the same width starves the mirror-side cascode at ss_hot_low (10 mV left at
        20/10 um, 23 dB of gain lost).
      - high
-     - The tool holds the mirror's Vsg at or below 1.25 V at ss_hot_low, which gives W/L of 6.2.
-     - Loop bench prints d2_c2: 0.42, 0.13 and 0.74 V at tt, ss_hot_low and ff_cold_high on the schematic;
-       the tool's Vsg against the operating point within 0.2%.
+     - The tool holds the mirror's Vsg at or below 1.25 V at ss_hot_low; the noise line then asks for more,
+       W/L of 6.9 and 1.21 V.
+     - Loop bench prints d2_c2, after extraction 0.45, 0.16 and 0.76 V at tt, ss_hot_low and ff_cold_high
+       and at least 0.14 V at the crossings; the tool's Vsg against the operating point within 0.3%.
    * - N3
      - The kit's gate-referred flicker grows with the overdrive, so I/L^2 at a fixed width misjudges a long
        mirror by 1.6 times.
@@ -142,13 +145,13 @@ or run that covers it. A row whose part is not built yet says so and names the p
      - K is fitted over the effective overdrive 2 Id/gm at eleven lengths and used only inside the fitted
        range.
      - tests/test_fit.py (a Vov 1% past either end of the fit is refused); the mirror's noise against
-       .noise within 5.4% at both corners and both bias currents.
+       .noise within 3.2% at both corners and both bias currents.
    * - N4
      - About 10 um of length cannot meet the mirror's line of 4.0 nV.
      - medium
      - The tool searches lengths from 8 um to 30 um for the least gate area on the line and chose 18 um,
-       4,030 um2 for both devices. The phase margin with it is 68 to 70 degrees on the schematic, and the
-       quarter-CS fault falls to 43 to 46 degrees.
+       4,464 um2 for both devices. The phase margin with it is 72.3 degrees or more at every corner after
+       extraction.
      - Loop bench at three corners; fault comp_cap_quarter.
    * - N5
      - The recovery row sets a floor under the offset loop's crossover that "well below 1 kHz" misses.
@@ -157,20 +160,22 @@ or run that covers it. A row whose part is not built yet says so and names the p
        main_amp keeps a one-finger nulling tail (2.5 uA).
      - Comes with aux_amp and the startup bench (signoff/pending).
    * - 17
-     - With the long mirror the follower's unity-gain frequency falls from 6.9 to 3.3 MHz at tt, because
-       above the mirror's pole (0.94 MHz) only one side's current reaches N1.
+     - With the long mirror the follower's unity-gain frequency falls well under GBW (4.4 MHz against
+       7.6 MHz at tt), because above the mirror's pole (0.9 MHz) only one side's current reaches N1.
      - low
      - None needed for the gain row: the preamplifier's loop crosses near GBW / 101, about 67 kHz, far below
        the mirror's pole. risotron.miller now carries the mirror's pole and zero.
-     - tests/test_loop_hand.py (3.79 MHz and 74.7 degrees by hand against 3.29 MHz and 68.6 degrees); the
-       ac bench comes with the preamp top cell.
+     - tests/test_loop_hand.py (5.55 MHz and 93.8 degrees by hand against 4.40 MHz and 87.9 degrees); the
+       review of rows 21 to 24 ran the closed preamplifier loop on the sizes before row 21 (85 degrees or
+       more, crossing at up to 139 kHz with R from 500 to 1,000 Ohm); the ac bench comes with the preamp top
+       cell.
    * - 18
      - Eq. 10 of the lead paper puts the output pole at three times GBW, which for this output stage would
        take about 100 uA and most of the supply row's margin.
      - medium
      - The output pole is left at GBW and cancelled by RZ's zero; the tool sizes the second stage with
-       Eq. 10's output term at that ratio and widens M6 to 100 um, which gives 30 uA.
-     - Loop bench at three corners; M6's current and gm against the operating point within 2.4%.
+       Eq. 10's output term at that ratio and widens M6 to 100 um, which gives 35 uA.
+     - Loop bench at seven corners; M6's current and gm against the operating point within 2.5%.
    * - 19
      - The kit's PSP model adds about a fifth to a long device's white drain noise power through its
        correlated gate-noise generator (igig, 0.46 of the channel's thermal noise in amplitude), and its
@@ -178,7 +183,7 @@ or run that covers it. A row whose part is not built yet says so and names the p
      - medium
      - The tool fits gamma from every generator but flicker of the characterised device and passes it to
        Eq. 2 (about 1.0 for the hv PMOS, 0.78 for the hv NMOS).
-     - The mirror and nulling pair's noise against .noise within 5.4%.
+     - The mirror and nulling pair's noise against .noise within 3.2%.
    * - 20
      - The tool's own flicker fit does not hold at 2 um (7% high) or in weak inversion, where 2 Id/gm stops
        following the bias.
@@ -186,3 +191,40 @@ or run that covers it. A row whose part is not built yet says so and names the p
      - The fit leaves out lengths under 4 um and overdrives under 0.15 V, and any device outside it is not
        predicted.
      - tests/test_fit.py; the fit's worst residual (3.5%) must stay under 5% or the tool stops.
+   * - 21
+     - RZ's zero placed on the output pole at tt loses its lead when rppd is best-case and M6 is hot and
+       slow, because it rests on the small difference RZ - 1/gm6. The follower's margin fell to 53.6 degrees
+       on the schematic and 54.0 after extraction at ss, 3.0 V, 85 C with bcs passives, a crossing that the
+       three locked corners never pair. Found while running the crossings and by the review.
+     - high
+     - RZ puts its zero on the output pole where that pole is lowest (least gm6, lowest rppd sheet and
+       least MIM of every corner), 18 um of rppd. signoff/preamp.toml adds four crossings as corners. The
+       quarter-CS fault now fails at the hot crossings (43.6 degrees) and not at the locked corners (just
+       over 55 degrees), which is where the design is weakest.
+     - Loop bench at seven corners: 72.3 to 102.9 degrees after extraction (signoff run, commit 81c2e4e);
+       tests/test_size.py checks the corners that RZ and CS are taken at, in both orders of the corners.
+   * - 22
+     - The hand estimate of the follower's margin (risotron.miller with the mirror's doublet) reads about
+       6 degrees high at every corner, more than the 5 degrees that a prediction may miss by, and
+       tests/test_loop_hand.py allowed 12.
+     - medium
+     - None yet: the missing lag is not found. A case at 5 degrees stands as a listed miss, and the tool does
+       not use the estimate to size anything.
+     - tests/test_loop_hand.py (expected failure, 93.8 against 87.9 degrees at tt); signoff/pending
+       (risotron:prediction).
+   * - 23
+     - A 1 V audio peak into 10 pF and 100 kOhm with RF clips the 30 uA class-A output stage on the negative
+       swing (about 33 uA needed at 20 kHz), with 0.45% THD at 1 kHz at ss_hot_low. No row sets the swing.
+     - medium
+     - The second stage now carries 35 uA for the gain row's bandwidth. At a 1 V peak it gives 0.05 to 0.07%
+       THD at 1 kHz and 0.7 to 0.9% at 20 kHz at tt and ss_hot_low (transient of the amp_noise deck with a
+       10 mV sine, commit 81c2e4e). A swing or distortion row is to be settled with the supply row.
+     - signoff/pending (risotron:case:output_swing).
+   * - 24
+     - The droop budget took gm1 as Ic/VT, 4.5% above the kit's npn, and left 0.125 dB for everything one pole
+       misses. With ideal R and RF the gain at 20 kHz was 39.53 dB at ss_hot_low, 0.03 dB inside the row.
+     - low
+     - CS is sized from the kit npn's gm, and 0.6 of the row's margin goes to the droop, so GBW is 7.55 MHz and
+       CS 13.5 pF. The gain at 20 kHz is now 39.65 dB or more at the three corners and two hot crossings.
+     - AC run of the amp_noise deck at five corners (commit 81c2e4e); the ac bench on the preamp comes with the
+       feedback array.

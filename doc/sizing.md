@@ -12,7 +12,7 @@ nothing.
 
 1. Characterisation. One ngspice deck a device kind and corner sweeps an hv PMOS and an hv NMOS at eleven
    lengths through Vgs, with an operating point and a 1 kHz `.noise` at every step, and one deck biases
-   npn13G2 devices at 4 to 18 uA. This runs at tt and ss_hot_low, in two worker threads, one folder a
+   npn13G2 devices at 4 to 18 uA, for their input noise and gm. This runs at tt and ss_hot_low, in two worker threads, one folder a
    run, and takes about 4 s.
 2. Fits. For each MOS kind and corner the tool tabulates Vgs and gm/Id against the current per square at
    each length, and fits the flicker coefficient K = S_vg W L f and the white-noise gamma against the
@@ -71,13 +71,16 @@ for the devices that are not budgeted.
 | tail fingers | fewest that keep the pair on its line |
 | mirror W, L | least gate area on the line, with Vsg at most 1.25 V at ss_hot_low, 4 fingers |
 | nulling pair W, L | least gate area on the line, one finger |
-| CS | GBW for a droop of three quarters of the gain row's 0.5 dB margin at 20 kHz, with noise gain 101, at the corner of least gm1 over MIM capacitance |
+| CS | GBW for a droop of 0.6 of the gain row's 0.5 dB margin at 20 kHz, with noise gain 101 and the kit npn's gm, at the corner of least gm1 over MIM capacitance |
 | second stage | Eq. 10's output term with the pole at GBW, at the M6 width (60, 80 or 100 um) of least current |
-| RZ | zero on the output pole at tt, in rppd of 1 um width |
+| RZ | zero on the output pole where it is lowest (least gm6, lowest rppd sheet, least MIM of every corner), in rppd of 1 um width |
 
 The Vsg limit keeps the mirror node D2 at least 0.1 V above the cascode's source C2 at 3.0 V, with 0.03 V
 left over. The output pole is left at GBW rather than at three times it, as Eq. 10 assumes, because RZ puts
-its zero there. At three times GBW the second stage would need about 100 uA.
+its zero there. At three times GBW the second stage would need about 100 uA. Placed on the pole at tt, the
+zero lost its lead with best-case rppd at 85 C and the follower's margin fell to 54 degrees, so it is placed
+at the pole's lowest and lies under it at every other corner. The rest of the gain row's margin is left to
+what one pole misses (about 0.05 dB at ss_hot_low) and to the feedback array's ratio.
 
 ## Confirmation
 
@@ -88,6 +91,6 @@ half the bias current, so that every branch carries half its current, the mirror
 and the pair's shot noise dominates. The design at its own bias must also meet the noise row in simulation
 at the slow corner. design/main_amp_budget.md holds every compared figure.
 
-Two simplifications show in that table. The pair's gm is predicted as Ic/VT, about 3% to 5% above the
-kit's, and the budget leaves out the cascodes, tail, bias and second stage, which hold well under 1% of the
-noise power.
+Every figure agreed within 3.2% in the last run. The pair's gm is taken from the kit's npn at its
+collector current, 3% to 5% under Ic/VT. The budget leaves out the cascodes, tail, bias and second stage,
+which hold well under 1% of the noise power.
