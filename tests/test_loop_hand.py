@@ -28,7 +28,8 @@ def bench(tmp_path_factory):
     return spice.run(deck, tmp_path_factory.mktemp("loop"), corner)
 
 
-def test_hand_estimate_matches_the_bench(bench):
+@pytest.fixture(scope="module")
+def estimate(bench):
     table = sizes.load(ROOT / "design/sizes.toml")
 
     def um(group, key):
@@ -44,25 +45,19 @@ def test_hand_estimate_matches_the_bench(bench):
     # mirror pole: the diode's gm over both gates at D2
     mirror = bench["gm_mp2"] / (2 * math.pi * (bench["cgg_mp1"] + bench["cgg_mp2"]))
 
-    unity, margin = miller.loop(bench["gm_q1a"] + bench["gm_q1b"], bench["gm_m6"], cs, cl, c1, rz, mirror)
+    return miller.loop(bench["gm_q1a"] + bench["gm_q1b"], bench["gm_m6"], cs, cl, c1, rz, mirror)
+
+
+def test_hand_estimate_matches_the_bench(bench, estimate):
+    unity, margin = estimate
     assert unity == pytest.approx(bench["ugf"], rel=0.3)
     assert margin == pytest.approx(bench["pm"], abs=12)
 
 
-@pytest.mark.xfail(reason="listed miss: the hand estimate reads the margin about 6.5 degrees high at every corner, "
+@pytest.mark.xfail(reason="listed miss: the hand estimate reads the margin about 6 degrees high at every corner, "
                           "the missing lag is not found yet (signoff/pending, risotron:prediction)", strict=False)
-def test_hand_margin_within_five_degrees(bench):
-    table = sizes.load(ROOT / "design/sizes.toml")
-
-    def um(group, key):
-        return sizes.number(table, "main_amp", group, key)
-
-    cs = 2 * 1.5e-15 * um("comp_cap", "w") * um("comp_cap", "l")
-    rz = 260 * um("zero_res", "l") / um("zero_res", "w")
-    mirror = bench["gm_mp2"] / (2 * math.pi * (bench["cgg_mp1"] + bench["cgg_mp2"]))
-    _, margin = miller.loop(bench["gm_q1a"] + bench["gm_q1b"], bench["gm_m6"], cs, 10e-12, 2 * bench["cgg_m6"], rz,
-                            mirror)
-    assert margin == pytest.approx(bench["pm"], abs=5)
+def test_hand_margin_within_five_degrees(bench, estimate):
+    assert estimate[1] == pytest.approx(bench["pm"], abs=5)
 
 
 def test_estimate_sees_a_quarter_capacitor():
