@@ -3,9 +3,10 @@ Design review
 
 Rows 1 to 10 are the findings of the design review held on the plan before design work, rows 11 to 13 the
 cases of a second review of the plan, and rows 14 to 16 faults found while building main_amp. Rows N1 to N5
-are the findings of the review of the revised noise budget, rows 17 to 20 faults found while the tool
-sized main_amp, and rows 21 to 24 those of the review of the resized main_amp. Each row gives the failing case, its severity, the fix or the reason for none, and the test
-or run that covers it. A row whose part is not built yet says so and names the part that brings it.
+are the findings of the review of the revised noise budget, rows 17 to 20 faults found while the tool sized
+main_amp, rows 21 to 24 those of the review of the resized main_amp, and row 25 a fault found in its last
+check. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. A row whose part is not built yet says so and names the part that brings it.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +146,7 @@ or run that covers it. A row whose part is not built yet says so and names the p
      - K is fitted over the effective overdrive 2 Id/gm at eleven lengths and used only inside the fitted
        range.
      - tests/test_fit.py (a Vov 1% past either end of the fit is refused); the mirror's noise against
-       .noise within 3.2% at both corners and both bias currents.
+       .noise within 1.8% at both corners and both bias currents.
    * - N4
      - About 10 um of length cannot meet the mirror's line of 4.0 nV.
      - medium
@@ -183,7 +184,7 @@ or run that covers it. A row whose part is not built yet says so and names the p
      - medium
      - The tool fits gamma from every generator but flicker of the characterised device and passes it to
        Eq. 2 (about 1.0 for the hv PMOS, 0.78 for the hv NMOS).
-     - The mirror and nulling pair's noise against .noise within 3.2%.
+     - The mirror's noise against .noise within 1.8%, the nulling pair's within 8.8% (row 25).
    * - 20
      - The tool's own flicker fit does not hold at 2 um (7% high) or in weak inversion, where 2 Id/gm stops
        following the bias.
@@ -228,3 +229,11 @@ or run that covers it. A row whose part is not built yet says so and names the p
        CS 13.5 pF. The gain at 20 kHz is now 39.65 dB or more at the three corners and two hot crossings.
      - AC run of the amp_noise deck at five corners (commit 81c2e4e); the ac bench on the preamp comes with the
        feedback array.
+   * - 25
+     - The tool reads the nulling pair's noise 8.8% high at ss_hot_low, close to the 10% that stops it. Its
+       devices are 1 um wide, and the hv NMOS is characterised 4 um wide, so the narrow channel's lower
+       flicker or gm is not in the fit.
+     - low
+     - None yet. Characterising the hv NMOS at the widths that the search may pick would close it. The design
+       is not at risk, because the simulated noise is the lower figure.
+     - design/main_amp_budget.md (every compared figure); the confirmation stops the tool past 10%.

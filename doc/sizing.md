@@ -91,6 +91,8 @@ half the bias current, so that every branch carries half its current, the mirror
 and the pair's shot noise dominates. The design at its own bias must also meet the noise row in simulation
 at the slow corner. design/main_amp_budget.md holds every compared figure.
 
-Every figure agreed within 3.2% in the last run. The pair's gm is taken from the kit's npn at its
+In the last run every figure agreed within 3.3% but the nulling pair's noise at ss_hot_low, which the
+tool reads 8.8% high. Its devices are 1 um wide, and the hv NMOS is characterised 4 um wide, so a narrow-width
+effect is not in the fit. The pair's gm is taken from the kit's npn at its
 collector current, 3% to 5% under Ic/VT. The budget leaves out the cascodes, tail, bias and second stage,
 which hold well under 1% of the noise power.
