@@ -21,18 +21,19 @@ def budget_report(design, spec_table, tables, rows, lambdas, command):
              "| Group | Line | Predicted, " + slow["name"] + " | Simulated, " + slow["name"] + " | Predicted, "
              + typical["name"] + " | Simulated, " + typical["name"] + " |", "|---|---|---|---|---|---|"]
     simulated = {(corner, scale, what): value for corner, scale, what, _, value in rows}
+    predicted = {corner["name"]: main_amp.predict(design, corner, tables) for corner in (slow, typical)}
     groups = (("npn pair, four devices", main_amp.PAIR, "pair"), ("mirror, both devices", main_amp.MIRROR, "mirror"),
               ("nulling pair, both devices", main_amp.NULL, "null_pair"))
     for label, members, line in groups:
         cells = [label, f"{main_amp.LINES[line] * 1e9:.1f} nV"]
         for corner in (slow, typical):
-            predicted = main_amp.group_noise(main_amp.predict(design, corner, tables), members)
+            group = main_amp.group_noise(predicted[corner["name"]], members)
             measured = math.sqrt(sum(simulated[corner["name"], 1.0, f"noise of {d} (V/rtHz)"] ** 2 for d in members))
-            cells += [f"{predicted * 1e9:.2f} nV", f"{measured * 1e9:.2f} nV"]
+            cells += [f"{group * 1e9:.2f} nV", f"{measured * 1e9:.2f} nV"]
         lines.append("| " + " | ".join(cells) + " |")
     cells = ["total, with the rest", f"{spec_table.rows['noise_1k']['max']:g} nV"]
     for corner in (slow, typical):
-        cells += [f"{main_amp.predict(design, corner, tables)['total'] * 1e9:.2f} nV",
+        cells += [f"{predicted[corner['name']]['total'] * 1e9:.2f} nV",
                   f"{simulated[corner['name'], 1.0, 'raw noise, total (V/rtHz)'] * 1e9:.2f} nV"]
     lines.append("| " + " | ".join(cells) + " |")
     lines += ["", "The prediction leaves out the devices outside the three groups (cascodes, tail, bias and second "

@@ -157,6 +157,24 @@ def _cap_side(capacitance, density):
     return round(side * 2) / 2
 
 
+def _least_area(table, lengths, widths, current, gm_input, line, vgs_max=None):
+    """(W, L) of least gate area whose two devices meet line, or None; a device outside the fits is skipped."""
+    best = None
+    for length in lengths:
+        for width in widths:
+            try:
+                device = table.input_noise(width, length, current, gm_input)
+            except fit.RangeError:
+                continue
+            if vgs_max is not None and device["vgs"] > vgs_max:
+                continue
+            if math.sqrt(2 * (device["flicker"] + device["thermal"])) <= line:
+                if best is None or width * length < best[0]:
+                    best = (width * length, (width, float(length)))
+                break
+    return best and best[1]
+
+
 def size(spec, tables):
     """The design at the least gate area that meets every line at the slow corner."""
     slow, typical = spec.slow, spec.typical
@@ -165,11 +183,11 @@ def size(spec, tables):
     notes = {}
 
     # Tail: fewest fingers that keep the pair on its line
+    npn = tables["npn", slow["name"]]
     for fingers in TAIL_FINGERS:
         flow = currents(replace(probe, tail=fingers), slow)
         if flow["collector"] <= 0:
             continue
-        npn = tables["npn", slow["name"]]
         try:
             device = relations.pair_device_noise(flow["collector"], 2, npn.noise_resistance(flow["collector"]), celsius)
         except fit.RangeError:
@@ -181,43 +199,19 @@ def size(spec, tables):
         raise ConfirmError(f"no tail of {TAIL_FINGERS.start} to {TAIL_FINGERS.stop - 1} fingers meets the pair's "
                            f"line of {LINES['pair'] * 1e9:.1f} nV")
     flow = currents(replace(probe, tail=tail), slow)
-    gm_side = 2 * tables["npn", slow["name"]].gm(flow["collector"])
+    gm_side = 2 * npn.gm(flow["collector"])
 
-    # Mirror: least W L that meets its line within the Vsg headroom
-    pmos, nmos = tables["pmos", slow["name"]], tables["nmos", slow["name"]]
-    best = None
-    for length in MIRROR_LENGTHS:
-        for width in range(4 * MIRROR_FINGERS, 100 * MIRROR_FINGERS + 1, MIRROR_FINGERS):
-            try:
-                device = pmos.input_noise(width, length, flow["mirror"], gm_side)
-            except fit.RangeError:
-                continue
-            if device["vgs"] > VSG_MAX:
-                continue
-            if math.sqrt(2 * (device["flicker"] + device["thermal"])) <= LINES["mirror"]:
-                if best is None or width * length < best[0]:
-                    best = (width * length, (float(width), float(length)))
-                break
-    if best is None:
+    # Mirror within its Vsg headroom, and the nulling pair
+    mirror_widths = [float(width) for width in range(4 * MIRROR_FINGERS, 100 * MIRROR_FINGERS + 1, MIRROR_FINGERS)]
+    mirror = _least_area(tables["pmos", slow["name"]], MIRROR_LENGTHS, mirror_widths, flow["mirror"], gm_side,
+                         LINES["mirror"], VSG_MAX)
+    if mirror is None:
         raise ConfirmError(f"no mirror within the characterised sizes meets {LINES['mirror'] * 1e9:.1f} nV "
                            f"with Vsg at most {VSG_MAX} V")
-    mirror = best[1]
-
-    # Nulling pair: least W L that meets its line
-    best = None
-    for length in NULL_LENGTHS:
-        for width in NULL_WIDTHS:
-            try:
-                device = nmos.input_noise(width, length, flow["null"] / 2, gm_side)
-            except fit.RangeError:
-                continue
-            if math.sqrt(2 * (device["flicker"] + device["thermal"])) <= LINES["null_pair"]:
-                if best is None or width * length < best[0]:
-                    best = (width * length, (width, float(length)))
-                break
-    if best is None:
+    null_pair = _least_area(tables["nmos", slow["name"]], NULL_LENGTHS, NULL_WIDTHS, flow["null"] / 2, gm_side,
+                            LINES["null_pair"])
+    if null_pair is None:
         raise ConfirmError(f"no nulling pair within the characterised sizes meets {LINES['null_pair'] * 1e9:.1f} nV")
-    null_pair = best[1]
 
     # Bandwidth from the gain row's lower margin
     gain_row = spec.rows["gain"]
