@@ -7,9 +7,9 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 PRIMITIVES := prim_nmos prim_pmos prim_rppd prim_cmim
-CELLS := $(PRIMITIVES) main_amp
-SCHEMATICS := main_amp
-BENCHES := loop amp_noise
+CELLS := $(PRIMITIVES) main_amp feedback preamp
+SCHEMATICS := main_amp feedback preamp
+BENCHES := loop amp_noise ac noise supply
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
@@ -28,15 +28,21 @@ benches: $(DECKS)
 sizes:
 	$(PYTHON) -m risotron size
 
-build/gds/%.gds: layout/cells/%.py $(wildcard layout/primitives/*.py) design/sizes.toml
+build/gds/%.gds: layout/cells/%.py $(wildcard layout/primitives/*.py) design/sizes.toml risotron/feedback.py
 	@mkdir -p $(dir $@)
 	$(KLAYOUT) -zz -rd output=$@ -r $<
 
-build/netlist/%.spice: xschem/%.sch design/sizes.toml risotron/netlist.py risotron/sizes.py
+# xschem descends into every symbol's schematic, so a netlist depends on all of them
+CELL_SOURCES := $(wildcard xschem/*.sym) $(SCHEMATICS:%=xschem/%.sch) design/sizes.toml risotron/netlist.py risotron/sizes.py
+
+xschem/feedback.sch: xschem/feedback_sch.py risotron/feedback.py
+	$(PYTHON) $< $@
+
+build/netlist/%.spice: xschem/%.sch $(CELL_SOURCES)
 	$(PYTHON) -m risotron.netlist $< design/sizes.toml $@
 
-build/benches/%.sp: xschem/tb_%.sch xschem/main_amp.sym design/sizes.toml risotron/netlist.py risotron/sizes.py
-	$(PYTHON) -m risotron.netlist $< design/sizes.toml $@ --bench main_amp
+build/benches/%.sp: xschem/tb_%.sch $(CELL_SOURCES)
+	$(PYTHON) -m risotron.netlist $< design/sizes.toml $@ --bench
 
 check-ring: build/gds/main_amp.gds
 	$(PYTHON) layout/checks/guard_ring.py $< main_amp --net VSS

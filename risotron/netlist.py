@@ -36,15 +36,23 @@ def xschem_netlist(schematic, subckt=True):
 def fill(text, cell, sizes, bench=False):
     """Replace every key=group.size by its literal size; a size that is missing or garbled is an error.
 
-    cell names the table of sizes.toml. A bench deck must end in .end, a cell must hold its .subckt.
+    Inside .subckt NAME the sizes come from the table NAME of sizes.toml, elsewhere from the table cell.
+    A bench deck must end in .end, a cell must hold its .subckt.
     """
+    table = cell
+
     def literal(match):
-        return match.group(1) + sizefile.value(sizes, cell, match.group(2), match.group(3))
+        return match.group(1) + sizefile.value(sizes, table, match.group(2), match.group(3))
 
     lines = []
     for line in text.splitlines():
         if line.startswith("**"):
             continue
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            table = words[1]
+        elif words[:1] and words[0].lower() == ".ends":
+            table = cell
         lines.append(NAMED.sub(literal, line))
     if bench:
         if not lines or lines[-1].strip().lower() != ".end":
@@ -59,13 +67,13 @@ def main(argv=None):
     parser.add_argument("schematic")
     parser.add_argument("sizes")
     parser.add_argument("output")
-    parser.add_argument("--bench", metavar="CELL", help="netlist a testbench deck whose cell under test is CELL")
+    parser.add_argument("--bench", action="store_true", help="netlist a testbench deck rather than a cell")
     args = parser.parse_args(argv)
 
-    cell = args.bench or Path(args.schematic).stem
+    cell = Path(args.schematic).stem
     try:
         sizes = sizefile.load(args.sizes)
-        text = fill(xschem_netlist(args.schematic, subckt=not args.bench), cell, sizes, bench=bool(args.bench))
+        text = fill(xschem_netlist(args.schematic, subckt=not args.bench), cell, sizes, bench=args.bench)
     except sizefile.SizeError as error:
         print(f"netlist: {error}", file=sys.stderr)
         return 1

@@ -54,12 +54,16 @@ def length(value):
     return text + "u"
 
 
-def dump(cell, groups, first_line):
-    """The text of a sizes file: first_line, then one table a group with counts as integers."""
+def dump(cells, first_line):
+    """The text of a sizes file: first_line, then one table a group of each cell, counts as integers.
+
+    cells maps a cell's name to its groups, each a mapping of key to size.
+    """
     lines = [first_line, ""]
-    for group, entry in groups.items():
-        lines.append(f"[{cell}.{group}]")
-        for key, raw in entry.items():
-            lines.append(f"{key} = {int(raw)}" if key in COUNTS else f'{key} = "{length(raw)}"')
-        lines.append("")
+    for cell, groups in cells.items():
+        for group, entry in groups.items():
+            lines.append(f"[{cell}.{group}]")
+            for key, raw in entry.items():
+                lines.append(f"{key} = {int(raw)}" if key in COUNTS else f'{key} = "{length(raw)}"')
+            lines.append("")
     return "\n".join(lines)
