@@ -1,4 +1,4 @@
-"""risotron size: sizes main_amp from the specification, confirms it against ngspice and writes the sizes."""
+"""risotron size: sizes main_amp and the feedback array, confirms them against ngspice and writes the sizes."""
 
 import argparse
 import math
@@ -6,7 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import devices, feedback, fit, kit, main_amp, relations, sizes, spec, spice
+from . import devices, feedback, fit, kit, main_amp, preamp, relations, sizes, spec, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -95,14 +95,18 @@ def size_command(args):
             rows += found
             lambdas.update(found_lambdas)
         report = budget_report(design, spec_table, tables, rows, lambdas, command)
+        closed, _ = preamp.confirm(design, unit_length, units, spec_table, tables, table, ROOT, work / "preamp",
+                                   jobs=args.jobs)
+        closed_report = preamp.report(design, unit_length, units, spec_table, tables, closed, command)
     except (spice.SimulationError, fit.FitError, kit.KitError, main_amp.ConfirmError, feedback.FeedbackError,
-            sizes.SizeError, ValueError) as error:
+            preamp.PreampError, sizes.SizeError, ValueError) as error:
         print(f"risotron size: {error}", file=sys.stderr)
         print("risotron size: nothing written", file=sys.stderr)
         return 1
 
     # unchanged files keep their times, so that make does not rebuild what reads them
-    for path, content in ((Path(args.output), text), (Path(args.report), report)):
+    for path, content in ((Path(args.output), text), (Path(args.report), report),
+                          (Path(args.preamp_report), closed_report)):
         if path.is_file() and path.read_text() == content:
             print(f"risotron size: {path} unchanged")
         else:
@@ -114,10 +118,12 @@ def size_command(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="risotron")
     commands = parser.add_subparsers(dest="command", required=True)
-    sizing = commands.add_parser("size", help="size main_amp, confirm it against ngspice and write its sizes")
+    sizing = commands.add_parser("size", help="size main_amp and the feedback array, confirm them against ngspice "
+                                              "and write their sizes")
     sizing.add_argument("--limits", default="signoff/preamp.limits.toml")
     sizing.add_argument("--output", default="design/sizes.toml")
     sizing.add_argument("--report", default="design/main_amp_budget.md")
+    sizing.add_argument("--preamp-report", default="design/preamp_budget.md")
     sizing.add_argument("--work", default="build/size")
     sizing.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)

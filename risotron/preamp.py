@@ -1,0 +1,155 @@
+"""The closed preamplifier: hand figures for its benches, and their comparison with the schematic's runs.
+
+Noise is R and RF (8kT R (1 + R/RF)) with the raw main path added in power, supply the sum of the
+branch currents, gain RF/R behind one pole at the loop's crossover gm1 / (2 pi CS (1 + RF/R)), and the
+margin that pole's 90 degrees less the lag of the next pole, which the design puts at GBW.
+"""
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import feedback, kit, main_amp, netlist, relations, spice
+
+BENCHES = ("ac", "noise", "supply", "loop")
+BAND = (20.0, 20e3)
+TOLERANCE = {"noise": 0.10, "supply": 0.10, "gain": 0.03, "crossover": 0.25, "nef": 0.01}
+MARGIN_TOLERANCE = 5.0
+SPLIT_TOLERANCE = 1.0
+FIGURES = {
+    "ac": ("gain_db",),
+    "noise": ("vn_1k", "nef", "idd_ua", "vn_rms_uv"),
+    "supply": ("idd",),
+    "loop": ("pm", "pm_closed", "ugf_closed", "pm_split"),
+}
+
+
+class PreampError(Exception):
+    pass
+
+
+def comp_capacitance(design, corner):
+    """CS (F): two square MIMs at the corner's area capacitance, with their edges."""
+    side = design.cap_side
+    return 2 * (kit.mim_area_capacitance(corner) * side ** 2 + 4 * main_amp.MIM_EDGE * side)
+
+
+def predict(design, unit_length, units, corner, tables):
+    """Hand figures of the closed preamplifier at a corner (SI units, gains as ratios)."""
+    gain = feedback.PARALLEL * feedback.SERIES
+    amplifier = main_amp.predict(design, corner, tables)
+    resistors = feedback.noise_density(units[corner["name"]].resistance(unit_length), gain, corner["temp"])
+    gbw = amplifier["gm_side"] / (2 * math.pi * comp_capacitance(design, corner))
+    crossover = gbw / (1 + gain)
+    return {
+        "noise": math.sqrt(resistors + amplifier["total"] ** 2),
+        "resistors": math.sqrt(resistors),
+        "amplifier": amplifier["total"],
+        "supply": amplifier["currents"]["supply"],
+        "gain_high": gain / math.sqrt(1 + (BAND[1] / crossover) ** 2),
+        "gain_low": gain / math.sqrt(1 + (BAND[0] / crossover) ** 2),
+        "crossover": crossover,
+        "margin": 90 - math.degrees(math.atan(crossover / design.notes["gbw"])),
+    }
+
+
+def decks(sizes_table, root):
+    """The four benches, netlisted with the sizes about to be written."""
+    found = {}
+    for name in BENCHES:
+        text = netlist.xschem_netlist(Path(root) / f"xschem/tb_{name}.sch", subckt=False)
+        found[name] = f"* preamp {name} confirmation\n" + netlist.fill(text, f"tb_{name}", sizes_table, bench=True)
+    return found
+
+
+def simulate(deck, name, folder, corner):
+    log_figures = spice.run(deck, folder, corner)
+    missing = [figure for figure in FIGURES[name] if figure not in log_figures]
+    if missing:
+        raise spice.SimulationError(f"{folder}: the {name} bench printed no {', '.join(missing)}")
+    if name == "ac":
+        # gain_db is printed twice, the band's least and greatest
+        values = [float(line.split("=")[1]) for line in (Path(folder) / "run.log").read_text().splitlines()
+                  if spice.FIGURE.match(line) and line.split("=")[0].strip() == "gain_db"]
+        if len(values) != 2:
+            raise spice.SimulationError(f"{folder}: the ac bench printed gain_db {len(values)} times, not twice")
+        log_figures["gain_low_db"], log_figures["gain_high_db"] = max(values), min(values)
+    return log_figures
+
+
+def compare(label, predicted, simulated, tolerance):
+    return main_amp.compare(label, predicted, simulated, tolerance)
+
+
+def confirm(design, unit_length, units, spec, tables, sizes_table, root, folder, jobs=2):
+    """Runs the benches at the typical and slow corners and compares; raises with every miss."""
+    texts = decks(sizes_table, root)
+    corners = (spec.typical, spec.slow)
+    runs = [(corner, name) for corner in corners for name in BENCHES]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(lambda run: simulate(texts[run[1]], run[1], Path(folder) / f"{run[0]['name']}_{run[1]}",
+                                                     run[0]), runs))
+    measured = {}
+    for (corner, name), figures in zip(runs, results):
+        measured.setdefault(corner["name"], {}).update(figures)
+
+    rows, misses = [], []
+    for corner in corners:
+        name = corner["name"]
+        hand = predict(design, unit_length, units, corner, tables)
+        got = measured[name]
+        bandwidth = BAND[1] - BAND[0]
+        nef = relations.nef(got["vn_rms_uv"] * 1e-6, got["idd_ua"] * 1e-6, bandwidth, corner["temp"])
+        pairs = [
+            ("noise at 1 kHz (nV/rtHz)", hand["noise"] * 1e9, got["vn_1k"], TOLERANCE["noise"]),
+            ("supply current (uA)", hand["supply"] * 1e6, got["idd"], TOLERANCE["supply"]),
+            ("gain at 20 kHz", hand["gain_high"], 10 ** (got["gain_high_db"] / 20), TOLERANCE["gain"]),
+            ("gain at 20 Hz", hand["gain_low"], 10 ** (got["gain_low_db"] / 20), TOLERANCE["gain"]),
+            ("loop crossover (kHz)", hand["crossover"] / 1e3, got["ugf_closed"] / 1e3, TOLERANCE["crossover"]),
+            ("NEF, Eq. 23 on the bench's noise and current", nef, got["nef"], TOLERANCE["nef"]),
+        ]
+        for what, predicted, simulated, tolerance in pairs:
+            rows.append((name, what, predicted, simulated, f"{tolerance:.0%}"))
+            miss = compare(f"{name}, {what}", predicted, simulated, tolerance)
+            if miss:
+                misses.append(miss)
+        for what, predicted, simulated, tolerance in (
+                ("loop margin, one pole and the next at GBW (deg)", hand["margin"], got["pm_closed"], MARGIN_TOLERANCE),
+                ("loop margin, Tian probe on the split cells (deg)", got["pm_split"], got["pm_closed"],
+                 SPLIT_TOLERANCE)):
+            rows.append((name, what, predicted, simulated, f"{tolerance:g} deg"))
+            if not abs(predicted - simulated) <= tolerance:
+                misses.append(f"{name}, {what}: predicted {predicted:.2f}, simulated {simulated:.2f} "
+                              f"(tolerance {tolerance:g} deg)")
+    if misses:
+        raise PreampError("the closed preamplifier misses:\n  " + "\n  ".join(misses))
+    return rows, measured
+
+
+def report(design, unit_length, units, spec, tables, rows, command):
+    gain = feedback.PARALLEL * feedback.SERIES
+    lines = [f"<!-- Generated by {command}; the figures come from its own ngspice runs. -->", "",
+             "# preamp budget", "",
+             f"The feedback array has R of {feedback.PARALLEL} rppd units in parallel and RF of {feedback.SERIES} "
+             f"in series, each {feedback.WIDTH:g} um by {unit_length:g} um. The unit is the longest on a "
+             f"{feedback.LENGTH_STEP:g} um grid that keeps R and RF of both sides within "
+             f"{feedback.LINE * 1e9:.1f} nV at {spec.slow['name']}.", "",
+             "| Corner | Unit | R | R and RF, input-referred | Raw main path, predicted | Closed preamplifier, "
+             "predicted |", "|---|---|---|---|---|---|"]
+    for corner in spec.corners.values():
+        if corner["name"] not in (spec.typical["name"], spec.slow["name"]):
+            continue
+        hand = predict(design, unit_length, units, corner, tables)
+        unit = units[corner["name"]].resistance(unit_length)
+        lines.append(f"| {corner['name']} | {unit:.1f} Ohm | {unit / feedback.PARALLEL:.1f} Ohm | "
+                     f"{hand['resistors'] * 1e9:.2f} nV | {hand['amplifier'] * 1e9:.2f} nV | "
+                     f"{hand['noise'] * 1e9:.2f} nV |")
+    lines += ["", f"RF/R is {gain} by construction. The unit resistance comes from an operating point of two "
+              "unit lengths at each corner.", "",
+              "## Hand figures against the schematic's benches", "",
+              "The benches are xschem/tb_ac.sch, tb_noise.sch, tb_supply.sch and tb_loop.sch, run at the corner's "
+              "own supply with rsrc = 0.", "",
+              "| Corner | Figure | Hand or second run | Bench | Tolerance |", "|---|---|---|---|---|"]
+    for corner, what, predicted, simulated, tolerance in rows:
+        lines.append(f"| {corner} | {what} | {predicted:.4g} | {simulated:.4g} | {tolerance} |")
+    return "\n".join(lines) + "\n"

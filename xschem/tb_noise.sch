@@ -1,0 +1,80 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tb_noise: preamp noise referred to INP - INN, CLK held low, source resistors and load noiseless} -400 -420 0 0 0.35 0.35 {}
+C {preamp.sym} 0 0 0 0 {name=xdut}
+C {lab_pin.sym} -80 -60 0 0 {name=l1 lab=inp}
+C {lab_pin.sym} -80 -40 0 0 {name=l2 lab=inn}
+C {lab_pin.sym} 80 0 0 1 {name=l3 lab=out}
+C {lab_pin.sym} -80 0 0 0 {name=l4 lab=ref}
+C {lab_pin.sym} -80 20 0 0 {name=l5 lab=clk}
+C {lab_pin.sym} -80 40 0 0 {name=l6 lab=ibp}
+C {lab_pin.sym} -80 60 0 0 {name=l7 lab=ibf}
+C {lab_pin.sym} 0 -100 0 0 {name=l8 lab=vdd}
+C {lab_pin.sym} 0 100 0 0 {name=l9 lab=0}
+C {vsource.sym} -300 -200 0 0 {name=VDD value=\{vdd\}}
+C {lab_pin.sym} -300 -230 0 0 {name=l10 lab=vdd}
+C {lab_pin.sym} -300 -170 0 0 {name=l11 lab=0}
+C {vsource.sym} -200 -200 0 0 {name=VREF value=\{vdd/2\}}
+C {lab_pin.sym} -200 -230 0 0 {name=l12 lab=ref}
+C {lab_pin.sym} -200 -170 0 0 {name=l13 lab=0}
+C {isource.sym} -100 -200 0 0 {name=IIBF value=5u}
+C {lab_pin.sym} -100 -230 0 0 {name=l14 lab=vdd}
+C {lab_pin.sym} -100 -170 0 0 {name=l15 lab=ibf}
+C {capa.sym} 400 80 0 0 {name=CL value=10p m=1}
+C {lab_pin.sym} 400 50 0 0 {name=l26 lab=out}
+C {lab_pin.sym} 400 110 0 0 {name=l27 lab=ref}
+C {res.sym} 500 80 0 0 {name=RL value="100k noisy=0" m=1}
+C {lab_pin.sym} 500 50 0 0 {name=l28 lab=out}
+C {lab_pin.sym} 500 110 0 0 {name=l29 lab=ref}
+C {res.sym} -400 -60 1 0 {name=RSP value="\{rsrc+1m\} noisy=0" m=1}
+C {lab_pin.sym} -430 -60 0 0 {name=l30 lab=sp}
+C {lab_pin.sym} -370 -60 0 1 {name=l31 lab=inp}
+C {res.sym} -400 -40 1 0 {name=RSN value="\{rsrc+1m\} noisy=0" m=1}
+C {lab_pin.sym} -430 -40 0 0 {name=l32 lab=ref}
+C {lab_pin.sym} -370 -40 0 1 {name=l33 lab=inn}
+C {vsource.sym} -500 -100 0 0 {name=VIN value="dc 0 ac 1"}
+C {lab_pin.sym} -500 -130 0 0 {name=l34 lab=sp}
+C {lab_pin.sym} -500 -70 0 0 {name=l35 lab=ref}
+C {vsource.sym} -700 -100 0 0 {name=VCLK value=0}
+C {lab_pin.sym} -700 -130 0 0 {name=l38 lab=clk}
+C {lab_pin.sym} -700 -70 0 0 {name=l39 lab=0}
+C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
+.param rsrc=0
+
+* 1 TOhm from every node to ground lets the extracted netlist find its operating point at -40 C
+.option rshunt=1e12
+
+* PTAT tail bias, as the bias cell will give it
+Bibp vdd ibp I=5u*(temper+273.15)/300.15
+
+* absolute temperature as a node voltage, for kT in the noise efficiency factor
+Ekelvin kelvin 0 vol='temper+273.15'
+
+.control
+* npn self-heating off, as in the loop bench: about 0.1 K at this bias
+alterparam npn13g2 selft=0
+reset
+op
+noise v(out) vin dec 20 20 20k
+noise v(out) vin lin 1 1k 1k 1
+* plots: op1, then noise1 and noise2 of the band, then noise3 and noise4 at 1 kHz
+let vn_1k = noise3.inoise_spectrum*1e9
+print vn_1k
+* lead paper Eq. 23 over 20 Hz to 20 kHz, with the whole supply current
+let idd = -op1.i(vdd)
+let kelvin = op1.v(kelvin)
+let vn_rms = noise2.inoise_total
+let boltzmann = 1.380649e-23
+let ut = boltzmann*kelvin/1.602176634e-19
+let nef = vn_rms*sqrt(2*idd/(pi*ut*4*boltzmann*kelvin*(20e3 - 20)))
+print nef
+let idd_ua = idd*1e6
+let vn_rms_uv = vn_rms*1e6
+print idd_ua vn_rms_uv
+.endc
+"}
