@@ -39,6 +39,8 @@ def fill(text, cell, sizes, bench=False):
     Inside .subckt NAME the sizes come from the table NAME of sizes.toml, elsewhere from the table cell.
     A bench deck must end in .end, a cell must hold its .subckt.
     """
+    if not bench and not any(line.lower().startswith(".subckt " + cell.lower()) for line in text.splitlines()):
+        raise sizefile.SizeError(f"the netlist of {cell} holds no .subckt {cell}")
     table = cell
 
     def literal(match):
@@ -54,11 +56,8 @@ def fill(text, cell, sizes, bench=False):
         elif words[:1] and words[0].lower() == ".ends":
             table = cell
         lines.append(NAMED.sub(literal, line))
-    if bench:
-        if not lines or lines[-1].strip().lower() != ".end":
-            raise sizefile.SizeError("the bench deck does not end in .end")
-    elif not any(line.lower().startswith(".subckt " + cell.lower()) for line in lines):
-        raise sizefile.SizeError(f"the netlist of {cell} holds no .subckt {cell}")
+    if bench and (not lines or lines[-1].strip().lower() != ".end"):
+        raise sizefile.SizeError("the bench deck does not end in .end")
     return "\n".join(lines) + "\n"
 
 

@@ -77,8 +77,13 @@ def simulate(deck, name, folder, corner):
     return log_figures
 
 
-def compare(label, predicted, simulated, tolerance):
-    return main_amp.compare(label, predicted, simulated, tolerance)
+def compare_degrees(label, predicted, simulated, tolerance):
+    """None when two margins (deg) lie within tolerance degrees, else a line with both numbers."""
+    if not (math.isfinite(predicted) and math.isfinite(simulated)):
+        raise PreampError(f"{label}: cannot compare {predicted!r} with {simulated!r}")
+    if abs(predicted - simulated) > tolerance:
+        return f"{label}: predicted {predicted:.2f}, simulated {simulated:.2f} (tolerance {tolerance:g} deg)"
+    return None
 
 
 def confirm(design, unit_length, units, spec, tables, sizes_table, root, folder, jobs=2):
@@ -110,7 +115,7 @@ def confirm(design, unit_length, units, spec, tables, sizes_table, root, folder,
         ]
         for what, predicted, simulated, tolerance in pairs:
             rows.append((name, what, predicted, simulated, f"{tolerance:.0%}"))
-            miss = compare(f"{name}, {what}", predicted, simulated, tolerance)
+            miss = main_amp.compare(f"{name}, {what}", predicted, simulated, tolerance)
             if miss:
                 misses.append(miss)
         for what, predicted, simulated, tolerance in (
@@ -118,9 +123,9 @@ def confirm(design, unit_length, units, spec, tables, sizes_table, root, folder,
                 ("loop margin, Tian probe on the split cells (deg)", got["pm_split"], got["pm_closed"],
                  SPLIT_TOLERANCE)):
             rows.append((name, what, predicted, simulated, f"{tolerance:g} deg"))
-            if not abs(predicted - simulated) <= tolerance:
-                misses.append(f"{name}, {what}: predicted {predicted:.2f}, simulated {simulated:.2f} "
-                              f"(tolerance {tolerance:g} deg)")
+            miss = compare_degrees(f"{name}, {what}", predicted, simulated, tolerance)
+            if miss:
+                misses.append(miss)
     if misses:
         raise PreampError("the closed preamplifier misses:\n  " + "\n  ".join(misses))
     return rows, measured

@@ -95,3 +95,16 @@ def test_main_amp_netlist_has_every_size(tmp_path):
     assert ".subckt main_amp INP INN OUT VYP VYN IBP IBF VDD VSS" in text
     assert not netlist.NAMED.search(text)
     assert text.count("npn13G2") == 6
+
+
+def test_each_subckt_takes_its_own_table():
+    text = CELL + ".subckt net A B VSS\nXR1 A B VSS rppd w=unit.w l=unit.l m=1 b=0\n.ends\n" \
+        + "xtop a b 0 amp\n.end\n"
+    sized = {**table(), "net": {"unit": {"w": "1u", "l": "3.6u"}}}
+    text = netlist.fill(text, "tb", sized, bench=True)
+    assert "w=34u l=4u ng=17" in text and "w=1u l=3.6u" in text
+
+
+def test_a_size_outside_every_subckt_takes_the_decks_table():
+    with pytest.raises(sizes.SizeError, match="tb: no size unit.w"):
+        netlist.fill("* bench\nXR1 a b 0 rppd w=unit.w\n.end\n", "tb", {"net": {"unit": {"w": "1u"}}}, bench=True)

@@ -16,7 +16,7 @@ LIMITS = ROOT / "signoff/preamp.limits.toml"
 def run(tmp_path, name):
     output, report = tmp_path / f"{name}.toml", tmp_path / f"{name}.md"
     code = main(["size", "--limits", str(LIMITS), "--output", str(output), "--report", str(report),
-                 "--work", str(tmp_path / name)])
+                 "--preamp-report", str(tmp_path / f"{name}_preamp.md"), "--work", str(tmp_path / name)])
     return code, output, report
 
 
@@ -25,6 +25,7 @@ def test_committed_sizes_are_the_tools_output(tmp_path):
     assert code == 0
     assert output.read_text() == (ROOT / "design/sizes.toml").read_text()
     assert report.read_text() == (ROOT / "design/main_amp_budget.md").read_text()
+    assert (tmp_path / "sized_preamp.md").read_text() == (ROOT / "design/preamp_budget.md").read_text()
 
 
 def test_a_prediction_out_of_tolerance_stops_the_tool(tmp_path, monkeypatch, capsys):

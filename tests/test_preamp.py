@@ -1,0 +1,83 @@
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from risotron import feedback, kit, main_amp, preamp, spice
+
+CORNER = {"name": "tt", "process": "tt", "temp": 27, "cap": "typ"}
+
+
+@pytest.fixture
+def hand(monkeypatch):
+    # raw main path 6 nV, 90 uA, one side of the pair 0.8 mS, CS 12 pF in all
+    amplifier = {"total": 6e-9, "gm_side": 0.8e-3, "currents": {"supply": 90e-6}}
+    monkeypatch.setattr(main_amp, "predict", lambda *args: amplifier)
+    monkeypatch.setattr(kit, "mim_area_capacitance", lambda corner: 1.5e-3)
+    design = SimpleNamespace(cap_side=63.0, notes={"gbw": 7.5e6})
+    monkeypatch.setattr(preamp, "comp_capacitance", lambda design, corner: 12e-12)
+    units = {"tt": feedback.Unit(slope=250.0, heads=100.0)}
+    return preamp.predict(design, 3.6, units, CORNER, None)
+
+
+def test_noise_adds_the_resistors_and_the_main_path_in_power(hand):
+    # unit 1000 Ohm, R = 500 Ohm: 4.091 nV at 27 C, and 6 nV
+    assert hand["resistors"] == pytest.approx(4.091e-9, rel=1e-3)
+    assert hand["noise"] == pytest.approx(math.hypot(4.091e-9, 6e-9), rel=1e-3)
+
+
+def test_gain_and_margin_by_hand(hand):
+    # GBW = 0.8 mS / (2 pi 12 pF) = 10.61 MHz, crossover 105.1 kHz
+    assert hand["crossover"] == pytest.approx(105.05e3, rel=1e-3)
+    assert hand["gain_high"] == pytest.approx(100 / math.sqrt(1 + (20e3 / 105.05e3) ** 2), rel=1e-4)
+    assert hand["gain_low"] == pytest.approx(100, rel=1e-4)
+    assert hand["margin"] == pytest.approx(90 - math.degrees(math.atan(105.05e3 / 7.5e6)), rel=1e-4)
+    assert hand["supply"] == 90e-6
+
+
+def test_two_mims_with_their_edges():
+    design = SimpleNamespace(cap_side=50.0)
+    area = kit.mim_area_capacitance(CORNER)
+    assert preamp.comp_capacitance(design, CORNER) == pytest.approx(2 * (area * 2500 + 200 * main_amp.MIM_EDGE))
+
+
+@pytest.mark.parametrize("first, second", [(88.0, 82.9), (82.9, 88.0)])
+def test_margins_just_past_the_tolerance_in_either_order(first, second):
+    assert preamp.compare_degrees("margin", first, second, 5.0) is not None
+
+
+@pytest.mark.parametrize("first, second", [(88.0, 83.1), (83.1, 88.0)])
+def test_margins_just_inside_the_tolerance_in_either_order(first, second):
+    assert preamp.compare_degrees("margin", first, second, 5.0) is None
+
+
+def test_a_margin_that_is_no_number_stops():
+    with pytest.raises(preamp.PreampError):
+        preamp.compare_degrees("margin", float("nan"), 88.0, 5.0)
+
+
+def printing(lines):
+    def run(deck, folder, corner):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "run.log").write_text("\n".join(lines) + "\n")
+        return spice.figures("\n".join(lines))
+    return run
+
+
+def test_gain_printed_twice_gives_the_band_ends(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", printing(["gain_db = 3.972e+01", "gain_db = 3.999e+01"]))
+    figures = preamp.simulate("", "ac", tmp_path, CORNER)
+    assert (figures["gain_low_db"], figures["gain_high_db"]) == (39.99, 39.72)
+
+
+def test_gain_printed_once_stops(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", printing(["gain_db = 3.972e+01"]))
+    with pytest.raises(spice.SimulationError, match="once|1 times"):
+        preamp.simulate("", "ac", tmp_path, CORNER)
+
+
+def test_a_bench_that_misses_a_figure_stops(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", printing(["pm = 87.9", "pm_closed = 88.0", "ugf_closed = 7.6e4"]))
+    with pytest.raises(spice.SimulationError, match="pm_split"):
+        preamp.simulate("", "loop", tmp_path, CORNER)
