@@ -1,8 +1,8 @@
 # Sizing tool
 
-`risotron size` (run by `make` or `make sizes`) sizes main_amp from the specification in
-signoff/preamp.limits.toml and the kit's models, checks every prediction it used against ngspice, and only
-then writes design/sizes.toml and the budget report design/main_amp_budget.md. Both files are generated and
+`risotron size` (run by `make` or `make sizes`) sizes main_amp and the feedback array from the specification
+in signoff/preamp.limits.toml and the kit's models, checks every prediction it used against ngspice, and only
+then writes design/sizes.toml and the budget reports design/main_amp_budget.md and design/preamp_budget.md. Both files are generated and
 committed, and `make test` checks that the tool still writes them byte for byte. A specification that is
 garbled, lacks a row or names another kit stops the tool before anything runs. A failed simulation, an
 unparsed log, a size outside a fitted range or a prediction out of tolerance stops it too, and it then writes
@@ -20,6 +20,10 @@ nothing.
 3. Sizing at the slow corner (next section).
 4. Confirmation. The tool netlists xschem/tb_amp_noise.sch with the new sizes, runs an operating point and
    a per-device `.noise` at tt and ss_hot_low, at the design's bias and at half of it, and compares.
+5. Feedback array. An operating point of an rppd unit at two lengths gives its resistance per um and its
+   heads at every corner, and the unit length follows from the noise line (below).
+6. Closed preamplifier. The tool netlists the ac, noise, supply and loop testbenches with the new sizes,
+   runs them at tt and ss_hot_low and compares each figure with its hand figure (below).
 
 ## Flicker and thermal noise of the hv MOS
 
@@ -96,3 +100,31 @@ tool reads 8.8% high. Its devices are 1 um wide, and the hv NMOS is characterise
 effect is not in the fit. The pair's gm is taken from the kit's npn at its
 collector current, 3% to 5% under Ic/VT. The budget leaves out the cascodes, tail, bias and second stage,
 which hold well under 1% of the noise power.
+
+## Feedback array
+
+R is two rppd units in parallel and RF is fifty in series, so RF/R is 100 whatever the sheet and the heads
+do, and the tool refuses a gain row whose centre asks for another ratio. Each unit is 1 um wide. Its length
+is the longest on a 0.05 um grid that keeps R and RF of both sides, 8kT R (1 + R/RF) referred to the
+input, within 4.7 nV at ss_hot_low, where the sheet is 10% high and the temperature 85 C. That gives
+3.6 um, so R is 497 Ohm at tt and 547 Ohm at ss_hot_low (4.08 and 4.68 nV). The unit's resistance comes
+from ngspice, not from the sheet value, because the heads (35 Ohm each at 1 um) and the temperature
+coefficients of body and heads differ. Against the kit's sheet of 260 Ohm over w + 6 nm and two 35 Ohm heads
+the run at tt agrees within 0.6% (tests/test_feedback.py).
+
+## Closed preamplifier
+
+The hand figures are simple on purpose, so that a factor of 2 or a swapped sense in a bench shows at once.
+
+| Figure | Hand figure | Tolerance |
+|---|---|---|
+| vn_1k | R and RF as above, plus the raw main path predicted for main_amp, in power | 10% |
+| idd | the sum of the branch currents of main_amp and the two bias sources | 10% |
+| gain at 20 Hz and 20 kHz | RF/R behind one pole at the loop's crossover gm1 / (2 pi CS (1 + RF/R)) | 3% |
+| ugf_closed | the same crossover | 25% |
+| pm_closed | 90 degrees less the lag of a second pole at GBW | 5 degrees |
+| pm_closed | pm_split, a Tian probe on the split cells in the same deck | 1 degree |
+| nef | Eq. 23 on the bench's own noise and current | 1% |
+
+The crossover reads 8% to 10% high, because CS holds the plates' wiring as well. design/preamp_budget.md
+holds every compared figure.
