@@ -32,6 +32,9 @@ build/gds/%.gds: layout/cells/%.py $(wildcard layout/primitives/*.py) design/siz
 	@mkdir -p $(dir $@)
 	$(KLAYOUT) -zz -rd output=$@ -r $<
 
+# The top cell reads its sub-cells from their GDS
+build/gds/preamp.gds: build/gds/main_amp.gds build/gds/feedback.gds
+
 # xschem descends into every symbol's schematic, so a netlist depends on all of them
 CELL_SOURCES := $(wildcard xschem/*.sym) $(SCHEMATICS:%=xschem/%.sch) design/sizes.toml risotron/netlist.py risotron/sizes.py
 
