@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import feedback, kit, main_amp, netlist, relations, spice
 
-BENCHES = ("ac", "noise", "supply", "loop")
+BENCHES = ("ac", "noise", "supply", "loop", "split")
 BAND = (20.0, 20e3)
 TOLERANCE = {"noise": 0.10, "supply": 0.10, "gain": 0.03, "crossover": 0.25, "nef": 0.01}
 MARGIN_TOLERANCE = 5.0
@@ -20,7 +20,8 @@ FIGURES = {
     "ac": ("gain_db",),
     "noise": ("vn_1k", "nef", "idd_ua", "vn_rms_uv"),
     "supply": ("idd",),
-    "loop": ("pm", "pm_closed", "ugf_closed", "pm_split"),
+    "loop": ("pm", "pm_closed", "ugf_closed"),
+    "split": ("pm_split",),
 }
 
 
@@ -54,7 +55,7 @@ def predict(design, unit_length, units, corner, tables):
 
 
 def decks(sizes_table, root):
-    """The four benches, netlisted with the sizes about to be written."""
+    """The testbenches, netlisted with the sizes about to be written."""
     found = {}
     for name in BENCHES:
         text = netlist.xschem_netlist(Path(root) / f"xschem/tb_{name}.sch", subckt=False)
@@ -152,8 +153,8 @@ def report(design, unit_length, units, spec, tables, rows, command):
     lines += ["", f"RF/R is {gain} by construction. The unit resistance comes from an operating point of two "
               "unit lengths at each corner.", "",
               "## Hand figures against the schematic's benches", "",
-              "The benches are xschem/tb_ac.sch, tb_noise.sch, tb_supply.sch and tb_loop.sch, run at the corner's "
-              "own supply with rsrc = 0.", "",
+              "The testbenches are xschem/tb_ac.sch, tb_noise.sch, tb_supply.sch, tb_loop.sch and tb_split.sch, "
+              "run at the corner's own supply with rsrc = 0.", "",
               "| Corner | Figure | Hand or second run | Bench | Tolerance |", "|---|---|---|---|---|"]
     for corner, what, predicted, simulated, tolerance in rows:
         lines.append(f"| {corner} | {what} | {predicted:.4g} | {simulated:.4g} | {tolerance} |")

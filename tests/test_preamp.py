@@ -78,6 +78,6 @@ def test_gain_printed_once_stops(monkeypatch, tmp_path):
 
 
 def test_a_bench_that_misses_a_figure_stops(monkeypatch, tmp_path):
-    monkeypatch.setattr(spice, "run", printing(["pm = 87.9", "pm_closed = 88.0", "ugf_closed = 7.6e4"]))
-    with pytest.raises(spice.SimulationError, match="pm_split"):
+    monkeypatch.setattr(spice, "run", printing(["pm = 87.9", "pm_closed = 88.0"]))
+    with pytest.raises(spice.SimulationError, match="ugf_closed"):
         preamp.simulate("", "loop", tmp_path, CORNER)

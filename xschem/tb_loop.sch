@@ -48,48 +48,8 @@ C {lab_pin.sym} -200 -90 0 0 {name=l28 lab=ref}
 C {lab_pin.sym} -200 -30 0 0 {name=l29 lab=inp}
 T {RSRC is the source resistance that drives the follower's input (rsrc per leg, 0 by default)} -400 -130 0 0 0.2 0.2 {}
 T {RFB stands for RF + R of the feedback network (50 kOhm + 500 Ohm) as seen from OUT} 450 140 0 0 0.2 0.2 {}
-T {Split preamplifier: main_amp and the feedback array joined by the bench, loop broken at OUT by a second Tian probe (Vp, Ip)} -400 600 0 0 0.3 0.3 {}
-T {This copy checks the preamp figure below, whose loop closes inside the cell where no series probe can go.} -400 630 0 0 0.2 0.2 {}
-C {main_amp.sym} 0 800 0 0 {name=xamp}
-C {lab_pin.sym} -80 740 0 0 {name=l40 lab=xp}
-C {lab_pin.sym} -80 760 0 0 {name=l41 lab=xn}
-C {lab_pin.sym} 80 800 0 1 {name=l42 lab=ya}
-C {lab_pin.sym} -80 800 0 0 {name=l43 lab=ref}
-C {lab_pin.sym} -80 820 0 0 {name=l44 lab=ref}
-C {lab_pin.sym} -80 840 0 0 {name=l45 lab=ibp2}
-C {lab_pin.sym} -80 860 0 0 {name=l46 lab=ibf2}
-C {lab_pin.sym} 0 700 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 0 900 0 0 {name=l48 lab=0}
-C {feedback.sym} -300 800 0 0 {name=xfb}
-C {lab_pin.sym} -380 740 0 0 {name=l49 lab=sp}
-C {lab_pin.sym} -380 760 0 0 {name=l50 lab=sn}
-C {lab_pin.sym} -380 800 0 0 {name=l51 lab=ref}
-C {lab_pin.sym} -220 740 0 1 {name=l52 lab=xp}
-C {lab_pin.sym} -220 760 0 1 {name=l53 lab=xn}
-C {lab_pin.sym} -220 800 0 1 {name=l54 lab=xa}
-C {lab_pin.sym} -300 900 0 0 {name=l55 lab=0}
-C {res.sym} -500 740 1 0 {name=RSP value=\{rsrc+1m\} m=1}
-C {lab_pin.sym} -530 740 0 0 {name=l56 lab=ref}
-C {lab_pin.sym} -470 740 0 1 {name=l57 lab=sp}
-C {res.sym} -500 780 1 0 {name=RSN value=\{rsrc+1m\} m=1}
-C {lab_pin.sym} -530 780 0 0 {name=l58 lab=ref}
-C {lab_pin.sym} -470 780 0 1 {name=l59 lab=sn}
-C {vsource.sym} 200 800 1 0 {name=Vp value="dc 0 ac 0"}
-C {lab_pin.sym} 170 800 0 0 {name=l60 lab=ya}
-C {lab_pin.sym} 230 800 0 1 {name=l61 lab=xa}
-C {isource.sym} 150 880 0 0 {name=Ip value="dc 0 ac 0"}
-C {lab_pin.sym} 150 850 0 0 {name=l62 lab=0}
-C {lab_pin.sym} 150 910 0 0 {name=l63 lab=xa}
-C {capa.sym} 400 880 0 0 {name=CLP value=10p m=1}
-C {lab_pin.sym} 400 850 0 0 {name=l64 lab=xa}
-C {lab_pin.sym} 400 910 0 0 {name=l65 lab=ref}
-C {res.sym} 500 880 0 0 {name=RLP value=100k m=1}
-C {lab_pin.sym} 500 850 0 0 {name=l66 lab=xa}
-C {lab_pin.sym} 500 910 0 0 {name=l67 lab=ref}
-C {isource.sym} -100 600 0 0 {name=IIBF2 value=5u}
-C {lab_pin.sym} -100 570 0 0 {name=l68 lab=vdd}
-C {lab_pin.sym} -100 630 0 0 {name=l69 lab=ibf2}
 T {Preamp cell: gain and feedback ratio from probes at XP, XN and OUT, with a test current (Io) into OUT} -400 1000 0 0 0.3 0.3 {}
+T {The loop closes inside the cell, where no series probe can go. xschem/tb_split.sch checks the method with a Tian probe.} -400 1030 0 0 0.2 0.2 {}
 C {preamp.sym} 0 1200 0 0 {name=xpre}
 C {lab_pin.sym} -80 1140 0 0 {name=l70 lab=pp}
 C {lab_pin.sym} -80 1160 0 0 {name=l71 lab=pn}
@@ -129,7 +89,6 @@ C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
 
 * PTAT tail bias, as the bias cell will give it
 Bibp vdd ibp I=5u*(temper+273.15)/300.15
-Bibp2 vdd ibp2 I=5u*(temper+273.15)/300.15
 Bibp3 vdd ibp3 I=5u*(temper+273.15)/300.15
 
 * The follower has a second, latched DC solution with OUT at VDD, where the saturated
@@ -143,8 +102,6 @@ Vlo ref lo 0.3
 .nodeset v(y)=\{vdd/2\} v(x)=\{vdd/2\} v(inn)=\{vdd/2\} v(xdut.e)=\{vdd/2-0.7\} v(xdut.c1)=\{vdd/2+0.1\} v(xdut.c2)=\{vdd/2+0.1\}
 .nodeset v(xdut.n1)=\{vdd-0.75\} v(xdut.d2)=\{vdd-1.05\} v(xdut.vcg)=\{vdd/2+1.15\} v(xdut.nz)=\{vdd-0.75\}
 
-.nodeset v(ya)=\{vdd/2\} v(xa)=\{vdd/2\} v(xn)=\{vdd/2\} v(xp)=\{vdd/2\} v(xamp.e)=\{vdd/2-0.7\} v(xamp.c1)=\{vdd/2+0.1\} v(xamp.c2)=\{vdd/2+0.1\}
-.nodeset v(xamp.n1)=\{vdd-0.75\} v(xamp.d2)=\{vdd-1.05\} v(xamp.vcg)=\{vdd/2+1.15\} v(xamp.nz)=\{vdd-0.75\}
 .nodeset v(po)=\{vdd/2\} v(xpre.xp)=\{vdd/2\} v(xpre.xn)=\{vdd/2\} v(xpre.xamp.e)=\{vdd/2-0.7\} v(xpre.xamp.c1)=\{vdd/2+0.1\} v(xpre.xamp.c2)=\{vdd/2+0.1\}
 .nodeset v(xpre.xamp.n1)=\{vdd-0.75\} v(xpre.xamp.d2)=\{vdd-1.05\} v(xpre.xamp.vcg)=\{vdd/2+1.15\} v(xpre.xamp.nz)=\{vdd-0.75\}
 
@@ -155,17 +112,14 @@ Vlo ref lo 0.3
 alterparam npn13g2 selft=0
 reset
 op
-* The three circuits share only ideal sources, so each run drives all three at once: the series
-* probes and the preamp's input first, then the shunt probes and the test current into OUT.
+* The two circuits share only ideal sources, so each run drives both at once: the series probe
+* and the preamp's input first, then the shunt probe and the test current into OUT.
 alter vi acmag=1
-alter vp acmag=1
 alter vs acmag=1
 ac dec 40 10 1G
 alter vi acmag=0
-alter vp acmag=0
 alter vs acmag=0
 alter ii acmag=1
-alter ip acmag=1
 alter io acmag=1
 ac dec 40 10 1G
 
@@ -197,15 +151,5 @@ meas ac phase_closed find loop_closed_deg when loop_closed_db=0
 let pm_closed = 180 + phase_closed
 print pm_closed
 
-* split preamplifier, for comparison
-let tvp = -ac1.v(ya)/ac1.v(xa)
-let tip = ac2.i(vp)/(1 - ac2.i(vp))
-let loop_split = (tvp*tip - 1)/(tvp + tip + 2)
-let loop_split_db = db(loop_split)
-let loop_split_deg = 180/pi*cph(loop_split)
-meas ac ugf_split when loop_split_db=0
-meas ac phase_split find loop_split_deg when loop_split_db=0
-let pm_split = 180 + phase_split
-print pm_split
 .endc
 "}

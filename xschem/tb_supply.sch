@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {tb_supply: preamp supply current averaged over 10 periods of a 240 kHz CLK} -400 -420 0 0 0.35 0.35 {}
+T {tb_supply: preamp supply current averaged over 10 chopping periods (20 periods of the 240 kHz CLK) after the first} -400 -420 0 0 0.35 0.35 {}
 C {preamp.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -80 -60 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} -80 -40 0 0 {name=l2 lab=inn}
@@ -54,8 +54,9 @@ Bibp vdd ibp I=5u*(temper+273.15)/300.15
 * npn self-heating off, as in the loop bench: about 0.1 K at this bias
 alterparam npn13g2 selft=0
 reset
-tran 20n 41.6667u
-meas tran iavg avg i(vdd) from=0 to=41.6667u
+* the first chopping period is left out, so that start-up of the clock path does not count
+tran 20n 91.6667u
+meas tran iavg avg i(vdd) from=8.3333u to=91.6667u
 let idd = -iavg*1e6
 print idd
 .endc

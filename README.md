@@ -4,12 +4,13 @@ Risotron is a Python sizing tool for low-noise chopper preamplifiers on IHP SG13
 block, an audio and bridge-sensor preamplifier of the delay-time, negative-R kind, which is drawn here
 down to a layout that is clean in DRC and LVS and re-simulated after extraction.
 
-The first central cell, the main amplifier `main_amp`, is built and sized by the tool: its xschem schematic
-and symbol, its sizes written by `risotron size` (design/sizes.toml, with the noise budget in
-design/main_amp_budget.md), a klayout.db layout with the npn pair in a common-centroid row inside a guard
-ring, and the loop and noise benches that judge it at three corners after extraction. doc/sizing.md
-explains the tool and doc/main_amp.md the amplifier. The rest of the preamplifier is listed in
-signoff/pending.
+The top cell `preamp` is built for now as the main amplifier `main_amp` closed by the rppd feedback array
+`feedback` (gain RF/R = 100). Both are sized by the tool: `risotron size` writes design/sizes.toml, with the
+budgets in design/main_amp_budget.md and design/preamp_budget.md. Each cell has an xschem schematic and a
+klayout.db layout, and the ac, noise, supply and loop testbenches judge the preamplifier at seven corners
+after extraction. doc/sizing.md explains the tool, doc/main_amp.md the amplifier, doc/preamp.md the top cell
+and doc/preamp_layout.md its layout. The negative-R cell, the chopper path, the clock generator and the bias
+cell are not built yet; signoff/pending lists them with every other open item.
 
 ## Set-up and use
 
@@ -21,8 +22,8 @@ make test   # installs pytest, patch and rsync where missing, then pytest, the o
 ```
 
 `make sizes` runs the sizing tool alone: `python -m risotron size` characterises the kit's devices in
-ngspice, sizes main_amp, checks its predictions against ngspice and writes design/sizes.toml and
-design/main_amp_budget.md, or writes nothing and says why. `make test` installs pytest into the
+ngspice, sizes main_amp and the feedback array, checks its predictions against ngspice and writes
+design/sizes.toml and the two budget reports, or writes nothing and says why. `make test` installs pytest into the
 interpreter that has the klayout module (`$PYTHON_EXE`, else python3) when it is missing, and patch and
 rsync through apt when they are missing. `.ci/run` installs the same packages and then calls `make test`.
 The tool itself needs only the Python standard library. Its searches run over discrete sizes, so no
@@ -47,8 +48,8 @@ optimiser package is used yet.
 | Folder | Contents |
 |---|---|
 | risotron/ | the sizing tool: specification reader, relations, device characterisation, sizing and confirmation, netlister, ngspice runner, hand estimates |
-| design/ | sizes.toml and main_amp_budget.md, written by `risotron size`; the netlister and the layout generators read sizes.toml |
-| xschem/ | schematics, symbols and testbenches |
+| design/ | sizes.toml, main_amp_budget.md and preamp_budget.md, written by `risotron size`; the netlister and the layout generators read sizes.toml |
+| xschem/ | schematics, symbols and testbenches; feedback.sch is typed out by feedback_sch.py |
 | layout/ | primitives, cell generators and the own layout checks |
 | signoff/ | preamp.toml, the locked limits copy and the pending list |
 | doc/ | design notes and the review table |

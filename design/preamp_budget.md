@@ -13,7 +13,7 @@ RF/R is 100 by construction. The unit resistance comes from an operating point o
 
 ## Hand figures against the schematic's benches
 
-The benches are xschem/tb_ac.sch, tb_noise.sch, tb_supply.sch and tb_loop.sch, run at the corner's own supply with rsrc = 0.
+The testbenches are xschem/tb_ac.sch, tb_noise.sch, tb_supply.sch, tb_loop.sch and tb_split.sch, run at the corner's own supply with rsrc = 0.
 
 | Corner | Figure | Hand or second run | Bench | Tolerance |
 |---|---|---|---|---|

@@ -37,7 +37,7 @@ D D FP FN FP FN ... FP FN RP RN RN RP FN FP ... FN FP D D
 
 Every resistor has its centroid at the centre, and the RF units of the two sides alternate, so a gradient
 along the row moves both sides alike. The dummies are tied to VSS at both ends. The wiring from INP and INN
-to the R units adds to R directly, so it is kept wide and short.
+to the R units adds to R directly, so it is kept wide and short (under 0.5 Ohm, doc/preamp_layout.md).
 
 ## Testbenches
 
