@@ -4,8 +4,8 @@ Design review
 Rows 1 to 10 are the findings of the design review held on the plan before design work, rows 11 to 13 the
 cases of a second review of the plan, and rows 14 to 16 faults found while building main_amp. Rows N1 to N5
 are the findings of the review of the revised noise budget, rows 17 to 20 faults found while the tool sized
-main_amp, rows 21 to 24 those of the review of the resized main_amp, and row 25 a fault found in its last
-check. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
+main_amp, rows 21 to 24 those of the review of the resized main_amp, row 25 a fault found in its last
+check, and rows 26 to 31 those found while closing the first preamplifier and in the review of it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A row whose part is not built yet says so and names the part that brings it.
 
 .. list-table::
@@ -29,8 +29,8 @@ covers it. A row whose part is not built yet says so and names the part that bri
        used an ideal source.
      - high
      - Alpha at least 1.15 at 175 Ohm; closed-loop phase margin at rsrc 0 and 175 Ohm; a recovery row.
-     - The loop bench already runs at rsrc 0 and 175 Ohm; pm_closed and recover are not built yet
-       (preamp top cell, startup bench).
+     - The loop bench prints pm_closed on the preamp cell at rsrc 0 and 175 Ohm (row loop_margin, signoff
+       run, see row 26); recover is not built yet (startup bench).
    * - 3
      - With the probe in the preamplifier loop (feedback 1/101) a quarter CS cannot fail the phase margin.
      - high
@@ -72,7 +72,9 @@ covers it. A row whose part is not built yet says so and names the part that bri
      - An operating-point supply figure misses the clock and delay circuits.
      - medium
      - The supply bench averages a transient over 10 chopping periods.
-     - Not built yet; comes with the supply bench (issue 3).
+     - The supply bench averages a transient over 10 chopping periods after the first (row 29) and is
+       compared with the sum of the branch currents in design/preamp_budget.md. The clock path is not built
+       yet, so the C V f comparison comes with clock_gen.
    * - 10
      - The amplifier line of the noise budget was 2 to 3.5 times low at ss_hot_low.
      - medium
@@ -237,3 +239,58 @@ covers it. A row whose part is not built yet says so and names the part that bri
      - None yet. Characterising the hv NMOS at the widths that the search may pick would close it. The design
        is not at risk, because the simulated noise is the lower figure.
      - design/main_amp_budget.md (every compared figure); the confirmation stops the tool past 10%.
+   * - 26
+     - The preamplifier's loop closes inside the preamp cell (main_amp's output and RF meet on OUT), so no
+       series probe can break it in the extracted netlist, and signoff measures loop_margin only on a
+       testbench that holds preamp.
+     - medium
+     - pm_closed is the product of the amplifier's gain under its real loads, v(OUT) / v(XP - XN) from an
+       input run, and the network's ratio, -v(XP - XN) / v(OUT) from a run with a test current into OUT,
+       with XP and XN probed inside the cell. The method is exact while OUT depends on XP - XN alone. The
+       review found it within 0.09 degrees of a Tian probe with an ideal negative resistor across XP and XN
+       at alpha 1.15, where the cell's current through RF adds a small error.
+     - tb_split.sch (main_amp and feedback joined by the testbench, Tian probe at OUT) agrees within
+       0.01 degrees at tt and ss_hot_low on the schematic; ``risotron size`` stops past 1 degree
+       (design/preamp_budget.md).
+   * - 27
+     - The supply row holds at 3.3 V at 85 C as well, where both PTAT lines are 1.19 times their 27 C
+       value. main_amp with its two bias currents draws 99.4 uA there (ff_hot_low, extracted), and the
+       plan's lines for the unbuilt cells (negative-R cell 74 uA at 85 C, auxiliary path 12, clock 5, bias
+       core up to 12) bring the block to 191 to 203 uA against 200.
+     - medium
+     - None yet. doc/preamp.md restates the budget at 85 C and 3.3 V and gives every unbuilt cell its share
+       before it is designed. Current can be recovered in main_amp's bias branches if the share is short.
+     - The supply bench at seven corners (signoff run); signoff/pending (risotron:case:supply_budget).
+   * - 28
+     - At VDD = 3.0 V with VYP and VYN at REF, the nulling tail MTY leaves saturation (vds - vdsat down to
+       -0.12 V at ss_hot_low) and carries 2.11 uA against 2.5, which cuts the null range from 3.5 to
+       3.0 mV. The cascode-gate source MPC is 0.01 to 0.035 V out of saturation at ss_hot_low and
+       ss_hot_low_bcs.
+     - low
+     - None yet. The auxiliary path sets VY's common mode, and finding N5 resizes the nulling tail; both come
+       with aux_amp. MPC can be widened then.
+     - Operating points of the ac testbench at the 3.0 V corners, made in the review;
+       signoff/pending (risotron:case:saturation_low_supply).
+   * - 29
+     - The supply testbench averaged 10 periods of the 240 kHz CLK from t = 0, which is 5 chopping periods
+       and will include the clock path's start-up.
+     - low
+     - It now runs 11 chopping periods and averages the last 10.
+     - tb_supply.sch; signoff run.
+   * - 30
+     - The feedback cell extracted on its own is not the network that the preamp extraction holds: R_P
+       508.0 and R_N 499.1 Ohm, RF_P 51.13 and RF_N 50.24 kOhm, and megaohm paths from INP to REF and INN to
+       OUT, against RF/R = 100.65 on both sides inside preamp. A Tian probe on the extracted split cells
+       therefore reads 0.45 to 0.56 degrees off pm_closed.
+     - low
+     - The split check runs on the schematic only (tb_split.sch, in ``risotron size``). Every row is measured
+       on the preamp extraction. The cause in the standalone extraction is not found.
+     - signoff/pending (risotron:case:feedback_extraction).
+   * - 31
+     - rppd mismatch moves the gain: 400 samples of the kit's mismatch on two parallel against fifty series
+       units give sigma 0.49%, so at 3 sigma the band minimum at ss_hot_low is 39.53 dB on the schematic
+       (0.03 dB inside the row) and 39.62 dB after extraction. No row samples the gain.
+     - medium
+     - None yet. The row holds at its corners without mismatch. More margin would need a higher GBW (less CS)
+       at the cost of the follower's margin.
+     - Monte Carlo outside CI, made in the review; signoff/pending (risotron:case:gain_mismatch).

@@ -58,3 +58,53 @@ under its real loads, v(OUT) / v(XP - XN), and a run with a test current into OU
 -v(XP - XN) / v(OUT), because only OUT drives the network then. Their product is the loop gain. The same deck
 also joins main_amp and the feedback array itself and breaks that loop at OUT with a Tian probe (pm_split).
 The two agree within 0.01 degrees on the schematic.
+
+## Current budget
+
+The supply row holds at 3.3 V at every corner, 85 C included, where both PTAT currents are 1.19 times their
+27 C value. main_amp with its two bias currents is the only part measured so far. The other parts get their
+shares now, at 85 C and 3.3 V, so that each is designed to a number:
+
+| Part | Share at 85 C and 3.3 V |
+|---|---|
+| main_amp with IBP and IBF (measured, ff_hot_low) | 99.4 uA |
+| negative-R cell, PTAT (62 uA at 27 C) | 74 uA |
+| auxiliary path and integrator | 12 uA |
+| clock divider and delay, averaged | 5 uA |
+| bias core and start-up, beyond IBP and IBF | 6 uA |
+| total | 196.4 uA |
+
+That leaves 3.6 uA against the row's 200 uA, which is thin. If a share is missed, main_amp's two 5 uA
+references can be halved (one-finger diodes) to win about 5 uA.
+
+## Figures
+
+After extraction, from `signoff run signoff/preamp.toml` on commit 9213105 (the extracted preamp, its
+layout in doc/preamp_layout.md), at the specification's three corners and the four crossings:
+
+| Row | Limit | tt | ss_hot_low | ff_cold_high | Worst of all seven |
+|---|---|---|---|---|---|
+| noise_1k | 8 nV/rtHz | 7.76 | 8.76 | 6.64 | 8.76 (ss_hot_low), missed |
+| supply_current at 3.3 V | 200 uA | 90.5 | 99.0 | 80.6 | 99.4 (ff_hot_low) |
+| gain, band least and greatest | 39.5 to 40.5 dB | 39.82 to 40.10 | 39.75 to 40.09 | 39.89 to 40.12 | 39.75 (ss_hot_low) |
+| loop_margin, rsrc 0 and 175 Ohm | 55 deg | 88.4, 87.7 | 88.6, 88.1 | 88.2, 87.3 | 86.7 (ss_hot_low_bcs, 175 Ohm) |
+| phase_margin (main_amp follower) | 55 deg | 87.8 | 89.0 | 87.2 | 72.3 (ss_hot_low_bcs) |
+| nef (stretch) | 4 | 2.69 | 2.65 | 2.81 | 2.94 (ff_cold_high_wcs) |
+| area | 80,000 um2 | | | | 33,901 (preamp's box) |
+
+The noise row is missed at ss_hot_low, ff_hot_low (8.35) and ss_hot_low_bcs (8.35) and met at the four
+cold or typical corners. Without the negative-R cell, R and RF give 4.68 nV at ss_hot_low and the raw main
+path 7.39 nV, which add to 8.76 nV. At alpha = 2 the cell halves the main path's share, and it is placed in
+the next step.
+
+Extraction raises the gain by about 0.1 dB against the schematic, mostly through the 362 Ohm of jumpers and
+returns in each RF chain. The wiring in series with R is under 0.5 Ohm a side, and each ohm there costs
+0.017 dB.
+
+## Faults
+
+| Fault | Patch | Result in the same run |
+|---|---|---|
+| rppd_ratio_skewed | 54 RF units a side in place of 50 (RF/R = 108) | caught by the gain row: 40.36 to 40.78 dB, 10 of 14 values over 40.5 |
+| comp_cap_quarter | CS cut to a quarter | caught by the phase-margin row: 43.6 deg at ss_hot_low_bcs, 2 of 7 corners under 55 |
+| guard_ring_deleted | main_amp's ring removed | caught by the own ring check |
