@@ -10,6 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.dirname(HERE))
 sys.path.insert(0, ROOT)
 from primitives import route, rppd, tech  # noqa: E402
+from primitives.route import box, snap  # noqa: E402
 from risotron import sizes as sizefile  # noqa: E402
 from risotron.feedback import arrangement  # noqa: E402
 
@@ -25,14 +26,6 @@ CONTACT = 0.16
 CONTACT_PITCH = 0.5
 RETURN = 0.4
 PORT = 0.6
-
-
-def snap(value):
-    return round(round(value / 0.005) * 0.005, 3)
-
-
-def box(x1, y1, x2, y2):
-    return db.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
 
 
 def load_unit(path):

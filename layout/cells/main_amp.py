@@ -9,6 +9,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(HERE))
 sys.path.insert(0, os.path.dirname(os.path.dirname(HERE)))
 from primitives import cmim, mos, route, rppd  # noqa: E402
+from primitives.route import box, snap  # noqa: E402
 from risotron import sizes as sizefile  # noqa: E402
 
 CELL = "main_amp"
@@ -30,14 +31,6 @@ CONTACT_PITCH = 0.6
 # its fingers.
 FINGER_ONE_TIE = 19_000
 FINGER_TWO_TIES = 37_000
-
-
-def snap(value):
-    return round(round(value / 0.005) * 0.005, 3)
-
-
-def box(x1, y1, x2, y2):
-    return db.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
 
 
 def load_sizes(path):

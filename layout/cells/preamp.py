@@ -8,19 +8,12 @@ import klayout.db as db
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(HERE))
 from primitives import route, tech  # noqa: E402
+from primitives.route import box, snap  # noqa: E402
 
 CELL = "preamp"
 GAP = 4.0  # feedback row to main_amp, room for the OUT, REF and IBP tracks
 TRACK = 0.5
 PORT = 0.6
-
-
-def snap(value):
-    return round(round(value / 0.005) * 0.005, 3)
-
-
-def box(x1, y1, x2, y2):
-    return db.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
 
 
 def load(layout, folder, name):

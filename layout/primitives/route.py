@@ -24,6 +24,16 @@ class Terminals(dict):
                          self.bbox.transformed(trans))
 
 
+def snap(value):
+    """A coordinate in um on the 5 nm grid."""
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+def box(x1, y1, x2, y2):
+    """A DBox with its corners on the 5 nm grid."""
+    return db.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
+
+
 def new_layout():
     """A layout with the kit's 1 nm database unit."""
     layout = db.Layout()
