@@ -46,7 +46,8 @@ to the R units adds to R directly, so it is kept wide and short (under 0.5 Ohm, 
 | xschem/tb_ac.sch | AC, balanced input, CLK low | gain_db, printed twice: least and greatest from 20 Hz to 20 kHz |
 | xschem/tb_noise.sch | .noise from INP - INN to OUT, CLK low | vn_1k (nV/rtHz), nef over 20 Hz to 20 kHz with the whole supply current |
 | xschem/tb_supply.sch | transient over 10 periods of a 240 kHz CLK | idd (uA), averaged |
-| xschem/tb_loop.sch | AC | pm (main_amp follower), pm_closed and pm_split (preamp) |
+| xschem/tb_loop.sch | AC | pm (main_amp follower), pm_closed (preamp) |
+| xschem/tb_split.sch | AC, run by `risotron size` only | pm_split |
 
 Every testbench loads OUT with 10 pF and 100 kOhm to REF, feeds IBP with a PTAT 5 uA and IBF with 5 uA, both
 from VDD, and puts rsrc (0 by default) in each input leg. The source resistors and the load are noiseless in
@@ -55,9 +56,11 @@ the noise testbench.
 The preamp's loop closes inside the cell, where no series probe can be inserted. pm_closed is therefore
 taken from two AC runs of the cell with probes at XP, XN and OUT: the input run gives the amplifier's gain
 under its real loads, v(OUT) / v(XP - XN), and a run with a test current into OUT gives the feedback ratio,
--v(XP - XN) / v(OUT), because only OUT drives the network then. Their product is the loop gain. The same deck
-also joins main_amp and the feedback array itself and breaks that loop at OUT with a Tian probe (pm_split).
-The two agree within 0.01 degrees on the schematic.
+-v(XP - XN) / v(OUT), because only OUT drives the network then. Their product is the loop gain. A second
+testbench, xschem/tb_split.sch, joins main_amp and the feedback array itself and breaks that loop at OUT
+with a Tian probe (pm_split). `risotron size` runs it on the schematic, where the two agree within
+0.01 degrees. It is not run on the extracted cells, because the feedback cell extracted on its own is not
+the array that the preamp extraction holds (review row 30).
 
 ## Current budget
 
