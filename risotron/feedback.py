@@ -21,8 +21,6 @@ LENGTHS = (2.0, 6.0)
 # R and RF of both sides at the slow corner, referred to the input
 LINE = 4.7e-9
 
-TOLERANCE = 0.10
-
 
 class FeedbackError(Exception):
     pass

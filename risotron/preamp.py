@@ -70,8 +70,8 @@ def simulate(deck, name, folder, corner):
         raise spice.SimulationError(f"{folder}: the {name} bench printed no {', '.join(missing)}")
     if name == "ac":
         # gain_db is printed twice, the band's least and greatest
-        values = [float(line.split("=")[1]) for line in (Path(folder) / "run.log").read_text().splitlines()
-                  if spice.FIGURE.match(line) and line.split("=")[0].strip() == "gain_db"]
+        matches = [spice.FIGURE.match(line) for line in (Path(folder) / "run.log").read_text().splitlines()]
+        values = [float(match.group(2)) for match in matches if match and match.group(1) == "gain_db"]
         if len(values) != 2:
             raise spice.SimulationError(f"{folder}: the ac bench printed gain_db {len(values)} times, not twice")
         log_figures["gain_low_db"], log_figures["gain_high_db"] = max(values), min(values)
@@ -142,9 +142,7 @@ def report(design, unit_length, units, spec, tables, rows, command):
              f"{feedback.LINE * 1e9:.1f} nV at {spec.slow['name']}.", "",
              "| Corner | Unit | R | R and RF, input-referred | Raw main path, predicted | Closed preamplifier, "
              "predicted |", "|---|---|---|---|---|---|"]
-    for corner in spec.corners.values():
-        if corner["name"] not in (spec.typical["name"], spec.slow["name"]):
-            continue
+    for corner in (spec.typical, spec.slow):
         hand = predict(design, unit_length, units, corner, tables)
         unit = units[corner["name"]].resistance(unit_length)
         lines.append(f"| {corner['name']} | {unit:.1f} Ohm | {unit / feedback.PARALLEL:.1f} Ohm | "

@@ -46,6 +46,14 @@ def number(sizes, cell, group, key):
     return int(literal) if key in COUNTS else float(literal.removesuffix("u"))
 
 
+def cell_numbers(path, cell):
+    """Every size of one cell in a sizes file, as numbers by group and key."""
+    table = load(path)
+    if cell not in table:
+        raise SizeError(f"{path}: no sizes of {cell}")
+    return {group: {key: number(table, cell, group, key) for key in entry} for group, entry in table[cell].items()}
+
+
 def length(value):
     """A length in um as the sizes file writes it, such as "0.5u" or "120u"."""
     if not value > 0:

@@ -108,3 +108,11 @@ def test_each_subckt_takes_its_own_table():
 def test_a_size_outside_every_subckt_takes_the_decks_table():
     with pytest.raises(sizes.SizeError, match="tb: no size unit.w"):
         netlist.fill("* bench\nXR1 a b 0 rppd w=unit.w\n.end\n", "tb", {"net": {"unit": {"w": "1u"}}}, bench=True)
+
+
+def test_cell_numbers_reads_every_group_and_stops_on_a_missing_cell(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text('[feedback.unit]\nw = "1u"\nl = "3.6u"\n')
+    assert sizes.cell_numbers(path, "feedback") == {"unit": {"w": 1.0, "l": 3.6}}
+    with pytest.raises(sizes.SizeError, match="no sizes of main_amp"):
+        sizes.cell_numbers(path, "main_amp")

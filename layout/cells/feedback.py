@@ -28,11 +28,6 @@ RETURN = 0.4
 PORT = 0.6
 
 
-def load_unit(path):
-    table = sizefile.load(path)
-    return {key: sizefile.number(table, CELL, "unit", key) for key in ("w", "l")}
-
-
 def chains(order):
     """Unit indices of each RF chain, from its X end to its far end.
 
@@ -213,5 +208,5 @@ def build(layout, unit):
 
 layout = route.new_layout()
 layout.technology_name = "sg13g2"
-top = build(layout, load_unit(SIZES))
+top = build(layout, sizefile.cell_numbers(SIZES, CELL)["unit"])
 route.save(layout, top, globals().get("output"))

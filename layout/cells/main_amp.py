@@ -33,12 +33,6 @@ FINGER_ONE_TIE = 19_000
 FINGER_TWO_TIES = 37_000
 
 
-def load_sizes(path):
-    table = sizefile.load(path)
-    return {group: {key: sizefile.number(table, CELL, group, key) for key in entry}
-            for group, entry in table[CELL].items()}
-
-
 def put(top, device, x, y, flip_x=False, flip_y=False):
     cell, terms = device
     w, h = terms.bbox.width(), terms.bbox.height()
@@ -545,5 +539,5 @@ def build(layout, sizes):
 
 layout = route.new_layout()
 layout.technology_name = "sg13g2"
-top = build(layout, load_sizes(SIZES))
+top = build(layout, sizefile.cell_numbers(SIZES, CELL))
 route.save(layout, top, globals().get("output"))
