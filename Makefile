@@ -7,8 +7,8 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 PRIMITIVES := prim_nmos prim_pmos prim_rppd prim_cmim
-CELLS := $(PRIMITIVES) main_amp feedback preamp
-SCHEMATICS := main_amp feedback preamp
+CELLS := $(PRIMITIVES) main_amp feedback neg_r chopper preamp
+SCHEMATICS := main_amp feedback neg_r chopper preamp
 BENCHES := loop amp_noise ac noise supply split
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -40,6 +40,9 @@ CELL_SOURCES := $(wildcard xschem/*.sym) $(SCHEMATICS:%=xschem/%.sch) design/siz
 
 xschem/feedback.sch: xschem/feedback_sch.py risotron/feedback.py
 	$(PYTHON) $< $@
+
+xschem/neg_r.sch xschem/neg_r.sym xschem/chopper.sch xschem/chopper.sym &: xschem/cells_sch.py
+	$(PYTHON) $<
 
 build/netlist/%.spice: xschem/%.sch $(CELL_SOURCES)
 	$(PYTHON) -m risotron.netlist $< design/sizes.toml $@
