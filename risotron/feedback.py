@@ -77,10 +77,10 @@ print r_short r_long
 """
 
 
-def characterise(corner, folder):
+def characterise(corner, folder, width=WIDTH, lengths=LENGTHS):
     """Unit resistance against length at a corner, from an operating point of two lengths."""
-    short, long = LENGTHS
-    figures = spice.run(UNIT_DECK.format(w=WIDTH, short=short, long=long), Path(folder), corner)
+    short, long = lengths
+    figures = spice.run(UNIT_DECK.format(w=width, short=short, long=long), Path(folder), corner)
     if "r_short" not in figures or "r_long" not in figures:
         raise spice.SimulationError(f"{folder}: the unit run printed no r_short or r_long")
     slope = (figures["r_long"] - figures["r_short"]) / (long - short)

@@ -6,19 +6,27 @@ margin that pole's 90 degrees less the lag of the next pole, which the design pu
 """
 
 import math
+import os
+import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import feedback, kit, main_amp, netlist, relations, spice
+from . import feedback, kit, main_amp, neg_r, netlist, relations, spice
 
+ROOT = Path(__file__).resolve().parents[1]
+
+CELL = "preamp"
 BENCHES = ("ac", "noise", "supply", "loop", "split")
+# The inverter that gives CLKB until the clock generator is placed
+INVERTER = {"inverter_p": {"w": 4.0, "l": 0.45, "ng": 1}, "inverter_n": {"w": 2.0, "l": 0.45, "ng": 1}}
 BAND = (20.0, 20e3)
 TOLERANCE = {"noise": 0.10, "supply": 0.10, "gain": 0.03, "crossover": 0.25, "nef": 0.01}
 MARGIN_TOLERANCE = 5.0
 SPLIT_TOLERANCE = 1.0
 FIGURES = {
     "ac": ("gain_db",),
-    "noise": ("vn_1k", "nef", "idd_ua", "vn_rms_uv"),
+    "noise": ("idd_ua", "kelvin"),
     "supply": ("idd",),
     "loop": ("pm", "pm_closed", "ugf_closed"),
     "split": ("pm_split",),
@@ -35,23 +43,40 @@ def comp_capacitance(design, corner):
     return 2 * (kit.mim_area_capacitance(corner) * side ** 2 + 4 * main_amp.MIM_EDGE * side)
 
 
-def predict(design, unit_length, units, corner, tables):
-    """Hand figures of the closed preamplifier at a corner (SI units, gains as ratios)."""
+def predict(design, unit_length, units, corner, tables, cell=None):
+    """Hand figures of the closed preamplifier at a corner (SI units, gains as ratios).
+
+    cell is the negative-R design with its characterisation at this corner, or None for the preamplifier
+    without it. The cell lowers the noise gain by (alpha - 1)/alpha, which raises the loop's crossover.
+    """
     gain = feedback.PARALLEL * feedback.SERIES
     amplifier = main_amp.predict(design, corner, tables)
     resistors = feedback.noise_density(units[corner["name"]].resistance(unit_length), gain, corner["temp"])
     gbw = amplifier["gm_side"] / (2 * math.pi * comp_capacitance(design, corner))
-    crossover = gbw / (1 + gain)
-    return {
-        "noise": math.sqrt(resistors + amplifier["total"] ** 2),
-        "resistors": math.sqrt(resistors),
-        "amplifier": amplifier["total"],
-        "supply": amplifier["currents"]["supply"],
-        "gain_high": gain / math.sqrt(1 + (BAND[1] / crossover) ** 2),
-        "gain_low": gain / math.sqrt(1 + (BAND[0] / crossover) ** 2),
-        "crossover": crossover,
-        "margin": 90 - math.degrees(math.atan(crossover / design.notes["gbw"])),
-    }
+    noise_gain = 1 + gain
+    figures = {"resistors": math.sqrt(resistors), "amplifier": amplifier["total"],
+               "supply": amplifier["currents"]["supply"]}
+    if cell is None:
+        figures["noise"] = math.sqrt(resistors + amplifier["total"] ** 2)
+    else:
+        cell_design, characterised = cell
+        parts = neg_r.noise(cell_design, unit_length, characterised, amplifier["total"] ** 2)
+        noise_gain *= (parts["alpha"] - 1) / parts["alpha"]
+        figures.update(noise=math.sqrt(parts["total"]), alpha=parts["alpha"], cell=math.sqrt(parts["cell"]),
+                       sources=math.sqrt(parts["sources"]), attenuated=math.sqrt(parts["amplifier"]))
+        figures["supply"] += neg_r.ptat(cell_design.supply, corner["temp"])
+    crossover = gbw / noise_gain
+    figures.update(
+        gain_high=gain / math.sqrt(1 + (BAND[1] / crossover) ** 2),
+        gain_low=gain / math.sqrt(1 + (BAND[0] / crossover) ** 2),
+        crossover=crossover,
+        margin=90 - math.degrees(math.atan(crossover / design.notes["gbw"])),
+    )
+    return figures
+
+
+def groups():
+    return dict(INVERTER)
 
 
 def decks(sizes_table, root):
@@ -63,18 +88,57 @@ def decks(sizes_table, root):
     return found
 
 
+def printed(text, name):
+    """Every value printed under name in a log, in order."""
+    matches = (spice.FIGURE.match(line) for line in text.splitlines())
+    return [float(match.group(2)) for match in matches if match and match.group(1) == name]
+
+
+def post_noise(folder):
+    """vn_1k and nef of both chopper states from the noise post script, run as sign-off runs it."""
+    folder = Path(folder)
+    deck = (folder / "run.sp").read_text()
+    cells, inside = [], False
+    for line in deck.splitlines():
+        inside = inside or line.lower().startswith(".subckt")
+        if inside:
+            cells.append(line)
+        if line.lower().startswith(".ends"):
+            inside = False
+    (folder / "cells.spice").write_text("\n".join(cells) + "\n")
+    run = subprocess.run([sys.executable, str(ROOT / "benches/noise_post.py"), "--dut", "xdut", "--chopped", "xnr"],
+                         capture_output=True, text=True, timeout=300, cwd=ROOT,
+                         env=dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_NETLIST=str(folder / "cells.spice")))
+    (folder / "post.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise spice.SimulationError(f"{folder}: the noise post script failed: {run.stderr.strip()[-300:]}")
+    found = {name: printed(run.stdout, name) for name in ("vn_1k", "nef")}
+    for name, values in found.items():
+        if len(values) != 2:
+            raise spice.SimulationError(f"{folder}: the noise post script printed {name} {len(values)} times, not twice")
+    return found
+
+
 def simulate(deck, name, folder, corner):
     log_figures = spice.run(deck, folder, corner)
     missing = [figure for figure in FIGURES[name] if figure not in log_figures]
     if missing:
         raise spice.SimulationError(f"{folder}: the {name} bench printed no {', '.join(missing)}")
+    log = (Path(folder) / "run.log").read_text()
     if name == "ac":
-        # gain_db is printed twice, the band's least and greatest
-        matches = [spice.FIGURE.match(line) for line in (Path(folder) / "run.log").read_text().splitlines()]
-        values = [float(match.group(2)) for match in matches if match and match.group(1) == "gain_db"]
-        if len(values) != 2:
-            raise spice.SimulationError(f"{folder}: the ac bench printed gain_db {len(values)} times, not twice")
+        # the band's least and greatest, with CLK high and then low
+        values = printed(log, "gain_db")
+        if len(values) != 4:
+            raise spice.SimulationError(f"{folder}: the ac bench printed gain_db {len(values)} times, not four")
         log_figures["gain_low_db"], log_figures["gain_high_db"] = max(values), min(values)
+    if name == "loop":
+        values = printed(log, "pm_closed")
+        if len(values) != 2:
+            raise spice.SimulationError(f"{folder}: the loop bench printed pm_closed {len(values)} times, not twice")
+        log_figures["pm_closed"] = min(values)
+    if name == "noise":
+        post = post_noise(folder)
+        log_figures["vn_1k"], log_figures["nef"] = max(post["vn_1k"]), max(post["nef"])
     return log_figures
 
 

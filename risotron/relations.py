@@ -147,3 +147,77 @@ def nef(vrms, total_current, bandwidth, celsius):
     _positive(vrms=vrms, total_current=total_current, bandwidth=bandwidth)
     kt4 = 4 * BOLTZMANN * kelvin(celsius)
     return vrms * math.sqrt(2 * total_current / (math.pi * thermal_voltage(celsius) * kt4 * bandwidth))
+
+
+# Negative-R cell, lead paper section 3
+
+def parallel(first, second):
+    _positive(first=first, second=second)
+    return first * second / (first + second)
+
+
+def negative_resistance(rs, gm):
+    """abs(RN) of a cross-coupled pair with RS between its emitters: RS + 2/gm."""
+    _positive(gm=gm)
+    if rs < 0:
+        raise ValueError(f"rs must not be negative, not {rs}")
+    return rs + 2 / gm
+
+
+def matching(rn, ron, r, rsrc, rf):
+    """alpha: the cell's abs(RN), less the two closed switches of its chopper, over 2 ((R + rsrc) || RF)."""
+    _positive(rn=rn, r=r, rf=rf)
+    if ron < 0 or rsrc < 0:
+        raise ValueError(f"ron and rsrc must not be negative, not {ron} and {rsrc}")
+    return (rn - 2 * ron) / (2 * parallel(r + rsrc, rf))
+
+
+def attenuation(alpha):
+    """The factor ((alpha - 1)/alpha)^2 on the amplifiers' noise power (lead paper Eq. 8)."""
+    if not alpha > 1:
+        raise ValueError(f"alpha must exceed 1, not {alpha}; below it the loop latches")
+    return ((alpha - 1) / alpha) ** 2
+
+
+def eq8_transfer(r, rf, alpha, frequency=0.0, cf=0.0):
+    """Lead paper Eq. 8: amplifier noise to the input, (1 + R/RF)^2 |1 + s (R || RF) CF|^2 ((alpha - 1)/alpha)^2."""
+    _positive(r=r, rf=rf)
+    pole = 2 * math.pi * frequency * parallel(r, rf) * cf
+    return (1 + r / rf) ** 2 * (1 + pole ** 2) * attenuation(alpha)
+
+
+def cell_noise(r, rf, rs, pair, ron, alpha, celsius):
+    """The cell's own noise referred to the input (V^2/Hz).
+
+    A differential noise current i between XP and XN reaches the input as 2 R i. The cell's short-circuit
+    current is its loop voltage over abs(RN) - 2 Ron, and that loop holds RS, both switches and the pair,
+    whose two collector shot noises add up to 4kT/gm; pair is the pair's measured share of abs(RN) (2/gm
+    with its parasitic resistances), so pair/2 stands for 1/gm.
+    """
+    _positive(r=r, rf=rf, pair=pair, alpha=alpha)
+    if rs < 0 or ron < 0:
+        raise ValueError(f"rs and ron must not be negative, not {rs} and {ron}")
+    loop = 4 * BOLTZMANN * kelvin(celsius) * (rs + pair / 2 + 2 * ron)
+    return loop * (1 + r / rf) ** 2 / alpha ** 2
+
+
+def eq9_input_noise(r, rf, celsius, amplifier, alpha, cell):
+    """Lead paper Eq. 9 with the cell's own term: 2 [4kTR + 4kT RF (R/RF)^2] + |H|^2 v_amp^2 + v_cell^2.
+
+    amplifier is the raw main path already referred to the input, which holds (1 + R/RF)^2, so |H|^2
+    contributes only ((alpha - 1)/alpha)^2.
+    """
+    _positive(r=r, rf=rf)
+    resistors = 2 * (4 * BOLTZMANN * kelvin(celsius) * r + 4 * BOLTZMANN * kelvin(celsius) * rf * (r / rf) ** 2)
+    return resistors + attenuation(alpha) * amplifier + cell
+
+
+def collector_noise(r, current_noise):
+    """Both collector sources referred to the input (V^2/Hz): each node's current reaches it as R i.
+
+    current_noise is one source's noise current density squared (A^2/Hz).
+    """
+    _positive(r=r)
+    if current_noise < 0:
+        raise ValueError(f"current_noise must not be negative, not {current_noise}")
+    return 2 * r ** 2 * current_noise

@@ -85,3 +85,23 @@ def load(path):
     for process in ("tt", "ss", "ff"):
         spec.corner(process)
     return spec
+
+
+def configured_corners(spec, config):
+    """The specification's corners and the crossings that a sign-off configuration adds, by name."""
+    path = Path(config)
+    if not path.is_file():
+        raise SpecError(f"{path}: no sign-off configuration")
+    try:
+        table = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SpecError(f"{path}: not a TOML file ({error})") from error
+    corners = dict(spec.corners)
+    for corner in table.get("corner", []):
+        missing = [key for key in CORNER_KEYS if key not in corner]
+        if missing:
+            raise SpecError(f"{path}: a corner lacks {', '.join(missing)}")
+        if corner["name"] in corners:
+            raise SpecError(f"{path}: corner {corner['name']} is given twice")
+        corners[corner["name"]] = corner
+    return corners

@@ -110,3 +110,54 @@ def test_nef_by_hand():
 def test_bad_inputs_are_refused(call):
     with pytest.raises(ValueError):
         call()
+
+
+# negative-R cell
+
+def test_negative_resistance_by_hand():
+    # RS 200 Ohm and gm 1 mS: 200 + 2000
+    assert rel.negative_resistance(200, 1e-3) == pytest.approx(2200)
+
+
+def test_matching_by_hand():
+    # (2200 - 2 x 50) / (2 x (675 || 50k)) = 2100 / (2 x 666.009)
+    assert rel.matching(2200, 50, 500, 175, 50e3) == pytest.approx(1.57655, rel=1e-5)
+    # without a source and switches: 2200 / (2 x 495.05)
+    assert rel.matching(2200, 0, 500, 0, 50e3) == pytest.approx(2.2220, rel=1e-4)
+
+
+def test_matching_refuses_negative_parts():
+    with pytest.raises(ValueError):
+        rel.matching(2200, -1, 500, 0, 50e3)
+    with pytest.raises(ValueError):
+        rel.matching(2200, 0, 500, -175, 50e3)
+
+
+def test_attenuation_and_eq8_by_hand():
+    assert rel.attenuation(2) == pytest.approx(0.25)
+    assert rel.attenuation(1.25) == pytest.approx(0.04)
+    # (1 + 1/100)^2 x 0.25, no CF
+    assert rel.eq8_transfer(500, 50e3, 2) == pytest.approx(0.255025)
+    # with CF: 2 pi 1 kHz x 495.05 Ohm x 100 nF = 0.31105, squared 0.096751
+    assert rel.eq8_transfer(500, 50e3, 2, 1e3, 100e-9) == pytest.approx(0.255025 * 1.096751, rel=1e-5)
+
+
+def test_attenuation_refuses_alpha_at_or_below_one():
+    with pytest.raises(ValueError):
+        rel.attenuation(1.0)
+    with pytest.raises(ValueError):
+        rel.attenuation(0.93)
+
+
+def test_cell_noise_by_hand():
+    # 4kT (200 + 1800/2 + 2 x 50) at 27 C = 1.98918e-17, x (1.01)^2 / 2^2
+    assert rel.cell_noise(500, 50e3, 200, 1800, 50, 2, 27) == pytest.approx(5.0729e-18, rel=1e-4)
+
+
+def test_collector_noise_by_hand():
+    assert rel.collector_noise(500, 1e-25) == pytest.approx(5e-20)
+
+
+def test_eq9_by_hand():
+    # 8kT 500 (1 + 1/100) = 1.67416e-17, plus 0.25 x 49e-18 and 5e-18
+    assert rel.eq9_input_noise(500, 50e3, 27, 49e-18, 2, 5e-18) == pytest.approx(3.39916e-17, rel=1e-4)

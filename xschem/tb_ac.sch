@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {tb_ac: preamp gain from INP - INN to OUT - REF, source resistance rsrc per leg, CLK held low} -400 -420 0 0 0.35 0.35 {}
+T {tb_ac: preamp gain from INP - INN to OUT - REF, source resistance rsrc per leg, CLK held high and then low} -400 -420 0 0 0.35 0.35 {}
 C {preamp.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -80 -60 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} -80 -40 0 0 {name=l2 lab=inn}
@@ -43,11 +43,11 @@ C {lab_pin.sym} -500 -70 0 0 {name=l35 lab=ref}
 C {vsource.sym} -600 -100 0 0 {name=VINN value="dc 0 ac 0.5 180"}
 C {lab_pin.sym} -600 -130 0 0 {name=l36 lab=sn}
 C {lab_pin.sym} -600 -70 0 0 {name=l37 lab=ref}
-C {vsource.sym} -700 -100 0 0 {name=VCLK value=0}
+C {vsource.sym} -700 -100 0 0 {name=VCLK value=\{state*vdd\}}
 C {lab_pin.sym} -700 -130 0 0 {name=l38 lab=clk}
 C {lab_pin.sym} -700 -70 0 0 {name=l39 lab=0}
 C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
-.param rsrc=0
+.param rsrc=0 state=1
 
 * 1 TOhm from every node to ground lets the extracted netlist find its operating point at -40 C
 .option rshunt=1e12
@@ -59,15 +59,26 @@ Bibp vdd ibp I=5u*(temper+273.15)/300.15
 * npn self-heating off, as in the loop bench: about 0.1 K at this bias
 alterparam npn13g2 selft=0
 reset
-op
-ac dec 20 20 20k
-let gain = db((v(out) - v(ref))/(v(sp) - v(sn)))
-meas ac gain_min min gain from=20 to=20k
-meas ac gain_max max gain from=20 to=20k
-* the gain row holds both ends of the band's gain
-let gain_db = gain_min
-print gain_db
-let gain_db = gain_max
-print gain_db
+* the negative-R cell's chopper held in each state in turn, CLK high (a) and low (b)
+let runs = 0
+while runs < 2
+  op
+  ac dec 20 20 20k
+  let gain = db((v(out) - v(ref))/(v(sp) - v(sn)))
+  meas ac gain_min min gain from=20 to=20k
+  meas ac gain_max max gain from=20 to=20k
+  * the gain row holds both ends of the band's gain
+  let gain_db = gain_min
+  print gain_db
+  let gain_db = gain_max
+  print gain_db
+  let runs = runs + 1
+  if runs < 2
+    alterparam state=0
+    reset
+    alterparam npn13g2 selft=0
+    reset
+  end
+end
 .endc
 "}

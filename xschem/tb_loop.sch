@@ -55,7 +55,7 @@ C {lab_pin.sym} -80 1140 0 0 {name=l70 lab=pp}
 C {lab_pin.sym} -80 1160 0 0 {name=l71 lab=pn}
 C {lab_pin.sym} 80 1200 0 1 {name=l72 lab=po}
 C {lab_pin.sym} -80 1200 0 0 {name=l73 lab=ref}
-C {lab_pin.sym} -80 1220 0 0 {name=l74 lab=0}
+C {lab_pin.sym} -80 1220 0 0 {name=l74 lab=clk3}
 C {lab_pin.sym} -80 1240 0 0 {name=l75 lab=ibp3}
 C {lab_pin.sym} -80 1260 0 0 {name=l76 lab=ibf3}
 C {lab_pin.sym} 0 1100 0 0 {name=l77 lab=vdd}
@@ -67,6 +67,9 @@ C {res.sym} -300 1180 1 0 {name=RSNP value=\{rsrc+1m\} m=1}
 C {lab_pin.sym} -330 1180 0 0 {name=l81 lab=ref}
 C {lab_pin.sym} -270 1180 0 1 {name=l82 lab=pn}
 C {vsource.sym} -500 1200 0 0 {name=Vs value="dc 0 ac 0"}
+C {vsource.sym} -700 1200 0 0 {name=VCLK3 value=\{state*vdd\}}
+C {lab_pin.sym} -700 1170 0 0 {name=l200 lab=clk3}
+C {lab_pin.sym} -700 1230 0 0 {name=l201 lab=0}
 C {lab_pin.sym} -500 1170 0 0 {name=l83 lab=sp3}
 C {lab_pin.sym} -500 1230 0 0 {name=l84 lab=ref}
 C {isource.sym} 150 1280 0 0 {name=Io value="dc 0 ac 0"}
@@ -82,7 +85,7 @@ C {isource.sym} -100 1000 0 0 {name=IIBF3 value=5u}
 C {lab_pin.sym} -100 970 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} -100 1030 0 0 {name=l92 lab=ibf3}
 C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
-.param rsrc=0
+.param rsrc=0 state=1
 
 * 1 TOhm from every node to ground lets the extracted netlist find its operating point at -40 C
 .option rshunt=1e12
@@ -116,12 +119,12 @@ op
 * and the preamp's input first, then the shunt probe and the test current into OUT.
 alter vi acmag=1
 alter vs acmag=1
-ac dec 40 10 1G
+ac dec 20 100 100meg
 alter vi acmag=0
 alter vs acmag=0
 alter ii acmag=1
 alter io acmag=1
-ac dec 40 10 1G
+ac dec 20 100 100meg
 
 * follower
 let tv = -ac1.v(y)/ac1.v(x)
@@ -143,6 +146,30 @@ print d2_c2 vce_q1 vce_q2
 * from the test-current run, where only OUT drives the network
 let gain_open = ac1.v(po)/(ac1.v(xpre.xp) - ac1.v(xpre.xn))
 let ratio = -(ac2.v(xpre.xp) - ac2.v(xpre.xn))/ac2.v(po)
+let loop_closed = gain_open*ratio
+let loop_closed_db = db(loop_closed)
+let loop_closed_deg = 180/pi*cph(loop_closed)
+meas ac ugf_closed when loop_closed_db=0
+meas ac phase_closed find loop_closed_deg when loop_closed_db=0
+let pm_closed = 180 + phase_closed
+print pm_closed
+
+* the negative-R cell's chopper in its other state, CLK low, for the preamp's margin only
+alterparam state=0
+reset
+alterparam npn13g2 selft=0
+reset
+op
+alter vi acmag=1
+alter vs acmag=1
+ac dec 20 100 100meg
+alter vi acmag=0
+alter vs acmag=0
+alter ii acmag=1
+alter io acmag=1
+ac dec 20 100 100meg
+let gain_open = ac3.v(po)/(ac3.v(xpre.xp) - ac3.v(xpre.xn))
+let ratio = -(ac4.v(xpre.xp) - ac4.v(xpre.xn))/ac4.v(po)
 let loop_closed = gain_open*ratio
 let loop_closed_db = db(loop_closed)
 let loop_closed_deg = 180/pi*cph(loop_closed)

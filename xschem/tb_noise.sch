@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {tb_noise: preamp noise referred to INP - INN, CLK held low, source resistors and load noiseless} -400 -420 0 0 0.35 0.35 {}
+T {tb_noise: preamp noise referred to INP - INN, CLK held high and then low, source resistors and load noiseless. benches/noise_post.py gives vn_1k and nef.} -400 -420 0 0 0.35 0.35 {}
 C {preamp.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -80 -60 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} -80 -40 0 0 {name=l2 lab=inn}
@@ -40,11 +40,11 @@ C {lab_pin.sym} -370 -40 0 1 {name=l33 lab=inn}
 C {vsource.sym} -500 -100 0 0 {name=VIN value="dc 0 ac 1"}
 C {lab_pin.sym} -500 -130 0 0 {name=l34 lab=sp}
 C {lab_pin.sym} -500 -70 0 0 {name=l35 lab=ref}
-C {vsource.sym} -700 -100 0 0 {name=VCLK value=0}
+C {vsource.sym} -700 -100 0 0 {name=VCLK value=\{state*vdd\}}
 C {lab_pin.sym} -700 -130 0 0 {name=l38 lab=clk}
 C {lab_pin.sym} -700 -70 0 0 {name=l39 lab=0}
 C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
-.param rsrc=0
+.param rsrc=0 state=1
 
 * 1 TOhm from every node to ground lets the extracted netlist find its operating point at -40 C
 .option rshunt=1e12
@@ -56,25 +56,26 @@ Bibp vdd ibp I=5u*(temper+273.15)/300.15
 Ekelvin kelvin 0 vol='temper+273.15'
 
 .control
+set filetype=ascii
 * npn self-heating off, as in the loop bench: about 0.1 K at this bias
 alterparam npn13g2 selft=0
 reset
 op
-noise v(out) vin dec 20 20 20k
-noise v(out) vin lin 1 1k 1k 1
-* plots: op1, then noise1 and noise2 of the band, then noise3 and noise4 at 1 kHz
-let vn_1k = noise3.inoise_spectrum*1e9
-print vn_1k
-* lead paper Eq. 23 over 20 Hz to 20 kHz, with the whole supply current
-let idd = -op1.i(vdd)
-let kelvin = op1.v(kelvin)
-let vn_rms = noise2.inoise_total
-let boltzmann = 1.380649e-23
-let ut = boltzmann*kelvin/1.602176634e-19
-let nef = vn_rms*sqrt(2*idd/(pi*ut*4*boltzmann*kelvin*(20e3 - 20)))
-print nef
-let idd_ua = idd*1e6
-let vn_rms_uv = vn_rms*1e6
-print idd_ua vn_rms_uv
+let idd_ua = -i(vdd)*1e6
+let kelvin = v(kelvin)
+print idd_ua kelvin
+
+* Every generator's density goes into the spectrum plot (pts_per_summary 1), which the post script
+* reads to move the chopped devices' flicker noise to 120 kHz. CLK high (a), then low (b).
+noise v(out) vin dec 20 20 20k 1
+setplot previous
+write noise_a.raw
+alterparam state=0
+reset
+alterparam npn13g2 selft=0
+reset
+noise v(out) vin dec 20 20 20k 1
+setplot previous
+write noise_b.raw
 .endc
 "}

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {tb_split: main_amp and the feedback array joined by the testbench, loop broken at OUT by a Tian probe (Vp, Ip)} -400 -420 0 0 0.35 0.35 {}
+T {tb_split: main_amp, the feedback array and the negative-R cell through its chopper (CK high) joined by the testbench, loop broken at OUT by a Tian probe (Vp, Ip)} -400 -420 0 0 0.35 0.35 {}
 T {risotron size runs it on the schematic beside tb_loop, whose pm_closed must agree with pm_split.} -400 -390 0 0 0.2 0.2 {}
 C {vsource.sym} -300 -200 0 0 {name=VDD value=\{vdd\}}
 C {lab_pin.sym} -300 -230 0 0 {name=l10 lab=vdd}
@@ -52,6 +52,20 @@ C {lab_pin.sym} 500 910 0 0 {name=l67 lab=ref}
 C {isource.sym} -100 600 0 0 {name=IIBF2 value=5u}
 C {lab_pin.sym} -100 570 0 0 {name=l68 lab=vdd}
 C {lab_pin.sym} -100 630 0 0 {name=l69 lab=ibf2}
+C {neg_r.sym} 0 1400 0 0 {name=xnr}
+C {lab_pin.sym} -80 1340 0 0 {name=l300 lab=ra}
+C {lab_pin.sym} -80 1360 0 0 {name=l301 lab=rb}
+C {lab_pin.sym} -80 1380 0 0 {name=l302 lab=ibp2}
+C {lab_pin.sym} 0 1300 0 0 {name=l303 lab=vdd}
+C {lab_pin.sym} 0 1500 0 0 {name=l304 lab=0}
+C {chopper.sym} 300 1400 0 0 {name=xch}
+C {lab_pin.sym} 220 1340 0 0 {name=l305 lab=ra}
+C {lab_pin.sym} 220 1360 0 0 {name=l306 lab=rb}
+C {lab_pin.sym} 220 1380 0 0 {name=l307 lab=vdd}
+C {lab_pin.sym} 220 1400 0 0 {name=l308 lab=0}
+C {lab_pin.sym} 380 1340 0 1 {name=l309 lab=xp}
+C {lab_pin.sym} 380 1360 0 1 {name=l310 lab=xn}
+C {lab_pin.sym} 300 1500 0 0 {name=l311 lab=0}
 C {code_shown.sym} -400 1000 0 0 {name=bench only_toplevel=false value="
 .param rsrc=0
 
