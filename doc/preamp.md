@@ -53,6 +53,18 @@ Every testbench loads OUT with 10 pF and 100 kOhm to REF, feeds IBP with a PTAT 
 from VDD, and puts rsrc (0 by default) in each input leg. The source resistors and the load are noiseless in
 the noise testbench.
 
+The noise testbench holds CLK low, so .noise leaves the flicker noise of every device behind a chopper at
+baseband, where the running chopper would not. benches/noise_post.py moves it. For each device of the
+negative-R cell (instance xnr) the flicker density of every generator goes to the odd harmonics of 120 kHz,
+and its thermal and shot noise stay where they are. The deck runs `noise v(out) vin dec 20 20 20k 1` once
+for each chopper state, selects the spectrum plot with `setplot previous` (the noise command leaves the
+integrated plot current) and writes it in ASCII to noise_a.raw and noise_b.raw in its run folder. It also
+prints idd_ua and kelvin. Once the deck writes these files and the cell is placed, the noise bench runs
+`python3 benches/noise_post.py --dut xdut --chopped xnr` as its post script. It prints vn_1k and nef for
+each state, so the deck must no longer print those two itself. The script's `--help` gives the deck's exact
+lines. In the schematic netlist a device of xnr is found by its instance path (xdut.xnr.xm3), and in the
+extracted netlist, where devices are renumbered, by its nets, which keep the cell's name (xnr_tail).
+
 The preamp's loop closes inside the cell, where no series probe can be inserted. pm_closed is therefore
 taken from two AC runs of the cell with probes at XP, XN and OUT: the input run gives the amplifier's gain
 under its real loads, v(OUT) / v(XP - XN), and a run with a test current into OUT gives the feedback ratio,
