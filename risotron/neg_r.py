@@ -33,7 +33,7 @@ FINGERS = range(8, 25)
 CURRENT_SHARE = 62e-6
 
 DEGENERATION_WIDTH = 2.0
-DEGENERATION_LENGTHS = [round(0.5 + 0.1 * k, 1) for k in range(56)]
+DEGENERATION_LENGTHS = [round(1.0 + 0.1 * k, 1) for k in range(51)]
 
 SWITCH_FINGER = (5.0, 0.45)
 SWITCH_FINGERS = range(2, 41)
@@ -55,12 +55,14 @@ def ptat(current, celsius):
 
 @dataclass(frozen=True)
 class Corner:
-    """One corner's characterisation: the pair's share of abs(RN) = a / I + b, the switch's Ron W, and
-    one collector-source finger's noise current (A^2/Hz)."""
+    """One corner's characterisation: the pair's share of abs(RN) = a / I + b and its loop noise resistance
+    c / I + d, the switch's Ron W, and one collector-source finger's noise current (A^2/Hz)."""
     name: str
     celsius: float
     pair_slope: float
     pair_offset: float
+    noise_slope: float
+    noise_offset: float
     switch_ohm_um: float
     source_noise: float
     degeneration: feedback.Unit
@@ -70,29 +72,20 @@ class Corner:
         """2/gm of the pair at a collector current, with its parasitic resistances (Ohm)."""
         return self.pair_slope / side_current + self.pair_offset
 
+    def pair_noise(self, side_current):
+        """The pair's loop noise as a resistance, shot noise and base resistances (Ohm)."""
+        return self.noise_slope / side_current + self.noise_offset
+
     def switch(self, fingers):
         return self.switch_ohm_um / (fingers * SWITCH_FINGER[0])
 
 
-PAIR_DECK = """* bare cross-coupled npn13G2 pairs at two PTAT currents
+PAIR_DECK = """* bare cross-coupled npn13G2 pairs at two PTAT currents: open for abs(RN), shorted for their noise
 VC vdd 0 {{vdd}}
 VR ref 0 {{vdd/2}}
-BA1 vdd a1 I={low}*(temper+273.15)/300.15
-BB1 vdd b1 I={low}*(temper+273.15)/300.15
-XQA1 a1 b1 e1 0 npn13G2 Nx=1
-XQB1 b1 a1 e1 0 npn13G2 Nx=1
-BT1 e1 0 I=2*{low}*(temper+273.15)/300.15
-RA1 a1 ref 1g
-RB1 b1 ref 1g
-IX1 a1 b1 dc 0 ac 1
-BA2 vdd a2 I={high}*(temper+273.15)/300.15
-BB2 vdd b2 I={high}*(temper+273.15)/300.15
-XQA2 a2 b2 e2 0 npn13G2 Nx=1
-XQB2 b2 a2 e2 0 npn13G2 Nx=1
-BT2 e2 0 I=2*{high}*(temper+273.15)/300.15
-RA2 a2 ref 1g
-RB2 b2 ref 1g
-IX2 a2 b2 dc 0 ac 1
+VN nin 0 dc 0 ac 1
+RN nin 0 1k
+{pairs}
 .control
 alterparam npn13g2 selft=0
 reset
@@ -101,9 +94,32 @@ ac lin 1 1k 1k
 let pair_low = real(v(a1) - v(b1))
 let pair_high = real(v(a2) - v(b2))
 print pair_low pair_high
+* a single frequency leaves one spectrum plot a run and no integrated one
+noise v(s3) vn lin 1 100k 100k
+noise v(s4) vn lin 1 100k 100k
+let short_low = noise1.onoise_spectrum^2
+let short_high = noise2.onoise_spectrum^2
+print short_low short_high
 .endc
 .end
 """
+
+# The open pair takes a test current; the shorted pair's differential current is sensed by HS
+PAIR = """BA{k} vdd a{k} I={current}*(temper+273.15)/300.15
+BB{k} vdd b{k} I={current}*(temper+273.15)/300.15
+XQA{k} a{k} b{k} e{k} 0 npn13G2 Nx=1
+XQB{k} b{k} a{k} e{k} 0 npn13G2 Nx=1
+BT{k} e{k} 0 I=2*{current}*(temper+273.15)/300.15
+"""
+OPEN = """RA{k} a{k} ref 1g
+RB{k} b{k} ref 1g
+IX{k} a{k} b{k} dc 0 ac 1
+"""
+SHORTED = """RA{k} a{k} ref 1g
+VS{k} a{k} b{k} 0
+HS{k} s{k} 0 VS{k} 1
+"""
+
 
 # The source finger's gate is fed through a filter, so its noise is the finger's own; in the cell the
 # diode's noise reaches both sources alike and leaves as common mode.
@@ -140,12 +156,14 @@ def characterise(corner, folder):
     """Pair, switch, source finger and resistor units of the cell at a corner."""
     folder = Path(folder)
     low, high = PAIR_CURRENTS
-    pair = spice.run(PAIR_DECK.format(low=low, high=high), folder / "pair", corner)
+    pairs = "".join(PAIR.format(k=k, current=current) + OPEN.format(k=k) for k, current in ((1, low), (2, high)))
+    pairs += "".join(PAIR.format(k=k, current=current) + SHORTED.format(k=k) for k, current in ((3, low), (4, high)))
+    pair = spice.run(PAIR_DECK.format(pairs=pairs), folder / "pair", corner)
     devices = spice.run(DEVICE_DECK.format(switch_l=SWITCH_FINGER[1], leg=LEG_CURRENT, diode_w=2 * SOURCE_FINGER[0],
                                            source_w=SOURCE_FINGER[0], source_l=SOURCE_FINGER[1]),
                         folder / "devices", corner)
-    for name, found in (("pair_low", pair), ("pair_high", pair), ("switch_ohm_um", devices),
-                        ("source_noise", devices)):
+    for name, found in (("pair_low", pair), ("pair_high", pair), ("short_low", pair), ("short_high", pair),
+                        ("switch_ohm_um", devices), ("source_noise", devices)):
         if name not in found or not math.isfinite(found[name]) or found[name] <= 0:
             raise spice.SimulationError(f"{folder}: the characterisation gave no positive {name}")
     celsius = corner["temp"]
@@ -155,7 +173,13 @@ def characterise(corner, folder):
     if not slope > 0 or offset < 0:
         raise NegativeRError(f"{corner['name']}: the pair reads {pair['pair_low']:.4g} and {pair['pair_high']:.4g} "
                              f"Ohm, which no 2/gm gives")
-    return Corner(corner["name"], celsius, slope, offset, devices["switch_ohm_um"], devices["source_noise"],
+    # the pair's loop noise as a resistance: short-circuit current noise times abs(RN) squared, over 4kT
+    kt4 = 4 * relations.BOLTZMANN * relations.kelvin(celsius)
+    noise_low = pair["short_low"] * pair["pair_low"] ** 2 / kt4
+    noise_high = pair["short_high"] * pair["pair_high"] ** 2 / kt4
+    noise_slope = (noise_low - noise_high) / (1 / current_low - 1 / current_high)
+    return Corner(corner["name"], celsius, slope, offset, noise_slope, noise_high - noise_slope / current_high,
+                  devices["switch_ohm_um"], devices["source_noise"],
                   feedback.characterise(corner, folder / "degeneration", DEGENERATION_WIDTH, (1.0, 4.0)),
                   feedback.characterise(corner, folder / "unit"))
 
@@ -203,7 +227,7 @@ def figures(design, unit_length, corner, rsrc=0.0, bias=1.0):
     r = corner.unit.resistance(unit_length) / feedback.PARALLEL
     rf = r * feedback.PARALLEL * feedback.SERIES
     alpha = relations.matching(rn, ron, r, rsrc, rf)
-    return {"rs": rs, "pair": pair, "rn": rn, "ron": ron, "rn_eff": rn - 2 * ron, "r": r, "rf": rf,
+    return {"rs": rs, "pair": pair, "pair_noise": corner.pair_noise(current), "rn": rn, "ron": ron, "rn_eff": rn - 2 * ron, "r": r, "rf": rf,
             "alpha": alpha, "current": current}
 
 
@@ -215,7 +239,7 @@ def noise(design, unit_length, corner, amplifier):
     """
     hand = figures(design, unit_length, corner)
     r, rf, alpha = hand["r"], hand["rf"], hand["alpha"]
-    cell = relations.cell_noise(r, rf, hand["rs"], hand["pair"], hand["ron"], alpha, corner.celsius)
+    cell = relations.cell_noise(r, rf, hand["rs"], hand["pair_noise"], hand["ron"], alpha, corner.celsius)
     sources = relations.collector_noise(r, corner.source_noise * design.fingers)
     total = relations.eq9_input_noise(r, rf, corner.celsius, amplifier, alpha, cell + sources)
     return {"total": total, "cell": cell, "sources": sources, "amplifier": relations.attenuation(alpha) * amplifier,

@@ -1,10 +1,12 @@
 """The closed preamplifier: hand figures for its benches, and their comparison with the schematic's runs.
 
-Noise is R and RF (8kT R (1 + R/RF)) with the raw main path added in power, supply the sum of the
-branch currents, gain RF/R behind one pole at the loop's crossover gm1 / (2 pi CS (1 + RF/R)), and the
-margin that pole's 90 degrees less the lag of the next pole, which the design puts at GBW.
+Noise is R and RF (8kT R (1 + R/RF)), the raw main path attenuated by the negative-R cell (lead paper
+Eq. 8 and 9) and the cell's own white noise. Supply is the sum of the branch currents. Gain is RF/R behind
+one pole at the loop's crossover, gm1 / (2 pi CS) over the noise gain (1 + RF/R) (alpha - 1)/alpha, and
+the margin is that pole's 90 degrees less the lag of the next pole, which the design puts at GBW.
 """
 
+import importlib.util
 import math
 import os
 import subprocess
@@ -112,7 +114,7 @@ def post_noise(folder):
     (folder / "post.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise spice.SimulationError(f"{folder}: the noise post script failed: {run.stderr.strip()[-300:]}")
-    found = {name: printed(run.stdout, name) for name in ("vn_1k", "nef")}
+    found = {name: printed(run.stdout, name) for name in ("vn_1k", "nef", "moved_vn_rms_uv")}
     for name, values in found.items():
         if len(values) != 2:
             raise spice.SimulationError(f"{folder}: the noise post script printed {name} {len(values)} times, not twice")
@@ -139,6 +141,7 @@ def simulate(deck, name, folder, corner):
     if name == "noise":
         post = post_noise(folder)
         log_figures["vn_1k"], log_figures["nef"] = max(post["vn_1k"]), max(post["nef"])
+        log_figures["vn_rms_uv"] = max(post["moved_vn_rms_uv"])
     return log_figures
 
 
@@ -151,14 +154,88 @@ def compare_degrees(label, predicted, simulated, tolerance):
     return None
 
 
-def confirm(design, unit_length, units, spec, tables, sizes_table, root, folder, jobs=2):
-    """Runs the benches at the typical and slow corners and compares; raises with every miss."""
+def post_module():
+    """benches/noise_post.py, whose raw-file reader the transfer check shares."""
+    found = importlib.util.spec_from_file_location("noise_post", ROOT / "benches/noise_post.py")
+    module = importlib.util.module_from_spec(found)
+    found.loader.exec_module(module)
+    return module
+
+
+def noise_parts(path, frequency=1e3):
+    """Input-referred noise power (V^2/Hz) at frequency of each instance in the preamp, white and flicker apart."""
+    post = post_module()
+    try:
+        frequencies, gain, generators = post.spectrum(path)
+    except post.PostError as error:
+        raise spice.SimulationError(str(error)) from error
+    gain_power = post.spot_power(frequencies, [value * value for value in gain], frequency)
+    parts = {}
+    for generator in generators:
+        words = generator.device.split(".")
+        instance = words[2] if len(words) > 3 and words[1] == "xdut" else "."
+        key = (instance, "flicker" if generator.kind in post.FLICKER else "white")
+        parts[key] = parts.get(key, 0.0) + post.spot_power(frequencies, generator.power, frequency) / gain_power
+    return parts
+
+
+def without_cell(deck):
+    """The deck with the negative-R cell and its chopper taken out of the preamp."""
+    lines, inside = [], False
+    for line in deck.splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", CELL]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words[:1] and words[0] in ("xnr", "xchn"):
+            continue
+        lines.append(line)
+    if len(lines) != len(deck.splitlines()) - 2:
+        raise PreampError("the noise deck's preamp holds no xnr and xchn to take out")
+    return "\n".join(lines) + "\n"
+
+
+def transfer(with_cell, without, hand):
+    """Eq. 8's attenuation and the cell's white noise against the generators of two noise runs."""
+    def total(parts, instances, kinds=("white", "flicker")):
+        return sum(value for (instance, kind), value in parts.items() if instance in instances and kind in kinds)
+
+    amplifier_with, amplifier_without = total(with_cell, ("xamp",)), total(without, ("xamp",))
+    if amplifier_without <= 0:
+        raise PreampError("the run without the cell holds no main_amp noise")
+    return {
+        "attenuation": amplifier_with / amplifier_without,
+        "cell": math.sqrt(total(with_cell, ("xnr", "xchn"), ("white",))),
+        "without": math.sqrt(sum(without.values())),
+    }
+
+
+def confirm(design, unit_length, units, spec, tables, sizes_table, root, folder, cell, jobs=2):
+    """Runs the benches at the typical and slow corners and compares; raises with every miss.
+
+    cell is the negative-R design and its characterisation by corner. The noise bench runs once more
+    without the cell, so that Eq. 8 and the cell's own noise are checked on the generators themselves.
+    """
+    cell_design, characterised = cell
     texts = decks(sizes_table, root)
+    texts["noise_without"] = without_cell(texts["noise"])
     corners = (spec.typical, spec.slow)
-    runs = [(corner, name) for corner in corners for name in BENCHES]
+    runs = [(corner, name) for corner in corners for name in (*BENCHES, "noise_without")]
+
+    def execute(run):
+        corner, name = run
+        where = Path(folder) / f"{corner['name']}_{name}"
+        if name == "noise_without":
+            spice.run(texts[name], where, corner)
+            return {"parts_without": noise_parts(where / "noise_a.raw")}
+        found = simulate(texts[name], name, where, corner)
+        if name == "noise":
+            found["parts_with"] = noise_parts(where / "noise_a.raw")
+        return found
+
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda run: simulate(texts[run[1]], run[1], Path(folder) / f"{run[0]['name']}_{run[1]}",
-                                                     run[0]), runs))
+        results = list(pool.map(execute, runs))
     measured = {}
     for (corner, name), figures in zip(runs, results):
         measured.setdefault(corner["name"], {}).update(figures)
@@ -166,17 +243,25 @@ def confirm(design, unit_length, units, spec, tables, sizes_table, root, folder,
     rows, misses = [], []
     for corner in corners:
         name = corner["name"]
-        hand = predict(design, unit_length, units, corner, tables)
+        hand = predict(design, unit_length, units, corner, tables, (cell_design, characterised[name]))
+        alone = predict(design, unit_length, units, corner, tables)
         got = measured[name]
+        parts = transfer(got["parts_with"], got["parts_without"], hand)
         bandwidth = BAND[1] - BAND[0]
         nef = relations.nef(got["vn_rms_uv"] * 1e-6, got["idd_ua"] * 1e-6, bandwidth, corner["temp"])
         pairs = [
             ("noise at 1 kHz (nV/rtHz)", hand["noise"] * 1e9, got["vn_1k"], TOLERANCE["noise"]),
+            ("noise at 1 kHz without the negative-R cell (nV/rtHz)", alone["noise"] * 1e9, parts["without"] * 1e9,
+             TOLERANCE["noise"]),
+            ("main path attenuation, Eq. 8 ((alpha - 1)/alpha)^2", hand["attenuated"] ** 2 / hand["amplifier"] ** 2,
+             parts["attenuation"], TOLERANCE["noise"]),
+            ("negative-R cell and switches, white (nV/rtHz)", math.hypot(hand["cell"], hand["sources"]) * 1e9,
+             parts["cell"] * 1e9, TOLERANCE["noise"]),
             ("supply current (uA)", hand["supply"] * 1e6, got["idd"], TOLERANCE["supply"]),
             ("gain at 20 kHz", hand["gain_high"], 10 ** (got["gain_high_db"] / 20), TOLERANCE["gain"]),
             ("gain at 20 Hz", hand["gain_low"], 10 ** (got["gain_low_db"] / 20), TOLERANCE["gain"]),
             ("loop crossover (kHz)", hand["crossover"] / 1e3, got["ugf_closed"] / 1e3, TOLERANCE["crossover"]),
-            ("NEF, Eq. 23 on the bench's noise and current", nef, got["nef"], TOLERANCE["nef"]),
+            ("NEF, Eq. 23 on the post script's noise and the current", nef, got["nef"], TOLERANCE["nef"]),
         ]
         for what, predicted, simulated, tolerance in pairs:
             rows.append((name, what, predicted, simulated, f"{tolerance:.0%}"))
@@ -196,7 +281,8 @@ def confirm(design, unit_length, units, spec, tables, sizes_table, root, folder,
     return rows, measured
 
 
-def report(design, unit_length, units, spec, tables, rows, command):
+def report(design, unit_length, units, spec, tables, rows, command, cell, cell_rows):
+    cell_design, characterised = cell
     gain = feedback.PARALLEL * feedback.SERIES
     lines = [f"<!-- Generated by {command}; the figures come from its own ngspice runs. -->", "",
              "# preamp budget", "",
@@ -204,19 +290,44 @@ def report(design, unit_length, units, spec, tables, rows, command):
              f"in series, each {feedback.WIDTH:g} um by {unit_length:g} um. The unit is the longest on a "
              f"{feedback.LENGTH_STEP:g} um grid that keeps R and RF of both sides within "
              f"{feedback.LINE * 1e9:.1f} nV at {spec.slow['name']}.", "",
-             "| Corner | Unit | R | R and RF, input-referred | Raw main path, predicted | Closed preamplifier, "
-             "predicted |", "|---|---|---|---|---|---|"]
+             "| Corner | Unit | R | R and RF, input-referred | Raw main path | Main path after the cell | "
+             "Cell and switches | Collector sources | Closed preamplifier |", "|---|---|---|---|---|---|---|---|---|"]
     for corner in (spec.typical, spec.slow):
-        hand = predict(design, unit_length, units, corner, tables)
+        hand = predict(design, unit_length, units, corner, tables, (cell_design, characterised[corner["name"]]))
         unit = units[corner["name"]].resistance(unit_length)
         lines.append(f"| {corner['name']} | {unit:.1f} Ohm | {unit / feedback.PARALLEL:.1f} Ohm | "
                      f"{hand['resistors'] * 1e9:.2f} nV | {hand['amplifier'] * 1e9:.2f} nV | "
+                     f"{hand['attenuated'] * 1e9:.2f} nV | {hand['cell'] * 1e9:.2f} nV | {hand['sources'] * 1e9:.2f} nV | "
                      f"{hand['noise'] * 1e9:.2f} nV |")
     lines += ["", f"RF/R is {gain} by construction. The unit resistance comes from an operating point of two "
-              "unit lengths at each corner.", "",
-              "## Hand figures against the schematic's benches", "",
-              "The testbenches are xschem/tb_ac.sch, tb_noise.sch, tb_supply.sch, tb_loop.sch and tb_split.sch, "
-              "run at the corner's own supply with rsrc = 0.", "",
+              "unit lengths at each corner. Every figure is at rsrc = 0, and the cell counts white noise only, "
+              "because its chopper moves its flicker noise to 120 kHz.", "",
+              "## Negative-R cell", "",
+              f"The cell runs {cell_design.side_current * 1e6:.2f} uA a side at 27 C ({cell_design.fingers} "
+              f"fingers in the tail and in each collector source), PTAT, and {cell_design.supply * 1e6:.1f} uA in "
+              f"all with its PMOS bias leg. Each emitter resistor is rppd {neg_r.DEGENERATION_WIDTH:g} um by "
+              f"{cell_design.degeneration_length:g} um, and each chopper switch {cell_design.switch_fingers} "
+              f"fingers of {neg_r.SWITCH_FINGER[0]:g} um by {neg_r.SWITCH_FINGER[1]:g} um. These give the least "
+              f"noise at {spec.slow['name']} within the cell's current share of {neg_r.CURRENT_SHARE * 1e6:.0f} uA "
+              f"while alpha stays at {neg_r.ALPHA_LIMIT + neg_r.ALPHA_MARGIN:.2f} or more at every corner with "
+              f"rsrc = {neg_r.SOURCE_RESISTANCE:g} Ohm and the bias current {neg_r.BIAS_TOLERANCE:.0%} high.", "",
+              "| Corner | RS | 2/gm of the pair | 2 Ron | abs(RN) - 2 Ron | alpha, rsrc 0 | alpha, rsrc 175 | "
+              "alpha, rsrc 175 and bias high |", "|---|---|---|---|---|---|---|---|"]
+    for name, corner in characterised.items():
+        plain = neg_r.figures(cell_design, unit_length, corner)
+        source = neg_r.figures(cell_design, unit_length, corner, neg_r.SOURCE_RESISTANCE)
+        high = neg_r.figures(cell_design, unit_length, corner, neg_r.SOURCE_RESISTANCE, 1 + neg_r.BIAS_TOLERANCE)
+        lines.append(f"| {name} | {plain['rs']:.0f} Ohm | {plain['pair']:.0f} Ohm | {2 * plain['ron']:.0f} Ohm | "
+                     f"{plain['rn_eff']:.0f} Ohm | {plain['alpha']:.3f} | {source['alpha']:.3f} | {high['alpha']:.3f} |")
+    lines += ["", "abs(RN) - 2 Ron of the relation against an AC run of neg_r through its chopper, with 1 kOhm from "
+              "each side to REF:", "", "| Corner | Relation | Predicted | AC run |", "|---|---|---|---|"]
+    for corner, what, predicted, simulated in cell_rows:
+        lines.append(f"| {corner} | {what} | {predicted:.1f} | {simulated:.1f} |")
+    lines += ["", "## Hand figures against the schematic's benches", "",
+              "The testbenches are xschem/tb_ac.sch, tb_noise.sch (with benches/noise_post.py), tb_supply.sch, "
+              "tb_loop.sch and tb_split.sch, run at the corner's own supply with rsrc = 0. The noise testbench "
+              "runs once more without the cell, and the transfer rows sum the generators of main_amp and of the "
+              "cell at 1 kHz in both runs.", "",
               "| Corner | Figure | Hand or second run | Bench | Tolerance |", "|---|---|---|---|---|"]
     for corner, what, predicted, simulated, tolerance in rows:
         lines.append(f"| {corner} | {what} | {predicted:.4g} | {simulated:.4g} | {tolerance} |")

@@ -186,18 +186,19 @@ def eq8_transfer(r, rf, alpha, frequency=0.0, cf=0.0):
     return (1 + r / rf) ** 2 * (1 + pole ** 2) * attenuation(alpha)
 
 
-def cell_noise(r, rf, rs, pair, ron, alpha, celsius):
+def cell_noise(r, rf, rs, pair_noise, ron, alpha, celsius):
     """The cell's own noise referred to the input (V^2/Hz).
 
     A differential noise current i between XP and XN reaches the input as 2 R i. The cell's short-circuit
-    current is its loop voltage over abs(RN) - 2 Ron, and that loop holds RS, both switches and the pair,
-    whose two collector shot noises add up to 4kT/gm; pair is the pair's measured share of abs(RN) (2/gm
-    with its parasitic resistances), so pair/2 stands for 1/gm.
+    current is its loop noise voltage over abs(RN) - 2 Ron, and that loop holds RS, both switches and the
+    pair. pair_noise is the pair's share as a noise resistance: its two collector shot noises (4kT/gm in
+    all, half of 2/gm) and its base and emitter resistances, which add to the noise in full but to abs(RN)
+    only through beta.
     """
-    _positive(r=r, rf=rf, pair=pair, alpha=alpha)
+    _positive(r=r, rf=rf, pair_noise=pair_noise, alpha=alpha)
     if rs < 0 or ron < 0:
         raise ValueError(f"rs and ron must not be negative, not {rs} and {ron}")
-    loop = 4 * BOLTZMANN * kelvin(celsius) * (rs + pair / 2 + 2 * ron)
+    loop = 4 * BOLTZMANN * kelvin(celsius) * (rs + pair_noise + 2 * ron)
     return loop * (1 + r / rf) ** 2 / alpha ** 2
 
 

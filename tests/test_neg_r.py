@@ -7,8 +7,9 @@ DEGENERATION = feedback.Unit(slope=100.0, heads=50.0)   # RE = 100 Ohm at 0.5 um
 
 
 def corner(name, celsius=27.0, pair_offset=100.0, switch_ohm_um=5000.0, unit=UNIT):
-    # pair share a / I + b with a = 2 VT at 27 C, so 2/gm + b
-    return neg_r.Corner(name, celsius, 2 * 0.025865, pair_offset, switch_ohm_um, 1e-26, DEGENERATION, unit)
+    # pair share a / I + b with a = 2 VT at 27 C, so 2/gm + b; its noise resistance 1/gm + 150 Ohm
+    return neg_r.Corner(name, celsius, 2 * 0.025865, pair_offset, 0.025865, 150.0, switch_ohm_um, 1e-26,
+                        DEGENERATION, unit)
 
 
 def test_figures_by_hand():
@@ -18,6 +19,7 @@ def test_figures_by_hand():
     assert hand["rs"] == pytest.approx(200)
     assert hand["rn"] == pytest.approx(200 + 2069.2 + 100, rel=1e-4)
     assert hand["ron"] == pytest.approx(100)
+    assert hand["pair_noise"] == pytest.approx(1034.6 + 150, rel=1e-4)
     # (2369.2 - 200) / (2 x (500 || 50k))
     assert hand["alpha"] == pytest.approx(2169.2 / (2 * 500 * 50e3 / 50.5e3), rel=1e-4)
 

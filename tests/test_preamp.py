@@ -65,19 +65,82 @@ def printing(lines):
     return run
 
 
-def test_gain_printed_twice_gives_the_band_ends(monkeypatch, tmp_path):
-    monkeypatch.setattr(spice, "run", printing(["gain_db = 3.972e+01", "gain_db = 3.999e+01"]))
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_gain_of_both_states_gives_the_band_ends(monkeypatch, tmp_path, order):
+    values = ["gain_db = 3.972e+01", "gain_db = 3.999e+01", "gain_db = 3.971e+01", "gain_db = 4.001e+01"]
+    monkeypatch.setattr(spice, "run", printing([values[k] for k in order]))
     figures = preamp.simulate("", "ac", tmp_path, CORNER)
-    assert (figures["gain_low_db"], figures["gain_high_db"]) == (39.99, 39.72)
+    assert (figures["gain_low_db"], figures["gain_high_db"]) == (40.01, 39.71)
 
 
-def test_gain_printed_once_stops(monkeypatch, tmp_path):
-    monkeypatch.setattr(spice, "run", printing(["gain_db = 3.972e+01"]))
-    with pytest.raises(spice.SimulationError, match="once|1 times"):
+def test_gain_of_one_state_only_stops(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", printing(["gain_db = 3.972e+01", "gain_db = 3.999e+01"]))
+    with pytest.raises(spice.SimulationError, match="2 times"):
         preamp.simulate("", "ac", tmp_path, CORNER)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_loop_margin_of_both_states_gives_the_least(monkeypatch, tmp_path, order):
+    values = ["pm_closed = 86.3", "pm_closed = 85.1"]
+    lines = ["pm = 87.9", "ugf_closed = 1.4e5"] + [values[k] for k in order]
+    monkeypatch.setattr(spice, "run", printing(lines))
+    assert preamp.simulate("", "loop", tmp_path, CORNER)["pm_closed"] == 85.1
+
+
+def test_loop_margin_of_one_state_only_stops(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", printing(["pm = 87.9", "ugf_closed = 1.4e5", "pm_closed = 86.3"]))
+    with pytest.raises(spice.SimulationError, match="1 times"):
+        preamp.simulate("", "loop", tmp_path, CORNER)
+
+
+def test_the_cell_comes_out_of_the_preamp_only():
+    deck = "* t\nxnr a b c top\n.subckt preamp a b\nxamp a b main_amp\nxnr ra rb ibp vdd vss neg_r\n" \
+           "xchn ra rb clk clkb xp xn vss chopper\n.ends\n.end\n"
+    text = preamp.without_cell(deck)
+    assert "neg_r" not in text.split(".subckt preamp")[1] and "chopper" not in text
+    assert text.startswith("* t\nxnr a b c top")
+
+
+def test_a_preamp_without_the_cell_stops_the_check():
+    with pytest.raises(preamp.PreampError):
+        preamp.without_cell("* t\n.subckt preamp a b\nxamp a b main_amp\n.ends\n.end\n")
 
 
 def test_a_bench_that_misses_a_figure_stops(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", printing(["pm = 87.9", "pm_closed = 88.0"]))
     with pytest.raises(spice.SimulationError, match="ugf_closed"):
         preamp.simulate("", "loop", tmp_path, CORNER)
+
+
+def test_the_cell_halves_the_noise_gain_at_alpha_two(monkeypatch, hand):
+    # alpha = 2: the main path (6 nV) keeps a quarter of its power, the cell adds 2 nV and its sources 1 nV
+    monkeypatch.setattr(preamp.neg_r, "noise", lambda *args: {
+        "total": (4.091e-9) ** 2 + 0.25 * (6e-9) ** 2 + (2e-9) ** 2 + (1e-9) ** 2, "cell": (2e-9) ** 2,
+        "sources": (1e-9) ** 2, "amplifier": 0.25 * (6e-9) ** 2, "alpha": 2.0})
+    design = SimpleNamespace(cap_side=63.0, notes={"gbw": 7.5e6})
+    cell = (SimpleNamespace(supply=60e-6), None)
+    units = {"tt": feedback.Unit(slope=250.0, heads=100.0)}
+    with_cell = preamp.predict(design, 3.6, units, CORNER, None, cell)
+    assert with_cell["crossover"] == pytest.approx(2 * hand["crossover"], rel=1e-6)
+    # 16.74 + 9 + 4 + 1 = 30.74 nV^2
+    assert with_cell["noise"] == pytest.approx(5.544e-9, rel=1e-3)
+    assert with_cell["supply"] == pytest.approx(150e-6)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_transfer_sums_each_instance(swap):
+    with_cell = {("xamp", "white"): 2e-18, ("xamp", "flicker"): 1e-18, ("xnr", "white"): 4e-18,
+                 ("xnr", "flicker"): 9e-18, ("xchn", "white"): 1e-18, ("xfb", "white"): 16e-18}
+    without = {("xamp", "white"): 8e-18, ("xamp", "flicker"): 4e-18, ("xfb", "white"): 16e-18}
+    if swap:
+        with_cell = dict(reversed(list(with_cell.items())))
+        without = dict(reversed(list(without.items())))
+    found = preamp.transfer(with_cell, without, None)
+    assert found["attenuation"] == pytest.approx(0.25)
+    assert found["cell"] == pytest.approx(5e-18 ** 0.5)
+    assert found["without"] == pytest.approx(28e-18 ** 0.5)
+
+
+def test_transfer_without_main_amp_noise_stops():
+    with pytest.raises(preamp.PreampError):
+        preamp.transfer({("xamp", "white"): 1e-18}, {("xfb", "white"): 1e-18}, None)

@@ -150,8 +150,8 @@ def test_attenuation_refuses_alpha_at_or_below_one():
 
 
 def test_cell_noise_by_hand():
-    # 4kT (200 + 1800/2 + 2 x 50) at 27 C = 1.98918e-17, x (1.01)^2 / 2^2
-    assert rel.cell_noise(500, 50e3, 200, 1800, 50, 2, 27) == pytest.approx(5.0729e-18, rel=1e-4)
+    # 4kT (200 + 900 + 2 x 50) at 27 C = 1.98918e-17, x (1.01)^2 / 2^2
+    assert rel.cell_noise(500, 50e3, 200, 900, 50, 2, 27) == pytest.approx(5.0729e-18, rel=1e-4)
 
 
 def test_collector_noise_by_hand():

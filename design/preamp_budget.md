@@ -4,32 +4,63 @@
 
 The feedback array has R of 2 rppd units in parallel and RF of 50 in series, each 1 um by 3.6 um. The unit is the longest on a 0.05 um grid that keeps R and RF of both sides within 4.7 nV at ss_hot_low.
 
-| Corner | Unit | R | R and RF, input-referred | Raw main path, predicted | Closed preamplifier, predicted |
-|---|---|---|---|---|---|
-| tt | 994.9 Ohm | 497.5 Ohm | 4.08 nV | 6.50 nV | 7.68 nV |
-| ss_hot_low | 1094.9 Ohm | 547.5 Ohm | 4.68 nV | 7.23 nV | 8.61 nV |
+| Corner | Unit | R | R and RF, input-referred | Raw main path | Main path after the cell | Cell and switches | Collector sources | Closed preamplifier |
+|---|---|---|---|---|---|---|---|---|
+| tt | 994.9 Ohm | 497.5 Ohm | 4.08 nV | 6.50 nV | 3.50 nV | 2.51 nV | 0.88 nV | 6.00 nV |
+| ss_hot_low | 1094.9 Ohm | 547.5 Ohm | 4.68 nV | 7.23 nV | 3.51 nV | 3.25 nV | 1.05 nV | 6.77 nV |
 
-RF/R is 100 by construction. The unit resistance comes from an operating point of two unit lengths at each corner.
+RF/R is 100 by construction. The unit resistance comes from an operating point of two unit lengths at each corner. Every figure is at rsrc = 0, and the cell counts white noise only, because its chopper moves its flicker noise to 120 kHz.
+
+## Negative-R cell
+
+The cell runs 28.75 uA a side at 27 C (23 fingers in the tail and in each collector source), PTAT, and 60.0 uA in all with its PMOS bias leg. Each emitter resistor is rppd 2 um by 1 um, and each chopper switch 12 fingers of 5 um by 0.45 um. These give the least noise at ss_hot_low within the cell's current share of 62 uA while alpha stays at 1.20 or more at every corner with rsrc = 175 Ohm and the bias current 10% high.
+
+| Corner | RS | 2/gm of the pair | 2 Ron | abs(RN) - 2 Ron | alpha, rsrc 0 | alpha, rsrc 175 | alpha, rsrc 175 and bias high |
+|---|---|---|---|---|---|---|---|
+| tt | 328 Ohm | 1924 Ohm | 121 Ohm | 2131 Ohm | 2.164 | 1.606 | 1.480 |
+| ss_hot_low | 354 Ohm | 1964 Ohm | 214 Ohm | 2104 Ohm | 1.941 | 1.475 | 1.356 |
+| ff_cold_high | 305 Ohm | 1884 Ohm | 69 Ohm | 2119 Ohm | 2.381 | 1.721 | 1.586 |
+| ss_cold_low | 356 Ohm | 1922 Ohm | 134 Ohm | 2144 Ohm | 2.001 | 1.517 | 1.399 |
+| ff_hot_low | 301 Ohm | 1927 Ohm | 154 Ohm | 2074 Ohm | 2.307 | 1.672 | 1.535 |
+| ss_hot_low_bcs | 301 Ohm | 1927 Ohm | 214 Ohm | 2014 Ohm | 2.240 | 1.623 | 1.487 |
+| ff_cold_high_wcs | 356 Ohm | 1922 Ohm | 69 Ohm | 2208 Ohm | 2.061 | 1.562 | 1.445 |
+
+abs(RN) - 2 Ron of the relation against an AC run of neg_r through its chopper, with 1 kOhm from each side to REF:
+
+| Corner | Relation | Predicted | AC run |
+|---|---|---|---|
+| tt | abs(RN) - 2 Ron, characterised pair (Ohm) | 2131.3 | 2133.4 |
+| tt | abs(RN) - 2 Ron, gm of the .op (Ohm) | 2072.4 | 2133.4 |
+| ss_hot_low | abs(RN) - 2 Ron, characterised pair (Ohm) | 2104.0 | 2113.8 |
+| ss_hot_low | abs(RN) - 2 Ron, gm of the .op (Ohm) | 2036.9 | 2113.8 |
+| ff_cold_high | abs(RN) - 2 Ron, characterised pair (Ohm) | 2119.4 | 2113.2 |
+| ff_cold_high | abs(RN) - 2 Ron, gm of the .op (Ohm) | 2065.5 | 2113.2 |
 
 ## Hand figures against the schematic's benches
 
-The testbenches are xschem/tb_ac.sch, tb_noise.sch, tb_supply.sch, tb_loop.sch and tb_split.sch, run at the corner's own supply with rsrc = 0.
+The testbenches are xschem/tb_ac.sch, tb_noise.sch (with benches/noise_post.py), tb_supply.sch, tb_loop.sch and tb_split.sch, run at the corner's own supply with rsrc = 0. The noise testbench runs once more without the cell, and the transfer rows sum the generators of main_amp and of the cell at 1 kHz in both runs.
 
 | Corner | Figure | Hand or second run | Bench | Tolerance |
 |---|---|---|---|---|
-| tt | noise at 1 kHz (nV/rtHz) | 7.678 | 7.755 | 10% |
-| tt | supply current (uA) | 90 | 90.49 | 10% |
-| tt | gain at 20 kHz | 97.18 | 96.88 | 3% |
-| tt | gain at 20 Hz | 100 | 99.93 | 3% |
-| tt | loop crossover (kHz) | 82.46 | 76.02 | 25% |
-| tt | NEF, Eq. 23 on the bench's noise and current | 2.693 | 2.693 | 1% |
-| tt | loop margin, one pole and the next at GBW (deg) | 89.37 | 88.03 | 5 deg |
-| tt | loop margin, Tian probe on the split cells (deg) | 88.03 | 88.03 | 1 deg |
-| ss_hot_low | noise at 1 kHz (nV/rtHz) | 8.614 | 8.756 | 10% |
-| ss_hot_low | supply current (uA) | 98.7 | 98.49 | 10% |
-| ss_hot_low | gain at 20 kHz | 96.62 | 96.13 | 3% |
-| ss_hot_low | gain at 20 Hz | 100 | 99.9 | 3% |
-| ss_hot_low | loop crossover (kHz) | 74.99 | 68.39 | 25% |
-| ss_hot_low | NEF, Eq. 23 on the bench's noise and current | 2.647 | 2.647 | 1% |
-| ss_hot_low | loop margin, one pole and the next at GBW (deg) | 89.43 | 88.31 | 5 deg |
-| ss_hot_low | loop margin, Tian probe on the split cells (deg) | 88.3 | 88.31 | 1 deg |
+| tt | noise at 1 kHz (nV/rtHz) | 5.997 | 6.052 | 10% |
+| tt | noise at 1 kHz without the negative-R cell (nV/rtHz) | 7.678 | 7.755 | 10% |
+| tt | main path attenuation, Eq. 8 ((alpha - 1)/alpha)^2 | 0.2893 | 0.2925 | 10% |
+| tt | negative-R cell and switches, white (nV/rtHz) | 2.66 | 2.683 | 10% |
+| tt | supply current (uA) | 150 | 151.7 | 10% |
+| tt | gain at 20 kHz | 99.16 | 99.11 | 3% |
+| tt | gain at 20 Hz | 100 | 99.96 | 3% |
+| tt | loop crossover (kHz) | 153.3 | 140.5 | 25% |
+| tt | NEF, Eq. 23 on the post script's noise and the current | 2.795 | 2.795 | 1% |
+| tt | loop margin, one pole and the next at GBW (deg) | 88.84 | 86.32 | 5 deg |
+| tt | loop margin, Tian probe on the split cells (deg) | 86.32 | 86.32 | 1 deg |
+| ss_hot_low | noise at 1 kHz (nV/rtHz) | 6.771 | 6.921 | 10% |
+| ss_hot_low | noise at 1 kHz without the negative-R cell (nV/rtHz) | 8.614 | 8.756 | 10% |
+| ss_hot_low | main path attenuation, Eq. 8 ((alpha - 1)/alpha)^2 | 0.235 | 0.2559 | 10% |
+| ss_hot_low | negative-R cell and switches, white (nV/rtHz) | 3.417 | 3.446 | 10% |
+| ss_hot_low | supply current (uA) | 170.3 | 170.8 | 10% |
+| ss_hot_low | gain at 20 kHz | 99.17 | 99.08 | 3% |
+| ss_hot_low | gain at 20 Hz | 100 | 99.95 | 3% |
+| ss_hot_low | loop crossover (kHz) | 154.7 | 139.5 | 25% |
+| ss_hot_low | NEF, Eq. 23 on the post script's noise and the current | 2.837 | 2.837 | 1% |
+| ss_hot_low | loop margin, one pole and the next at GBW (deg) | 88.83 | 86.46 | 5 deg |
+| ss_hot_low | loop margin, Tian probe on the split cells (deg) | 86.47 | 86.46 | 1 deg |
