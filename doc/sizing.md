@@ -1,6 +1,6 @@
 # Sizing tool
 
-`risotron size` (run by `make` or `make sizes`) sizes main_amp and the feedback array from the specification
+`risotron size` (run by `make` or `make sizes`) sizes main_amp, the feedback array and the negative-R cell from the specification
 in signoff/preamp.limits.toml and the kit's models, checks every prediction it used against ngspice, and only
 then writes design/sizes.toml and the budget reports design/main_amp_budget.md and design/preamp_budget.md. Both files are generated and
 committed, and `make test` checks that the tool still writes them byte for byte. A specification that is
@@ -22,8 +22,12 @@ nothing.
    a per-device `.noise` at tt and ss_hot_low, at the design's bias and at half of it, and compares.
 5. Feedback array. An operating point of an rppd unit at two lengths gives its resistance per um and its
    heads at every corner, and the unit length follows from the noise line (below).
-6. Closed preamplifier. The tool netlists the ac, noise, supply and loop testbenches with the new sizes,
-   runs them at tt and ss_hot_low and compares each figure with its hand figure (below).
+6. Negative-R cell. The bare pair, a switch, a collector-source finger and the rppd of RE are characterised
+   at every corner of signoff/preamp.toml, the cell is sized (doc/neg_r.md), and abs(RN) - 2 Ron is checked
+   against an AC run of neg_r through its chopper at tt, ss_hot_low and ff_cold_high.
+7. Closed preamplifier. The tool netlists the ac, noise, supply, loop and split testbenches with the new
+   sizes, runs them at tt and ss_hot_low (the noise testbench once more without the cell, and through
+   benches/noise_post.py as sign-off runs it) and compares each figure with its hand figure (below).
 
 ## Flicker and thermal noise of the hv MOS
 
@@ -51,7 +55,10 @@ tool passes the kit's.
 | Lead paper Eq. 22, L1 of least flicker noise | `relations.eq22_flicker`, `eq22_optimum_l1` | auxiliary stage (later) | hand calculation; `.noise` comes with the auxiliary stage |
 | Second reference Eq. 2, thermal noise of a current-mirror stage | `relations.eq2_thermal`, `load_thermal` | thermal part of the mirror and nulling pair | per-device `.noise` |
 | npn shot and base-resistance noise | `relations.pair_device_noise` | pair current | per-device `.noise` |
-| Lead paper Eq. 23, NEF | `relations.nef` | noise bench (later) | hand calculation |
+| Lead paper Eq. 23, NEF | `relations.nef` | noise bench | the post script's nef |
+| Lead paper section 3, abs(RN) = RS + 2/gm and alpha | `relations.negative_resistance`, `matching` | negative-R cell | AC run of neg_r through its chopper |
+| Lead paper Eq. 8, ((alpha - 1)/alpha)^2 | `relations.attenuation`, `eq8_transfer` | main path with the cell | main_amp generators with and without the cell |
+| Lead paper Eq. 9 with the cell's own noise | `relations.eq9_input_noise`, `cell_noise`, `collector_noise` | noise with the cell | the cell's generators, and the noise testbench |
 | GBW from the gain row, CS, RZ | `relations.gbw_for_droop`, `compensation_capacitor`, `nulling_resistor` | compensation | loop bench (phase margin) |
 
 The converted text of Eq. 22 prints the load term's ratio with its subscripts run together. We read it as
@@ -118,13 +125,18 @@ The hand figures are simple on purpose, so that a factor of 2 or a swapped sense
 
 | Figure | Hand figure | Tolerance |
 |---|---|---|
-| vn_1k | R and RF as above, plus the raw main path predicted for main_amp, in power | 10% |
-| idd | the sum of the branch currents of main_amp and the two bias sources | 10% |
-| gain at 20 Hz and 20 kHz | RF/R behind one pole at the loop's crossover gm1 / (2 pi CS (1 + RF/R)) | 3% |
+| vn_1k | R and RF as above, the raw main path times ((alpha - 1)/alpha)^2, and the cell's white noise, in power | 10% |
+| vn_1k without the cell | R and RF and the raw main path, against the testbench run without xnr and xchn | 10% |
+| Eq. 8 attenuation | ((alpha - 1)/alpha)^2 against the ratio of main_amp's generators with and without the cell | 10% |
+| the cell's white noise | doc/neg_r.md, against the cell's and its switches' generators | 10% |
+| idd | the sum of the branch currents of main_amp, the two bias sources and the cell | 10% |
+| gain at 20 Hz and 20 kHz | RF/R behind one pole at the loop's crossover, gm1 / (2 pi CS) over the noise gain (1 + RF/R) (alpha - 1)/alpha | 3% |
 | ugf_closed | the same crossover | 25% |
 | pm_closed | 90 degrees less the lag of a second pole at GBW | 5 degrees |
 | pm_closed | pm_split, a Tian probe on the split cells in the same deck | 1 degree |
-| nef | Eq. 23 on the bench's own noise and current | 1% |
+| nef | Eq. 23 on the post script's noise over the band and the bench's current | 1% |
 
+The noise testbench runs in both chopper states, and the tool compares the larger of the two. The cell
+lowers the noise gain to about 45 at ss_hot_low, so the crossover rises from about 76 kHz to about 140 kHz.
 The crossover reads 8% to 10% high, because CS holds the plates' wiring as well. design/preamp_budget.md
 holds every compared figure.
