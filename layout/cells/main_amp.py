@@ -8,7 +8,10 @@ import klayout.db as db
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(HERE))
 sys.path.insert(0, os.path.dirname(os.path.dirname(HERE)))
-from primitives import cmim, mos, route, rppd  # noqa: E402
+from primitives import cmim, mos, npn_geometry, route, rppd  # noqa: E402
+from primitives.npn import check_geometry, guard_ring, pcell  # noqa: E402
+from primitives.npn import terminals as npn_terminals  # noqa: E402
+from primitives.npn_geometry import RING_CLEARANCE, RING_WIDTH  # noqa: E402
 from primitives.route import box, snap  # noqa: E402
 from risotron import sizes as sizefile  # noqa: E402
 
@@ -20,11 +23,6 @@ NMOS = {"MBP": "bias_diode", "MBF": "bias_diode", "MT": "tail", "MTY": "null_tai
         "MD1": "cascode_diode", "MD2": "cascode_shift"}
 PMOS = {"MP1": "mirror", "MP2": "mirror", "MPB": "pbias_diode", "MPC": "cascode_source", "M6": "stage2"}
 ROW = ["QD1", "Q1A", "Q2A", "Q2B", "Q1B", "QD2"]
-
-RING_WIDTH = 0.6
-RING_CLEARANCE = 0.18  # ring Activ to the PCells' outer pSD, so that the two pSD shapes abut
-CONTACT = 0.16
-CONTACT_PITCH = 0.6
 
 # Longest mirror finger (nm) in a row tied on one side and in a row tied on both sides. LU.a keeps
 # every point of P+ Activ in NWell within 20 um of an ntap, and a row's own tie lies 0.9 um below
@@ -90,40 +88,6 @@ def mirror_rows(finger):
     raise ValueError(f"mirror fingers of {finger / 1000} um need more than 9 rows")
 
 
-def npn_terminals(npn):
-    """Collector and base bars (Metal1), emitter centre (Metal1) and emitter plate (Metal2) of the PCell."""
-    layout = npn.layout()
-
-    def boxes(name):
-        region = db.Region(npn.begin_shapes_rec(route.layer(layout, name)))
-        return sorted((route.dbox(polygon.bbox()) for polygon in region.each()), key=lambda b: b.bottom)
-
-    metal1 = boxes("Metal1")
-    return {"B": metal1[0], "E1": metal1[1], "C": metal1[-1], "E": boxes("Metal2")[0]}
-
-
-def guard_ring(cell, outer):
-    inner = outer.enlarged(-RING_WIDTH, -RING_WIDTH)
-    frame = db.Region(route.ibox(outer)) - db.Region(route.ibox(inner))
-    cell.shapes(route.layer(cell.layout(), "Activ")).insert(frame)
-    cell.shapes(route.layer(cell.layout(), "Metal1")).insert(frame)
-    implant = db.Region(route.ibox(outer.enlarged(0.18, 0.18))) - db.Region(route.ibox(inner.enlarged(-0.18, -0.18)))
-    cell.shapes(route.layer(cell.layout(), "pSD")).insert(implant)
-
-    # Contacts on the ring's centre line, corners included
-    centre = outer.enlarged(-RING_WIDTH / 2, -RING_WIDTH / 2)
-    points = set()
-    for start, end in ((centre.p1, db.DPoint(centre.right, centre.bottom)), (db.DPoint(centre.left, centre.top), centre.p2),
-                       (centre.p1, db.DPoint(centre.left, centre.top)), (db.DPoint(centre.right, centre.bottom), centre.p2)):
-        span = start.distance(end)
-        count = int(span // CONTACT_PITCH) + 1
-        for step in range(count + 1):
-            point = start + (end - start) * (step / count)
-            points.add((snap(point.x), snap(point.y)))
-    for x, y in sorted(points):
-        route.rect(cell, "Cont", box(x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2))
-
-
 def build(layout, sizes):
     top = layout.create_cell(CELL)
     cache = {}
@@ -154,9 +118,8 @@ def build(layout, sizes):
     plate_top = cap[1]["B_plate"][1].top
     zero = sizes["zero_res"]
     resistor = rppd.rppd(layout, zero["w"], zero["l"], segments=2)
-    npn = layout.create_cell("npn13G2", "SG13_dev", {"Nx": sizes["pair"]["nx"]})
-    if npn is None:
-        raise RuntimeError("no npn13G2 PCell in SG13_dev: run with KLAYOUT_PATH set to the kit's klayout folder")
+    npn = pcell(layout, sizes["pair"]["nx"])
+    check_geometry(npn, sizes["pair"]["nx"])
     shape = npn.dbbox()
     pitch = shape.width()
     pins = npn_terminals(npn)
@@ -349,8 +312,8 @@ def build(layout, sizes):
 
     # Pair: collector and base tracks inside the ring, Q1 on the outer tracks, Q2 on the inner ones
     c_top, b_bottom = yn + pins["C"].top, yn + pins["B"].bottom
-    track = {"C2": (c_top + 0.3, c_top + 0.6), "C1": (c_top + 0.9, c_top + 1.2),
-             "INN": (b_bottom - 0.6, b_bottom - 0.3), "INP": (b_bottom - 1.2, b_bottom - 0.9)}
+    track = {net: npn_geometry.amp_track(net, c_top, b_bottom) for net in ("C2", "C1", "INN", "INP")}
+    riser = npn_geometry.AMP_RISER / 2
     c2_taps = (snap(term("MN2", "D").right - 0.3), snap(term("MC2", "S").left + 0.45))
     c1_taps = (snap(term("MN1", "D").left + 0.3), snap(term("MC1", "S").right - 0.45))
     span = (min(c2_taps + (xs[1],)) - 0.3, max(c1_taps + (xs[4],)) + 0.3)
@@ -364,34 +327,36 @@ def build(layout, sizes):
         collector, base = ("C1", "INP") if ROW[k].startswith("Q1") else ("C2", "INN")
         x = xs[k]
         lo, hi = track[collector]
-        route.rect(top, "Metal1", box(x - 0.15, yn + pins["C"].bottom, x + 0.15, hi))
-        stack(top, "Metal1", "Metal2", x - 0.15, lo, x + 0.15, hi)
+        route.rect(top, "Metal1", box(x - riser, yn + pins["C"].bottom, x + riser, hi))
+        stack(top, "Metal1", "Metal2", x - riser, lo, x + riser, hi)
         lo, hi = track[base]
-        route.rect(top, "Metal1", box(x - 0.15, lo, x + 0.15, yn + pins["B"].top))
-        stack(top, "Metal1", "Metal2", x - 0.15, lo, x + 0.15, hi)
+        route.rect(top, "Metal1", box(x - riser, lo, x + riser, yn + pins["B"].top))
+        stack(top, "Metal1", "Metal2", x - riser, lo, x + riser, hi)
 
     # Collectors up to the cascodes and the nulling pair
     for net, taps, targets in (("C2", c2_taps, (("MN2", "D"), ("MC2", "S"))), ("C1", c1_taps, (("MN1", "D"), ("MC1", "S")))):
         lo, hi = track[net]
+        tap = npn_geometry.AMP_TAP / 2
         for x, (name, pin) in zip(taps, targets):
             bar = term(name, pin)
-            stack(top, "Metal2", "Metal3", x - 0.25, lo, x + 0.25, hi)
+            stack(top, "Metal2", "Metal3", x - tap, lo, x + tap, hi)
             if pin == "D":
-                stack(top, "Metal2", "Metal3", x - 0.25, bar.bottom, x + 0.25, bar.top)
+                stack(top, "Metal2", "Metal3", x - tap, bar.bottom, x + tap, bar.top)
             else:
-                stack(top, "Metal1", "Metal3", x - 0.25, bar.bottom, x + 0.25, bar.top)
-            route.wire(top, "Metal3", [(x, snap((lo + hi) / 2)), (x, snap(bar.center().y))], 0.4)
+                stack(top, "Metal1", "Metal3", x - tap, bar.bottom, x + tap, bar.top)
+            route.wire(top, "Metal3", [(x, snap((lo + hi) / 2)), (x, snap(bar.center().y))], npn_geometry.AMP_COLLECTOR_DROP)
 
     # E: emitter bus, down to the tail's drain, and across to the cascode shift diode's source
     tail_drain = term("MT", "D")
     ye = snap(yn + pins["E"].center().y)
     y_tail = snap(tail_drain.center().y)
-    route.rect(top, "Metal2", box(xs[1] + pins["E"].left, ye - 0.3, xs[4] + pins["E"].right, ye + 0.3))
+    bus, drop = npn_geometry.AMP_EMITTER_BUS / 2, npn_geometry.AMP_EMITTER_DROP / 2
+    route.rect(top, "Metal2", box(xs[1] + pins["E"].left, ye - bus, xs[4] + pins["E"].right, ye + bus))
     for k in (1, 2, 3, 4):
         x = xs[k]
-        stack(top, "Metal2", "Metal3", x - 0.3, ye - 0.3, x + 0.3, ye + 0.3)
-        stack(top, "Metal2", "Metal3", x - 0.3, tail_drain.bottom, x + 0.3, tail_drain.top)
-        route.wire(top, "Metal3", [(x, ye), (x, y_tail)], 0.6)
+        stack(top, "Metal2", "Metal3", x - drop, ye - drop, x + drop, ye + drop)
+        stack(top, "Metal2", "Metal3", x - drop, tail_drain.bottom, x + drop, tail_drain.top)
+        route.wire(top, "Metal3", [(x, ye), (x, y_tail)], npn_geometry.AMP_EMITTER_DROP)
     source = term("MD2", "S")
     x = snap(source.left + 0.25)
     x_tail = snap(tail_drain.right - 0.3)
