@@ -33,7 +33,7 @@ build/gds/%.gds: layout/cells/%.py $(wildcard layout/primitives/*.py) design/siz
 	$(KLAYOUT) -zz -rd output=$@ -r $<
 
 # The top cell reads its sub-cells from their GDS
-build/gds/preamp.gds: build/gds/main_amp.gds build/gds/feedback.gds
+build/gds/preamp.gds: build/gds/main_amp.gds build/gds/feedback.gds build/gds/neg_r.gds build/gds/chopper.gds
 
 # xschem descends into every symbol's schematic, so a netlist depends on all of them
 CELL_SOURCES := $(wildcard xschem/*.sym) $(SCHEMATICS:%=xschem/%.sch) design/sizes.toml risotron/netlist.py risotron/sizes.py
@@ -50,8 +50,9 @@ build/netlist/%.spice: xschem/%.sch $(CELL_SOURCES)
 build/benches/%.sp: xschem/tb_%.sch $(CELL_SOURCES)
 	$(PYTHON) -m risotron.netlist $< design/sizes.toml $@ --bench
 
-check-ring: build/gds/main_amp.gds
-	$(PYTHON) layout/checks/guard_ring.py $< main_amp --net VSS
+check-ring: build/gds/main_amp.gds build/gds/neg_r.gds
+	$(PYTHON) layout/checks/guard_ring.py build/gds/main_amp.gds main_amp --net VSS
+	$(PYTHON) layout/checks/guard_ring.py build/gds/neg_r.gds neg_r --net VSS
 
 check-rules: $(GDS)
 	@for cell in $(CELLS); do echo "$$cell:"; $(PYTHON) layout/checks/kit_rules.py build/gds/$$cell.gds $$cell || exit 1; done

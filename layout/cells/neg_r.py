@@ -25,7 +25,8 @@ SECTION_GAP = 1.5  # between the tail, the resistors, the ring and the PMOS rows
 RESISTOR_CLEARANCE = 1.0  # resistor implant to the ring's Activ
 STRAP = 0.6  # source and drain bars of the MOS rows
 TIE = 0.5  # the MOS primitive's tie strip
-TRUNK = geometry.PAIR_TRUNK
+TRUNK = 0.6  # Metal3 of the bias lines PG and NB and of T's drops
+PAIR = geometry.PAIR_TRUNK
 EDGE = 0.6  # Metal1 supply trunks at the outer edges
 EDGE_GAP = 0.5
 HEIGHT_GOAL = 80.0  # the tallest outline the fold may give, so that the cell fits beside main_amp
@@ -282,12 +283,16 @@ def build(layout, sizes):
         route.rect(top, "Metal1", box(g.left, g.bottom, term(right, "G").right, g.top))
 
     # A and B trunks from the top source row down to the bottom edge, each on its own side
+    # Both trunks carry the cell's current to the chopper, so they run on Metal3 and Metal4 together.
     trunk = {"A": snap(pitch), "B": snap(-pitch)}
     for net, x in trunk.items():
-        route.wire(top, "Metal3", [(x, 0.3), (x, snap(term(source_rows[-1][2 if net == "A" else 1], "D").center().y))], TRUNK)
+        end = snap(term(source_rows[-1][2 if net == "A" else 1], "D").center().y)
+        for metal in ("Metal3", "Metal4"):
+            route.wire(top, metal, [(x, PAIR / 2), (x, end)], PAIR)
+        stack(top, "Metal3", "Metal4", x - PAIR / 2, 0, x + PAIR / 2, PAIR)
         for _, left, right in source_rows:
             drain = term(right if net == "A" else left, "D")
-            stack(top, "Metal2", "Metal3", x - TRUNK / 2, drain.bottom, x + TRUNK / 2, drain.top)
+            stack(top, "Metal2", "Metal4", x - PAIR / 2, drain.bottom, x + PAIR / 2, drain.top)
 
     # Collectors: Q1 (A) and Q2 (B) cross over to the trunks on two tracks above the row
     tracks = geometry.pair_tracks(yn + pins["C"].top)
@@ -295,10 +300,10 @@ def build(layout, sizes):
     for name, net, x in (("Q1", "A", xs[1]), ("Q2", "B", xs[2])):
         lo, hi = tracks[net]
         far = trunk[net]
-        route.rect(top, "Metal2", box(min(x, far) - TRUNK / 2, lo, max(x, far) + TRUNK / 2, hi))
+        route.rect(top, "Metal2", box(min(x, far) - PAIR / 2, lo, max(x, far) + PAIR / 2, hi))
         route.rect(top, "Metal1", box(x - riser, yn + pins["C"].bottom, x + riser, hi))
         stack(top, "Metal1", "Metal2", x - riser, lo, x + riser, hi)
-        stack(top, "Metal2", "Metal3", far - TRUNK / 2, lo, far + TRUNK / 2, hi)
+        stack(top, "Metal2", "Metal4", far - PAIR / 2, lo, far + PAIR / 2, hi)
 
     # Bases: Q1's base (B) out to B's trunk on its own side, Q2's (A) to A's
     strap = geometry.PAIR_BASE_STRAP
@@ -306,9 +311,9 @@ def build(layout, sizes):
     for x, net in ((xs[1], "B"), (xs[2], "A")):
         far = trunk[net]
         near = x + pins["B"].left + 0.3 if far < x else x + pins["B"].right - 0.3
-        x1, x2 = sorted((near, far + (TRUNK / 2 if far > x else -TRUNK / 2)))
+        x1, x2 = sorted((near, far + (PAIR / 2 if far > x else -PAIR / 2)))
         route.rect(top, "Metal1", box(x1, b_top - strap, x2, b_top))
-        stack(top, "Metal1", "Metal3", far - TRUNK / 2, b_top - strap, far + TRUNK / 2, b_top)
+        stack(top, "Metal1", "Metal4", far - PAIR / 2, b_top - strap, far + PAIR / 2, b_top)
 
     # Emitters straight down to their resistors' upper heads on Metal4
     half_e = geometry.PAIR_EMITTER / 2
@@ -357,7 +362,7 @@ def build(layout, sizes):
 
     # Ports
     for net, x in trunk.items():
-        route.port(top, "Metal3", box(x - TRUNK / 2, 0, x + TRUNK / 2, 0.6), net)
+        route.port(top, "Metal3", box(x - PAIR / 2, 0, x + PAIR / 2, PAIR), net)
     g = lines[0]
     route.rect(top, "Metal3", box(-outer, snap(g.center().y) - TRUNK / 2, x_nb, snap(g.center().y) + TRUNK / 2))
     route.port(top, "Metal3", box(-outer, snap(g.center().y) - TRUNK / 2, -outer + 0.6, snap(g.center().y) + TRUNK / 2), "NB")

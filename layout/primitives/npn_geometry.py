@@ -44,7 +44,7 @@ PAIR_TRACK = 0.6  # Metal2 collector tracks above the row, one for each side
 PAIR_TRACK_SPACE = 0.3
 PAIR_RISER = 0.6  # Metal1 from a collector bar up to its track
 PAIR_BASE_STRAP = 0.84  # Metal1 under a base bar, out to the trunk of the other side
-PAIR_TRUNK = 0.6  # Metal3 of A and B, which runs from the PMOS rows down to the cell's bottom edge
+PAIR_TRUNK = 1.2  # Metal3 and Metal4 of A and B, from the PMOS rows down to the cell's bottom edge
 PAIR_EMITTER = 1.0  # Metal4 from an emitter plate down to its degeneration resistor
 PAIR_EMITTER_VIA = 1.2  # square via stack on the emitter plate
 
