@@ -22,7 +22,7 @@ PORT = 0.6
 X_LINE = 1.0  # XN from the feedback row to the chopper; XP is widened to the same resistance
 X_LINE_MAX = 3.0
 TAP = 1.0  # Metal3 from the chopper's P and N down to XP and XN
-A_B = 1.2  # Metal3 and Metal4 from the chopper's A and B up to neg_r's
+A_B_GAP = 1.5  # chopper to neg_r, bridged on Metal3 and Metal4 by A and B
 CLOCK = 0.5
 
 
@@ -92,7 +92,7 @@ def build(layout, folder, sizes):
     y_xn = (snap(amp_y + amp_ports["INN"][1].bottom), snap(amp_y + amp_ports["INN"][1].top))
     y_chop = snap(y_xn[0] + X_LINE + 0.6)
     chop = route.place(top, chop_cell, chop_ports, x_chop, y_chop)
-    y_neg = snap(chop.bbox.top + 1.5)
+    y_neg = snap(chop.bbox.top + A_B_GAP)
     neg = route.place(top, neg_cell, neg_ports, x_neg, y_neg)
     height = snap(max(row_box.width(), neg.bbox.top + 0.5))
 
@@ -137,17 +137,13 @@ def build(layout, folder, sizes):
         reach = y + (y - term(chop, "CKB").bottom) + 0.2 if port is p_port else port.top
         route.rect(top, "Metal3", box(x - TAP / 2, line.bottom, x + TAP / 2, reach))
 
-    # RA and RB: the chopper's A and B straight up to neg_r's
+    # RA and RB: a band on Metal3 and Metal4 across the gap from each of the chopper's A and B to neg_r's
     for net in ("A", "B"):
         low, high = term(chop, net), term(neg, net)
-        x1, x2 = snap(low.center().x), snap(high.center().x)
-        y_mid = snap((low.top + high.bottom) / 2)
+        band = box(min(low.left, high.left), low.top, max(low.right, high.right), high.bottom)
         for metal in ("Metal3", "Metal4"):
-            if abs(x1 - x2) < A_B:
-                route.rect(top, metal, box(min(x1, x2) - A_B / 2, low.top - A_B, max(x1, x2) + A_B / 2, high.bottom + A_B))
-            else:
-                route.wire(top, metal, [(x1, snap(low.top - A_B / 2)), (x1, y_mid), (x2, y_mid), (x2, snap(high.bottom + A_B / 2))], A_B)
-        stack(top, "Metal3", "Metal4", x1 - A_B / 2, low.top - A_B, x1 + A_B / 2, low.top)
+            route.rect(top, metal, band)
+        route.via_stack(top, "Metal3", "Metal4", box=band)
 
     # Inverter beside the chopper: MIN's drain bar on CKB's line, MIP to its right
     ckb, ck = term(chop, "CKB"), term(chop, "CK")
