@@ -22,7 +22,6 @@ ROW = ["QD1", "Q1", "Q2", "QD2"]
 CENTRE_GAP = 2.0  # between the left and right halves of the MOS rows, room for the PG trunk
 MNL_GAP = 1.0  # MNL to the tail's halves beside it
 SECTION_GAP = 1.5  # between the tail, the resistors, the ring and the PMOS rows
-RESISTOR_CLEARANCE = 1.0  # resistor implant to the ring's Activ
 STRAP = 0.6  # source and drain bars of the MOS rows
 TIE = 0.5  # the MOS primitive's tie strip
 TRUNK = 0.6  # Metal3 of the bias lines PG and NB and of T's drops
@@ -201,7 +200,7 @@ def build(layout, sizes):
     res = {}
     for name, x in (("RE1", -pitch / 2), ("RE2", pitch / 2)):
         res[name] = put(top, resistor, x - re_width / 2, re_bottom, flip_x=(name == "RE2"))
-    ring_bottom = snap(re_bottom + re_height + RESISTOR_CLEARANCE + 0.18)
+    ring_bottom = snap(re_bottom + re_height + geometry.PAIR_RESISTOR_CLEARANCE + 0.18)
     yn = snap(ring_bottom + reach - shape.bottom)
     xs = [snap((k - 1.5) * pitch) for k in range(4)]
     for x in xs:
@@ -310,20 +309,23 @@ def build(layout, sizes):
     b_top = yn + pins["B"].top
     for x, net in ((xs[1], "B"), (xs[2], "A")):
         far = trunk[net]
-        near = x + pins["B"].left + 0.3 if far < x else x + pins["B"].right - 0.3
+        overlap = geometry.PAIR_BASE_OVERLAP
+        near = x + pins["B"].left + overlap if far < x else x + pins["B"].right - overlap
         x1, x2 = sorted((near, far + (PAIR / 2 if far > x else -PAIR / 2)))
         route.rect(top, "Metal1", box(x1, b_top - strap, x2, b_top))
         stack(top, "Metal1", "Metal4", far - PAIR / 2, b_top - strap, far + PAIR / 2, b_top)
 
     # Emitters straight down to their resistors' upper heads on Metal4
     half_e = geometry.PAIR_EMITTER / 2
-    half_v = geometry.PAIR_EMITTER_VIA / 2
+    via_x, via_y = (size / 2 for size in geometry.PAIR_EMITTER_VIA)
     ye = snap(yn + pins["E"].center().y)
     for x, name in ((xs[1], "RE1"), (xs[2], "RE2")):
         head = res[name]["B"][1]
-        stack(top, "Metal2", "Metal4", x - half_v, ye - half_v, x + half_v, ye + half_v)
-        stack(top, "Metal1", "Metal4", head.left, head.bottom, head.right, head.top)
-        route.rect(top, "Metal4", box(x - half_e, head.bottom, x + half_e, ye + half_v))
+        plate = box(head.left, head.bottom, head.right, head.bottom + geometry.PAIR_HEAD_PLATE)
+        route.rect(top, "Metal1", plate)
+        stack(top, "Metal2", "Metal4", x - via_x, ye - via_y, x + via_x, ye + via_y)
+        stack(top, "Metal1", "Metal4", plate.left, plate.bottom, plate.right, plate.top)
+        route.rect(top, "Metal4", box(x - half_e, head.bottom, x + half_e, ye + via_y))
 
     # T: lower heads joined, down to the drains of the tail rows on two Metal3 drops
     h1, h2 = res["RE1"]["A"][1], res["RE2"]["A"][1]

@@ -40,13 +40,16 @@ def amp_track(net, collector_top, base_bottom):
 
 
 # neg_r: the cross-coupled pair
-PAIR_TRACK = 0.6  # Metal2 collector tracks above the row, one for each side
+PAIR_TRACK = 0.8  # Metal2 collector tracks above the row, one for each side
 PAIR_TRACK_SPACE = 0.3
-PAIR_RISER = 0.6  # Metal1 from a collector bar up to its track
-PAIR_BASE_STRAP = 0.84  # Metal1 under a base bar, out to the trunk of the other side
+PAIR_RISER = 1.2  # Metal1 from a collector bar up to its track
+PAIR_BASE_STRAP = 0.84  # Metal1 under a base bar, out to the trunk on its own side
+PAIR_BASE_OVERLAP = 0.3  # length of base bar that the strap covers at the bar's outer end
 PAIR_TRUNK = 1.2  # Metal3 and Metal4 of A and B, from the PMOS rows down to the cell's bottom edge
 PAIR_EMITTER = 1.0  # Metal4 from an emitter plate down to its degeneration resistor
-PAIR_EMITTER_VIA = 1.2  # square via stack on the emitter plate
+PAIR_EMITTER_VIA = (1.6, 1.4)  # via stack on the emitter plate, Metal2 to Metal4
+PAIR_HEAD_PLATE = 1.2  # Metal1 over a resistor's upper head and up from it, under the emitter's via stack
+PAIR_RESISTOR_CLEARANCE = 1.0  # resistor implant to the ring's Activ
 
 
 def pair_tracks(collector_top):

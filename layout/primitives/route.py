@@ -126,19 +126,11 @@ def _grown(b, width, height, area):
 
 def cut_array(cell, cut, box):
     """Fill box (nm) with as many squares of cut as fit at the kit's spacing, centred; returns the count."""
-    rule = tech.CUT_RULES[cut]
-    size = rule["size"]
-
-    def count(length, space):
-        return max(0, (length + space) // (size + space))
-
-    nx, ny = count(box.width(), rule["space"]), count(box.height(), rule["space"])
-    space_x = space_y = rule["space"]
-    if nx > 3 and ny > 3:
-        space_x = space_y = rule["array_space"]
-        nx, ny = count(box.width(), space_x), count(box.height(), space_y)
+    size = tech.CUT_RULES[cut]["size"]
+    nx, ny = tech.cut_count(cut, box.width(), box.height())
     if not nx or not ny:
         raise ValueError(f"no {cut} fits in {box} nm")
+    space_x = space_y = tech.cut_pitch(cut, nx, ny) - size
     span_x, span_y = nx * size + (nx - 1) * space_x, ny * size + (ny - 1) * space_y
     x0 = tech.snap(box.left + (box.width() - span_x) // 2)
     y0 = tech.snap(box.bottom + (box.height() - span_y) // 2)

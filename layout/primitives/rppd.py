@@ -5,9 +5,9 @@ import klayout.db as db
 from . import tech
 from .route import Terminals, dbox, layer
 
-HEAD = tech.RPPD_SAL_TO_CONT + tech.CONT + tech.CONT_POLY_ENC  # 430: poly beyond the body at each end
-IMPLANT = 200  # pSD / EXTBlock beyond the poly in x (>= Rppd.b, Rppd.d, and over SalBlock's 0.2)
-IMPLANT_END = 180  # pSD / EXTBlock beyond the heads' poly in y (Rppd.b, Rppd.d)
+HEAD = tech.RPPD_HEAD
+IMPLANT = tech.RPPD_IMPLANT
+IMPLANT_END = tech.RPPD_IMPLANT_END
 
 
 def rppd(layout, w, l, segments=1, gap=1.0, name=None):

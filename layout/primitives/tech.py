@@ -102,6 +102,8 @@ HV_PMOS_LMIN = 400  # Gat.a4
 MOS_WMIN = 300  # a finger that holds a contact: CONT + 2 CONT_ACTIV_ENC
 
 # rppd
+RPPD_IMPLANT = 200  # pSD and EXTBlock beyond the poly in x (>= Rppd.b, Rppd.d, and over SalBlock's 0.2)
+RPPD_IMPLANT_END = 180  # pSD and EXTBlock beyond the heads' poly in y (Rppd.b, Rppd.d)
 RPPD_WMIN = 500  # Rppd.a
 RPPD_LMIN = 500  # Rppd.e
 RPPD_PSD_ENC = 180  # Rppd.b
@@ -109,6 +111,7 @@ RPPD_SAL_TO_CONT = 200  # Rppd.c (min and max)
 RPPD_EXTB_ENC = 180  # Rppd.d
 SAL_OVER_POLY = 200  # Sal.c
 SAL_SPACE = 420  # Sal.b
+RPPD_HEAD = RPPD_SAL_TO_CONT + CONT + CONT_POLY_ENC  # poly beyond the body at each end
 
 # MIM
 MIM_MIN = 1140  # MIM.a
@@ -117,6 +120,26 @@ MIM_VMIM_ENC = 360  # Mim_d (PCell)
 VMIM = 420
 VMIM_SPACE = 840  # the PCell's Vmim pitch is 1.26 um
 MIM_TO_TM1 = 600  # MIM.e
+
+
+def cut_count(cut, width, height):
+    """(columns, rows) of cut squares that fit in width x height nm at the kit's spacing."""
+    rule = CUT_RULES[cut]
+    size = rule["size"]
+
+    def count(length, space):
+        return max(0, (length + space) // (size + space))
+
+    nx, ny = count(width, rule["space"]), count(height, rule["space"])
+    if nx > 3 and ny > 3:
+        nx, ny = count(width, rule["array_space"]), count(height, rule["array_space"])
+    return nx, ny
+
+
+def cut_pitch(cut, nx, ny):
+    """Centre-to-centre spacing of the cuts in an array of nx x ny."""
+    rule = CUT_RULES[cut]
+    return rule["size"] + (rule["array_space"] if nx > 3 and ny > 3 else rule["space"])
 
 
 def nm(value_um):
