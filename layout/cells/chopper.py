@@ -25,6 +25,7 @@ CLEARANCE = 1.6  # device outline to the ring
 EXIT = 0.6  # gate line past the device's outer end, where it climbs to Metal2
 TGO_OVER_RING = 0.3
 LANDING = 2.4  # via stacks where the crossing meets a source bar
+SHIELD_GAP = 0.3  # between the P and N shields over the gate lines, at the centre
 
 
 def put(top, device, x, y, flip_x=False, flip_y=False):
@@ -78,9 +79,17 @@ def build(layout, switch):
     route.rect(top, "ThickGateOx", ring.enlarged(TGO_OVER_RING, TGO_OVER_RING))
 
     # N and P: the drain bars of each column, out to the side edges on Metal2
+    # Each column's Metal2 also covers both gate lines and the ends of the fingers under the A and B
+    # crossing, up to SHIELD_GAP from the centre line, so that the crossing couples to P and N and not
+    # to CK on one side and CKB on the other. The only Metal2 there is the column's own drain strips.
+    ck_line, ckb_line = term("M1", "G"), term("M4", "G")
+    shield = max(ck_line.top, -ckb_line.bottom, CROSSING_STEP + CROSSING / 2) + 0.1
     for net, pair, x in (("N", ("M2", "M3"), edge.left), ("P", ("M1", "M4"), edge.right)):
         a, b = term(pair[0], "D"), term(pair[1], "D")
         route.rect(top, "Metal2", box(min(x, a.left, b.left), -STRAP / 2, max(x, a.right, b.right), STRAP / 2))
+        inner = -SHIELD_GAP / 2 if net == "N" else SHIELD_GAP / 2
+        outer = a.left if net == "N" else a.right
+        route.rect(top, "Metal2", box(min(inner, outer), -shield, max(inner, outer), shield))
 
     # CK and CKB: gate lines across both switches of a row, up to Metal2 beyond each outer end
     exits = {}
