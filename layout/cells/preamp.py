@@ -24,6 +24,7 @@ X_LINE_MAX = 3.0
 TAP = 1.0  # Metal3 from the chopper's P and N down to XP and XN
 A_B_GAP = 1.5  # chopper to neg_r, bridged on Metal3 and Metal4 by A and B
 CLOCK = 0.5
+CLOCK_SPACE = 3.0  # CLK's track beside P's drop: closer, CLK would couple more to XP than to XN
 
 
 def load(layout, folder, name):
@@ -101,7 +102,7 @@ def build(layout, folder, sizes):
     mip = mos.hv_pmos(layout, inverter_p["w"], inverter_p["l"], inverter_p["ng"])
     mn = mos.hv_nmos(layout, inverter_n["w"], inverter_n["l"], inverter_n["ng"], tap="ptap")
     x_p_drop = snap(chop.bbox.right + 1.0 + TAP / 2)
-    x_clock = snap(x_p_drop + TAP / 2 + 1.0 + CLOCK / 2)
+    x_clock = snap(x_p_drop + TAP / 2 + CLOCK_SPACE + CLOCK / 2)
     x_inverter = snap(x_clock + CLOCK / 2 + 1.2)
     inverter_right = x_inverter + mn[1].bbox.width() + 1.0 + mip[1].bbox.width()
     amp_x = snap(max(neg.bbox.right + 1.5, inverter_right + 2.5))
