@@ -336,7 +336,7 @@ def build(layout, sizes):
                      for row_ in tail_rows for part in devices_of(row_)})
     for x in (-x_t, x_t):
         stack(top, "Metal1", "Metal3", x - TRUNK / 2, t_bar.bottom, x + TRUNK / 2, t_bar.top)
-        route.wire(top, "Metal3", [(x, snap(t_bar.center().y)), (x, snap(min(lo for lo, _ in drains) + 0.2))], TRUNK)
+        route.wire(top, "Metal3", [(x, snap(t_bar.center().y)), (x, snap(min(lo for lo, _ in drains) + TRUNK / 2))], TRUNK)
         for lo, hi in drains:
             stack(top, "Metal2", "Metal3", x - TRUNK / 2, lo, x + TRUNK / 2, hi)
 
