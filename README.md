@@ -9,8 +9,9 @@ The top cell `preamp` is built for now as the main amplifier `main_amp` closed b
 budgets in design/main_amp_budget.md and design/preamp_budget.md. Each cell has an xschem schematic and a
 klayout.db layout, and the ac, noise, supply and loop testbenches judge the preamplifier at seven corners
 after extraction. doc/sizing.md explains the tool, doc/main_amp.md the amplifier, doc/preamp.md the top cell
-and doc/preamp_layout.md its layout. The negative-R cell, the chopper path, the clock generator and the bias
-cell are not built yet; signoff/pending lists them with every other open item.
+and doc/preamp_layout.md its layout. The layouts of the negative-R cell and of one chopper are placed in
+the top cell; the auxiliary path, the clock generator and the bias cell are not built yet, and
+signoff/pending lists them with every other open item.
 
 ## Set-up and use
 

@@ -12,6 +12,8 @@ $PYTHON_EXE layout/checks/guard_ring.py build/gds/preamp.gds preamp --net VSS
 $PYTHON_EXE layout/checks/kit_rules.py build/gds/preamp.gds preamp
 ```
 
+`make check-ring` runs the ring check on main_amp and on neg_r, whose pair has a ring of its own.
+
 Each finding is printed on a line of its own, with its place as a box in um (left, bottom; right, top). The last line is `ring check: PASS` or `kit rules: PASS`, or the same prefix with `FAIL (reason)`.
 
 | Exit code | Meaning |

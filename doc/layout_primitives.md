@@ -38,8 +38,17 @@ Vmim array. With a stack metal given, both plates are brought down beside the ca
 Rule MIM.g limits one device to 5625 um2, so a larger capacitance is several devices in parallel (the two
 halves of main_amp's CS, for example). In the schematic the top plate comes first.
 
+## npn rows
+
+npn.py places the kit's npn13G2 PCell and draws our guard ring around a row of them (contacted p+ Activ
+under Metal1, 0.6 um wide). npn_geometry.py holds, without klayout, the PCell's terminal boxes for Nx = 1
+and the widths and offsets of the tracks, straps and drops that main_amp and neg_r draw around the row.
+The cell scripts stop if the PCell differs from those boxes, because layout/cells/npn_wiring.py estimates
+the wiring resistance from the same numbers.
+
 ## Routing
 
 route.py draws rectangles and Manhattan wires, via stacks between any two metals (pads grow to each metal's
 minimum width and area), port labels (metal, pin shape and text as the kit's LVS and Magic read them) and
-placements that return the terminals in the parent's coordinates.
+placements that return the terminals in the parent's coordinates. The count of cuts that fit in a box is
+tech.cut_count, which the wiring estimate uses as well.

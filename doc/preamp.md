@@ -1,9 +1,10 @@
 # preamp
 
 preamp is the top cell. For now it holds main_amp closed by the rppd feedback array as an inverting
-difference amplifier, so OUT - REF = (RF/R) (INP - INN) with RF/R = 100. The negative-R cell, the
-choppers, the auxiliary path, the clock generator and the bias cell are placed in later steps, and
-signoff/pending lists each of them.
+difference amplifier, so OUT - REF = (RF/R) (INP - INN) with RF/R = 100, and the negative-R cell neg_r,
+which is joined to XP and XN through one chopper clocked by CLK and its inverse. The other two choppers,
+the auxiliary path, the clock generator and the bias cell are placed in later steps, and signoff/pending
+lists each of them.
 
 ## Ports
 
@@ -12,9 +13,9 @@ signoff/pending lists each of them.
 | INP, INN | input | differential input, common mode at REF, up to 175 Ohm source resistance per leg |
 | OUT | output | OUT - REF = 100 (INP - INN) from an ideal source |
 | REF | input | output reference and input common mode, VDD/2 in every testbench |
-| CLK | input | 240 kHz clock; drives nothing until the choppers are placed |
+| CLK | input | 240 kHz clock; drives the chopper between XP, XN and neg_r, and the inverter that makes CLKB |
 | VDD, VSS | supply | 3.0 V to 3.6 V; VSS is also the substrate |
-| IBP | input | temporary: 5 uA PTAT bias for main_amp's tail, until the bias cell is placed |
+| IBP | input | temporary: 5 uA PTAT bias for main_amp's tail and neg_r's NB, until the bias cell is placed |
 | IBF | input | temporary: 5 uA flat bias for main_amp's other stages, until the bias cell is placed |
 
 VYP and VYN of main_amp are tied to REF inside the cell, which is the static state of the offset loop.

@@ -1,7 +1,16 @@
 # preamp layout
 
-The top cell holds main_amp and the rppd feedback array. Both cells are drawn by klayout.db scripts in
-layout/cells/, and preamp.py reads the two built GDS files rather than drawing them again.
+The top cell holds main_amp, the rppd feedback array, the negative-R cell neg_r with its chopper, and the
+clock inverter that makes CLKB. Every cell is drawn by a klayout.db script in layout/cells/, and preamp.py
+reads the built GDS files of its four sub-cells rather than drawing them again. All sizes come from
+design/sizes.toml. Besides the committed sizes, the scripts were built and checked (DRC, LVS and the ring
+check) with three other sets in scratch copies of that file:
+
+| Set | neg_r tail | neg_r sources | Degeneration l | Switch | preamp |
+|---|---|---|---|---|---|
+| small | 28u/14 | 28u/14 | 0.5u | 20u/4 | 212.3 um x 199.7 um |
+| odd | 38u/19 | 42u/21 | 2.5u | 60u/12 | 228.8 um x 199.7 um |
+| large | 52u/26 | 52u/26 | 6u | 80u/16 | 245.6 um x 199.7 um |
 
 ## Feedback row
 
@@ -34,14 +43,86 @@ The risers that main_amp senses carry no current.
 A substrate tie (contacted p+ Activ under Metal1) runs along the top of the row and down both ends, 1 um
 from the resistors' implants, because every rppd body is on VSS.
 
+## Negative-R cell
+
+neg_r is mirrored about its vertical centre line. From the bottom up it holds the tail, the two emitter
+resistors, the npn row in its guard ring, MPD and the rows of the collector sources.
+
+| Part | Placement |
+|---|---|
+| npn row | QD1 Q1 Q2 QD2 at the PCell's pitch of 6.7 um, in a ring of contacted p+ Activ under Metal1 (0.6 um wide, 0.18 um from the PCells' pSD) tied to VSS, as in main_amp |
+| RE1, RE2 | one straight rppd each, centred under Q1 and Q2, 1 um below the ring's pSD |
+| MT, MNL | MT in half rows left and right of the centre line, MNL at the centre of the top row |
+| MPA, MPB | MPA in rows right of the centre line, MPB mirrored on the left, MPD centred below them |
+
+The sources are folded into rows of equal fingers. The script tries every fold and takes the narrowest one
+whose outline stays within 80 um of height, which is what fits above the chopper in the top cell. The tail
+is folded to the same width. Rows alternate in orientation, so that two rows face their drain bars
+together on one shared bar and the next two have their tie strips touch.
+
+A is the collector of Q1, the base of Q2 and the drain of MPA, and B the other way round. Each has a trunk
+on Metal3 and Metal4 (1.2 um wide) one pitch from the centre, A on the right and B on the left, that runs
+from the top source row down to the cell's bottom edge, where A and B are labelled. A base reaches its
+own side's trunk on a Metal1 strap under the base bar, so the base wiring is short. The collectors cross
+over to the other side on two Metal2 tracks above the row, B's next to the row and A's above it. This is
+the one place where A and B are not mirror images: A's riser and trunk are each 0.9 um longer.
+
+Each emitter goes straight down on Metal4 (1 um wide) to a Metal1 plate over its resistor's upper head,
+with 12 vias on each level at the emitter and 15 at the resistor. The lower heads are joined by T, which
+drops on two Metal3 lines to the tail's drain bars. PG runs on Metal3 along the centre line from MNL's
+drain past the ring to MPD and every source gate line. NB is a Metal3 line at the left edge that takes
+every tail gate line.
+
+## Chopper
+
+The four switches stand in two rows that meet at their drain bars on the centre line. The top row is
+flipped and holds the CK switches (M2 left, M1 right), the bottom row holds the CKB switches (M3 left, M4
+right). The drains of each column share one bar, so N is the left column and P the right one, and both
+leave on Metal2 at the middle of the side edges. The source bars lie at the top and bottom, where M1 and
+M3 share A and M2 and M4 share B. A and B therefore cross over between the top right and the bottom
+left. Each runs down Metal3 on its own side, crosses on Metal4 0.9 um off the centre line and goes on down
+Metal3 on the other side, so both have the same lengths and vias and meet once, where B's Metal4 passes
+over A's lower Metal3. The crossing lines are 1.5 um wide and land on the source bars (1.0 um) with via
+stacks up to 2.4 um long, because every switch carries the negative-R cell's current.
+
+CK and CKB are the two gate lines, each across both switches of its row and up to Metal2 beyond both
+ends. The Metal2 of P and N also covers the gate lines and the ends of the fingers under the crossing
+(it is the columns' own drain net), so that A and B couple to P and N and not to CK on one side and CKB
+on the other. The switches need no tie of their own, because a ring of contacted p+ Activ under Metal1
+runs around the cell at VSS.
+
+| Port | Edge | Layer |
+|---|---|---|
+| A, B | top, right and left | Metal3 |
+| N, P | left, right | Metal2 |
+| CK, CKB | right (also drawn to the left edge) | Metal2 |
+| VSS | top left, on the ring | Metal1 |
+
+A and B can also be taken from the source bars at the bottom, and CK and CKB from the left edge, when the
+cell is placed the other way round.
+
 ## Top cell
 
 The feedback row stands on the left of main_amp, turned so that its X side faces main_amp's left edge. It
-is moved along y until its XP and XN risers line up with main_amp's INP and INN tracks, so XP and XN cross
-the 4 um gap as two straight Metal2 lines. OUT and IBP run down the gap on Metal3 to the bottom edge, with
-a branch of OUT into main_amp. REF runs up the gap to VYN and crosses main_amp on Metal5 to VYP on its right
-edge. VSS joins the row's tie to main_amp's VSS pin on Metal1. The labels inside the two sub-cells are
-removed in the top cell, because main_amp's INP and INN lie on the top cell's XP and XN.
+is moved along y until its XP and XN risers line up with main_amp's INP and INN tracks, and the gap
+between them holds a 4 um column of tracks next to the row and then neg_r. The chopper sits in that
+gap just above XN, and neg_r stands on top of the chopper with the same centre line, so the chopper's A
+and B meet neg_r's across a 1.5 um band on Metal3 and Metal4. Right of the chopper come P's drop, the CLK
+track and the inverter (MIN, then MIP).
+
+XP and XN run straight across the gap to main_amp as before. From the row to the chopper's drops they are
+widened, and they carry the negative-R cell's current there. N's drop is nearer the row than P's, so XN
+is 1.0 um wide and XP is widened to the same number of squares (2.25 um at the committed sizes, about 20
+squares or 1.8 Ohm each). P's drop reaches as far above P as CKB lies below it, so that CK crosses it as
+CKB does. CLK comes up from the bottom edge on Metal3, 3 um away from P's drop, to the inverter's gates
+and the chopper's CK, and CLKB goes from the inverter's drains to the chopper's CKB.
+
+OUT runs down the track column to the bottom edge, with a branch into main_amp. IBP does the same and also
+runs up to neg_r's NB. REF runs up the column and crosses the chopper and main_amp on Metal5, and drops
+to VYN at main_amp's left edge. VSS joins the row's tie to main_amp, neg_r, the chopper's ring and MIN.
+neg_r's VDD rail joins main_amp's VDD stub along the top, and a Metal4 line comes down from the rail's
+right end to MIP. The labels inside the sub-cells are removed in the top cell, because main_amp's INP and
+INN lie on the top cell's XP and XN.
 
 | Port | Edge | Layer |
 |---|---|---|
@@ -52,13 +133,15 @@ removed in the top cell, because main_amp's INP and INN lie on the top cell's XP
 | REF | right | Metal5 |
 | IBF | right | Metal1 |
 
-CLK is a stub that connects to nothing until the choppers are placed.
+The gap below the chopper, left of main_amp's capacitors, and the strip above main_amp are left free for
+the auxiliary path and the clock generator.
 
 ## Figures
 
-These come from Magic's extraction of build/gds/feedback.gds (`signoff extract signoff/preamp.toml
-feedback`), with the unit bodies taken as ideal. Magic gives each rppd head about 5 Ohm of contact, which
-the kit's model leaves out when `postsim=1`, so the head contacts are not counted as wiring here.
+The feedback figures come from Magic's extraction of build/gds/feedback.gds (`signoff extract
+signoff/preamp.toml feedback`), with the unit bodies taken as ideal. Magic gives each rppd head about
+5 Ohm of contact, which the kit's model leaves out when `postsim=1`, so the head contacts are not counted
+as wiring here.
 
 | Figure | Value |
 |---|---|
@@ -67,6 +150,53 @@ the kit's model leaves out when `postsim=1`, so the head contacts are not counte
 | added to R, P and N side | 0.42 Ohm, 0.44 Ohm |
 | added to RF by jumpers and returns, P and N side | 362 Ohm, 367 Ohm |
 | feedback cell | 199.7 um x 12.4 um |
-| preamp cell | 169.8 um x 199.7 um (33,900 um2) |
+| neg_r cell | 57.6 um x 74.1 um (4,260 um2) |
+| chopper cell | 22.2 um x 20.1 um (446 um2) |
+| preamp cell | 228.8 um x 199.7 um (45,700 um2) |
 
 The RF wiring raises the gain by about 0.6% (0.05 dB), on both sides alike.
+
+### Wiring to the npn13G2 devices
+
+Magic extracts no resistance in the wires to an npn13G2, so layout/cells/npn_wiring.py estimates it from
+the same row geometry that main_amp.py and neg_r.py draw with (layout/primitives/npn_geometry.py). Each
+wire is counted from the PCell's own bar or plate to the same kind of terminal of the next device on its
+net: along the shared tracks and bus in main_amp, and to the crossing npn or the resistor's head in neg_r.
+The sheet and via resistances are the targets of the kit's process specification (tables 2.13 and 2.14),
+for example 110 mOhm per square on Metal1, 88 on Metal2 to Metal5 and 9 Ohm per via. Metal3 and Metal4 of
+neg_r's trunks count in parallel. `python3 layout/cells/npn_wiring.py` prints the table:
+
+| Device | Terminal | To | Squares | Vias | Ohm |
+|---|---|---|---|---|---|
+| main_amp Q1A, Q1B | B | the other Q1's base (INP) | Metal1 7.8, Metal2 67.0 | 1 Via1, 1 Via1 | 24.75 |
+| main_amp Q1A, Q1B | E | the next Q2's emitter (bus) | Metal2 8.1 | none | 0.71 |
+| main_amp Q1A, Q1B | C | the other Q1's collector (C1) | Metal1 7.8, Metal2 67.0 | 1 Via1, 1 Via1 | 24.75 |
+| main_amp Q2A, Q2B | B | the other Q2's base (INN) | Metal1 3.8, Metal2 22.3 | 1 Via1, 1 Via1 | 20.38 |
+| main_amp Q2A, Q2B | E | the next npn's emitter (bus) | Metal2 8.1 | none | 0.71 |
+| main_amp Q2A, Q2B | C | the other Q2's collector (C2) | Metal1 3.8, Metal2 22.3 | 1 Via1, 1 Via1 | 20.38 |
+| neg_r Q1 | B | Q2's collector (B) | Metal1 3.7, Metal2 12.6, Metal3 and Metal4 2.8 | 6 Via1, 6 Via2, 6 Via2, 6 Via1 | 7.64 |
+| neg_r Q1 | E | RE1's upper head | Metal4 5.2 | 12 Via2, 12 Via3, 15 Via1, 15 Via2, 15 Via3 | 3.75 |
+| neg_r Q1 | C | Q2's base (A) | Metal1 4.6, Metal2 12.6, Metal3 and Metal4 3.7 | 6 Via1, 6 Via2, 6 Via2, 6 Via1 | 7.78 |
+| neg_r Q2 | B | Q1's collector (A) | as Q1's C | | 7.78 |
+| neg_r Q2 | E | RE2's upper head | as Q1's E | | 3.75 |
+| neg_r Q2 | C | Q1's base (B) | as Q1's B | | 7.64 |
+
+In main_amp the single Via1 under each riser (9 Ohm) sets most of the base and collector wiring. In neg_r
+A's wire is 0.14 Ohm above B's, which is the 0.9 um of riser and trunk noted above.
+`tests/test_npn_wiring.py` builds neg_r and checks the emitter's Metal4 squares against the drawn drop.
+
+### Extracted wiring capacitance
+
+From `signoff extract signoff/preamp.toml neg_r chopper preamp`, all wiring capacitance of each net to
+every other net:
+
+| Cell | Total | Nets |
+|---|---|---|
+| neg_r | 291 fF | A 33.5, B 33.2, E1 2.4, E2 2.4, T 19.0, PG 190, NB 55.7 fF |
+| chopper | 53.3 fF | A 15.5, B 15.4, P 13.4, N 13.9, CK 13.7, CKB 13.7 fF |
+| preamp | 1456 fF | XP 54.3, XN 49.6, RA 49.4, RB 49.5, CLK 24.7, CLKB 16.8 fF |
+
+Inside the chopper, CK and CKB couple by 2.24 fF each to P and to N. To A and B they differ by the
+crossing: CK to A 1.38 fF and to B 1.32 fF, CKB to A 1.33 fF and to B 1.37 fF. In the top cell CLK
+couples 2.92 fF to XP and 2.30 fF to XN, and CLKB 2.72 fF and 2.28 fF. In neg_r, E1 couples 0.55 fF to B
+and 0.18 fF to A, E2 0.44 fF to A and 0.27 fF to B, because the collector tracks cross above the row.
