@@ -17,7 +17,6 @@ from risotron import sizes as sizefile  # noqa: E402
 
 CELL = "neg_r"
 SIZES = globals().get("sizes") or os.path.join(ROOT, "design", "sizes.toml")
-ROW = ["QD1", "Q1", "Q2", "QD2"]
 
 CENTRE_GAP = 2.0  # between the left and right halves of the MOS rows, room for the PG trunk
 MNL_GAP = 1.0  # MNL to the tail's halves beside it
@@ -84,7 +83,7 @@ def tie_offset(device):
 
 
 class Rows:
-    """Sub-devices of one or two devices folded into rows, mirrored about x = 0.
+    """One device folded into rows of sub-devices with the same finger width.
 
     Rows alternate in orientation, so that each pair of rows faces its drain bars together and the
     next pair shares the tie side. Rows are counted from the bottom, or from the top with from_top,
@@ -98,8 +97,10 @@ class Rows:
         self.cache = {}
 
     def finger(self):
-        total = round(self.group["w"] * 1000)
-        return total // int(self.group["ng"])
+        total, fingers = round(self.group["w"] * 1000), int(self.group["ng"])
+        if total % fingers:
+            raise ValueError(f"w = {self.group['w']} um does not split into {fingers} equal fingers")
+        return total // fingers
 
     def device(self, fingers):
         if fingers not in self.cache:
