@@ -110,8 +110,11 @@ def size_command(args):
         cell_rows = neg_r.confirm(cell, unit_length, characterised, spec_corners, table, ROOT, work / "neg_r_confirm")
         closed, _ = preamp.confirm(design, unit_length, units, spec_table, tables, table, ROOT, work / "preamp",
                                    (cell, characterised), jobs=args.jobs)
+        work.mkdir(parents=True, exist_ok=True)
+        (work / "sizes.toml").write_text(text)
+        wiring = preamp.wiring_estimate(work / "sizes.toml")
         closed_report = preamp.report(design, unit_length, units, spec_table, tables, closed, command,
-                                      (cell, characterised), cell_rows)
+                                      (cell, characterised), cell_rows, wiring)
     except (spice.SimulationError, fit.FitError, kit.KitError, main_amp.ConfirmError, feedback.FeedbackError,
             preamp.PreampError, neg_r.NegativeRError, sizes.SizeError, spec.SpecError, ValueError) as error:
         print(f"risotron size: {error}", file=sys.stderr)

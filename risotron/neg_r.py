@@ -40,6 +40,10 @@ SWITCH_FINGERS = range(2, 41)
 # Both closed switches in series with the cell may take this share of abs(RN) at the slowest corner
 SWITCH_SHARE = 0.10
 
+# Both pairs of switches are off for an instant at one clock edge, and the cell then regenerates with
+# C abs(RN); 1 pF across A and B (two MIMs, one each way round) keeps that near 2 ns.
+HOLD_SIDE = 18.0
+
 PAIR_CURRENTS = (20e-6, 30e-6)
 CHECK_TOLERANCE = 0.10
 
@@ -212,6 +216,7 @@ class Design:
                 "pbias_sink": {"w": tail_w, "l": tail_l, "ng": 1},
                 "source": {"w": source_w * self.fingers, "l": source_l, "ng": self.fingers},
                 "pbias_diode": {"w": 2 * source_w, "l": source_l, "ng": 2},
+                "hold": {"w": HOLD_SIDE, "l": HOLD_SIDE},
             },
             CHOPPER: {"switch": {"w": switch_w * self.switch_fingers, "l": switch_l, "ng": self.switch_fingers}},
         }

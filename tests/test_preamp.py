@@ -94,10 +94,12 @@ def test_loop_margin_of_one_state_only_stops(monkeypatch, tmp_path):
 
 
 def test_the_cell_comes_out_of_the_preamp_only():
-    deck = "* t\nxnr a b c top\n.subckt preamp a b\nxamp a b main_amp\nxnr ra rb ibp vdd vss neg_r\n" \
+    deck = "* t\nxnr a b c top\n.nodeset v(xdut.xp)=1\n.nodeset v(xdut.ra)=1 v(xdut.xnr.t)=0.8\n" \
+           ".subckt preamp a b\nxamp a b main_amp\nxnr ra rb ibp vdd vss neg_r\n" \
            "xchn ra rb clk clkb xp xn vss chopper\n.ends\n.end\n"
     text = preamp.without_cell(deck)
     assert "neg_r" not in text.split(".subckt preamp")[1] and "chopper" not in text
+    assert ".nodeset v(xdut.xp)=1" in text and "xdut.ra" not in text
     assert text.startswith("* t\nxnr a b c top")
 
 
@@ -144,3 +146,16 @@ def test_transfer_sums_each_instance(swap):
 def test_transfer_without_main_amp_noise_stops():
     with pytest.raises(preamp.PreampError):
         preamp.transfer({("xamp", "white"): 1e-18}, {("xfb", "white"): 1e-18}, None)
+
+
+def test_wiring_noise_by_hand():
+    def wire(ohm):
+        return SimpleNamespace(ohm=lambda: ohm)
+    estimate = {"main_amp Q1A": {"B": wire(24.0), "E": wire(1.0)}, "main_amp Q2A": {"B": wire(20.0)},
+                "neg_r Q1": {"B": wire(8.0), "C": wire(7.0), "E": wire(4.0)}, "neg_r Q2": {"E": wire(4.0)}}
+    hand = {"attenuated": 3e-9, "amplifier": 6e-9, "alpha": 2.0}
+    main, loop, main_ohm, loop_ohm = preamp.wiring_noise(estimate, hand, 27)
+    # (24 + 20 + 1) / 2 = 22.5 Ohm and 8 + 7 + 4 + 4 = 23 Ohm; 4kT at 27 C is 1.65762e-20
+    assert (main_ohm, loop_ohm) == (22.5, 23.0)
+    assert main == pytest.approx(1.65762e-20 * 22.5 * 1.0201 * 0.25, rel=1e-4)
+    assert loop == pytest.approx(1.65762e-20 * 23.0 * 1.0201 / 4, rel=1e-4)

@@ -46,6 +46,12 @@ class Sheet:
         self.label(x, y - 30, top, 1)
         self.label(x, y + 30, bottom, 1)
 
+    def mim(self, name, x, y, top, bottom, group):
+        self.lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim w={group}.w "
+                          f"l={group}.l spiceprefix=X m=1}}")
+        self.label(x, y - 30, top, 1)
+        self.label(x, y + 30, bottom, 1)
+
     def text(self):
         return "\n".join(self.lines) + "\n"
 
@@ -67,6 +73,9 @@ def neg_r():
     sheet.heading("emitter degeneration, RS = RE1 + RE2", -400, 20)
     sheet.rppd("RE1", -100, 100, "E1", "T", "degeneration")
     sheet.rppd("RE2", 100, 100, "E2", "T", "degeneration")
+    sheet.heading("hold capacitor across A and B, one MIM each way round", 400, 20)
+    sheet.mim("CH1", 500, 100, "A", "B", "hold")
+    sheet.mim("CH2", 700, 100, "B", "A", "hold")
     sheet.heading("tail and PMOS bias leg, mirrored from NB", -400, 180)
     sheet.mos("nmos", "MT", -100, 300, "T", "NB", "VSS", "VSS", "tail")
     sheet.mos("nmos", "MNL", 100, 300, "PG", "NB", "VSS", "VSS", "pbias_sink")

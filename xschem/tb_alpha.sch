@@ -56,8 +56,12 @@ C {lab_pin.sym} -200 30 0 0 {name=l35 lab=xp}
 C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
 .param rsrc=0 state=1
 
-* 1 TOhm from every node to ground lets the extracted netlist find its operating point at -40 C
-.option rshunt=1e12
+* 1 TOhm from every node to ground lets the extracted netlist find its operating point at -40 C.
+* Gmin stepping fails on the extracted preamp and costs most of a run, so source stepping comes first.
+.option rshunt=1e12 gminsteps=0
+
+* Starting guesses for the operating point of the cross-coupled cell
+.nodeset v(ra)=\{vdd/2\} v(rb)=\{vdd/2\} v(xnr.e1)=\{vdd/2-0.78\} v(xnr.e2)=\{vdd/2-0.78\} v(xnr.t)=\{vdd/2-0.8\} v(xnr.pg)=\{vdd-1.27\}
 
 * PTAT tail bias into a diode like main_amp's, which drives the cell's gate line NB in the preamp
 Bibp vdd nb I=5u*(temper+273.15)/300.15

@@ -87,8 +87,9 @@ C {lab_pin.sym} -100 1030 0 0 {name=l92 lab=ibf3}
 C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
 .param rsrc=0 state=1
 
-* 1 TOhm from every node to ground lets the extracted netlist find its operating point at -40 C
-.option rshunt=1e12
+* 1 TOhm from every node to ground lets the extracted netlist find its operating point at -40 C.
+* Gmin stepping fails on the extracted preamp and costs most of a run, so source stepping comes first.
+.option rshunt=1e12 gminsteps=0
 
 * PTAT tail bias, as the bias cell will give it
 Bibp vdd ibp I=5u*(temper+273.15)/300.15
@@ -106,6 +107,7 @@ Vlo ref lo 0.3
 .nodeset v(xdut.n1)=\{vdd-0.75\} v(xdut.d2)=\{vdd-1.05\} v(xdut.vcg)=\{vdd/2+1.15\} v(xdut.nz)=\{vdd-0.75\}
 
 .nodeset v(po)=\{vdd/2\} v(xpre.xp)=\{vdd/2\} v(xpre.xn)=\{vdd/2\} v(xpre.xamp.e)=\{vdd/2-0.7\} v(xpre.xamp.c1)=\{vdd/2+0.1\} v(xpre.xamp.c2)=\{vdd/2+0.1\}
+.nodeset v(xpre.ra)=\{vdd/2\} v(xpre.rb)=\{vdd/2\} v(xpre.xnr.e1)=\{vdd/2-0.78\} v(xpre.xnr.e2)=\{vdd/2-0.78\} v(xpre.xnr.t)=\{vdd/2-0.8\} v(xpre.xnr.pg)=\{vdd-1.27\}
 .nodeset v(xpre.xamp.n1)=\{vdd-0.75\} v(xpre.xamp.d2)=\{vdd-1.05\} v(xpre.xamp.vcg)=\{vdd/2+1.15\} v(xpre.xamp.nz)=\{vdd-0.75\}
 
 .control

@@ -46,8 +46,14 @@ C {lab_pin.sym} -700 -70 0 0 {name=l39 lab=0}
 C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
 .param rsrc=0 state=1
 
-* 1 TOhm from every node to ground lets the extracted netlist find its operating point at -40 C
-.option rshunt=1e12
+* 1 TOhm from every node to ground lets the extracted netlist find its operating point at -40 C.
+* Gmin stepping fails on the extracted preamp and costs most of a run, so source stepping comes first.
+.option rshunt=1e12 gminsteps=0
+
+* Starting guesses for the operating point, which the cross-coupled cell makes hard to find
+.nodeset v(out)=\{vdd/2\} v(xdut.xp)=\{vdd/2\} v(xdut.xn)=\{vdd/2\} v(xdut.xamp.e)=\{vdd/2-0.7\} v(xdut.xamp.c1)=\{vdd/2+0.1\} v(xdut.xamp.c2)=\{vdd/2+0.1\}
+.nodeset v(xdut.xamp.n1)=\{vdd-0.75\} v(xdut.xamp.d2)=\{vdd-1.05\} v(xdut.xamp.vcg)=\{vdd/2+1.15\} v(xdut.xamp.nz)=\{vdd-0.75\}
+.nodeset v(xdut.ra)=\{vdd/2\} v(xdut.rb)=\{vdd/2\} v(xdut.xnr.e1)=\{vdd/2-0.78\} v(xdut.xnr.e2)=\{vdd/2-0.78\} v(xdut.xnr.t)=\{vdd/2-0.8\} v(xdut.xnr.pg)=\{vdd-1.27\}
 
 * PTAT tail bias, as the bias cell will give it
 Bibp vdd ibp I=5u*(temper+273.15)/300.15

@@ -69,8 +69,9 @@ C {lab_pin.sym} 300 1500 0 0 {name=l311 lab=0}
 C {code_shown.sym} -400 1000 0 0 {name=bench only_toplevel=false value="
 .param rsrc=0
 
-* 1 TOhm from every node to ground lets the extracted netlist find its operating point at -40 C
-.option rshunt=1e12
+* 1 TOhm from every node to ground lets the extracted netlist find its operating point at -40 C.
+* Gmin stepping fails on the extracted preamp and costs most of a run, so source stepping comes first.
+.option rshunt=1e12 gminsteps=0
 
 * PTAT tail bias, as the bias cell will give it
 Bibp2 vdd ibp2 I=5u*(temper+273.15)/300.15

@@ -5,13 +5,14 @@ block, an audio and bridge-sensor preamplifier of the delay-time, negative-R kin
 down to a layout that is clean in DRC and LVS and re-simulated after extraction.
 
 The top cell `preamp` is built for now as the main amplifier `main_amp` closed by the rppd feedback array
-`feedback` (gain RF/R = 100). Both are sized by the tool: `risotron size` writes design/sizes.toml, with the
-budgets in design/main_amp_budget.md and design/preamp_budget.md. Each cell has an xschem schematic and a
-klayout.db layout, and the ac, noise, supply and loop testbenches judge the preamplifier at seven corners
-after extraction. doc/sizing.md explains the tool, doc/main_amp.md the amplifier, doc/preamp.md the top cell
-and doc/preamp_layout.md its layout. The layouts of the negative-R cell and of one chopper are placed in
-the top cell; the auxiliary path, the clock generator and the bias cell are not built yet, and
-signoff/pending lists them with every other open item.
+`feedback` (gain RF/R = 100), with the negative-R cell `neg_r` across the amplifier's inputs behind its
+`chopper`. All four are sized by the tool: `risotron size` writes design/sizes.toml, with the budgets in
+design/main_amp_budget.md and design/preamp_budget.md. Each cell has an xschem schematic and a klayout.db
+layout. The ac, noise, supply and loop testbenches judge the preamplifier, and the alpha testbench the
+negative-R cell, at seven corners after extraction. doc/sizing.md explains the tool, doc/main_amp.md the
+amplifier, doc/neg_r.md the negative-R cell and its chopper, doc/preamp.md the top cell and
+doc/preamp_layout.md its layout. The auxiliary path, the clock generator and the bias cell are not built yet,
+and signoff/pending lists them with every other open item.
 
 ## Set-up and use
 
@@ -23,7 +24,7 @@ make test   # installs pytest, patch and rsync where missing, then pytest, the o
 ```
 
 `make sizes` runs the sizing tool alone: `python -m risotron size` characterises the kit's devices in
-ngspice, sizes main_amp and the feedback array, checks its predictions against ngspice and writes
+ngspice, sizes main_amp, the feedback array and the negative-R cell, checks its predictions against ngspice and writes
 design/sizes.toml and the two budget reports, or writes nothing and says why. `make test` installs pytest into the
 interpreter that has the klayout module (`$PYTHON_EXE`, else python3) when it is missing, and patch and
 rsync through apt when they are missing. `.ci/run` installs the same packages and then calls `make test`.
@@ -50,8 +51,9 @@ optimiser package is used yet.
 |---|---|
 | risotron/ | the sizing tool: specification reader, relations, device characterisation, sizing and confirmation, netlister, ngspice runner, hand estimates |
 | design/ | sizes.toml, main_amp_budget.md and preamp_budget.md, written by `risotron size`; the netlister and the layout generators read sizes.toml |
-| xschem/ | schematics, symbols and testbenches; feedback.sch is typed out by feedback_sch.py |
+| xschem/ | schematics, symbols and testbenches; feedback.sch is typed out by feedback_sch.py, neg_r and chopper by cells_sch.py |
 | layout/ | primitives, cell generators and the own layout checks |
+| benches/ | the noise testbench's post script |
 | signoff/ | preamp.toml, the locked limits copy and the pending list |
 | doc/ | design notes and the review table |
 | tests/ | pytest, with cases/, fixtures/ and faults/ |

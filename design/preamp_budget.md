@@ -9,6 +9,13 @@ The feedback array has R of 2 rppd units in parallel and RF of 50 in series, eac
 | tt | 994.9 Ohm | 497.5 Ohm | 4.08 nV | 6.50 nV | 3.50 nV | 2.51 nV | 0.88 nV | 6.00 nV |
 | ss_hot_low | 1094.9 Ohm | 547.5 Ohm | 4.68 nV | 7.23 nV | 3.51 nV | 3.25 nV | 1.05 nV | 6.77 nV |
 
+Magic extracts no resistance in the wires to an npn13G2, so the layout's own estimate of that wiring (layout/cells/npn_wiring.py, squares and cuts at the kit's sheet and via targets) is added here by hand:
+
+| Corner | main_amp pair wiring | Through the cell | neg_r wiring | Closed preamplifier with the wiring |
+|---|---|---|---|---|
+| tt | 22.9 Ohm | 0.33 nV | 22.9 Ohm, 0.29 nV | 6.01 nV |
+| ss_hot_low | 22.9 Ohm | 0.33 nV | 22.9 Ohm, 0.35 nV | 6.79 nV |
+
 RF/R is 100 by construction. The unit resistance comes from an operating point of two unit lengths at each corner. Every figure is at rsrc = 0, and the cell counts white noise only, because its chopper moves its flicker noise to 120 kHz.
 
 ## Negative-R cell
@@ -51,8 +58,8 @@ The testbenches are xschem/tb_ac.sch, tb_noise.sch (with benches/noise_post.py),
 | tt | gain at 20 Hz | 100 | 99.96 | 3% |
 | tt | loop crossover (kHz) | 153.3 | 140.5 | 25% |
 | tt | NEF, Eq. 23 on the post script's noise and the current | 2.795 | 2.795 | 1% |
-| tt | loop margin, one pole and the next at GBW (deg) | 88.84 | 86.32 | 5 deg |
-| tt | loop margin, Tian probe on the split cells (deg) | 86.32 | 86.32 | 1 deg |
+| tt | loop margin, one pole and the next at GBW (deg) | 88.84 | 86.22 | 5 deg |
+| tt | loop margin, Tian probe on the split cells (deg) | 86.13 | 86.22 | 1 deg |
 | ss_hot_low | noise at 1 kHz (nV/rtHz) | 6.771 | 6.921 | 10% |
 | ss_hot_low | noise at 1 kHz without the negative-R cell (nV/rtHz) | 8.614 | 8.756 | 10% |
 | ss_hot_low | main path attenuation, Eq. 8 ((alpha - 1)/alpha)^2 | 0.235 | 0.2559 | 10% |
@@ -62,5 +69,5 @@ The testbenches are xschem/tb_ac.sch, tb_noise.sch (with benches/noise_post.py),
 | ss_hot_low | gain at 20 Hz | 100 | 99.95 | 3% |
 | ss_hot_low | loop crossover (kHz) | 154.7 | 139.5 | 25% |
 | ss_hot_low | NEF, Eq. 23 on the post script's noise and the current | 2.837 | 2.837 | 1% |
-| ss_hot_low | loop margin, one pole and the next at GBW (deg) | 88.83 | 86.46 | 5 deg |
-| ss_hot_low | loop margin, Tian probe on the split cells (deg) | 86.47 | 86.46 | 1 deg |
+| ss_hot_low | loop margin, one pole and the next at GBW (deg) | 88.83 | 86.32 | 5 deg |
+| ss_hot_low | loop margin, Tian probe on the split cells (deg) | 86.32 | 86.32 | 1 deg |
