@@ -29,6 +29,14 @@ fingers each. The common-mode difference between the sources and the tail flows 
 which holds the common mode at REF through about 250 Ohm, so a microampere moves XP and XN by a quarter of a
 millivolt and leaves OUT alone.
 
+The chopper's switches are all off for an instant at one clock edge, because CLKB comes from CLK through an
+inverter. With its ports open the cell regenerates within a fraction of a nanosecond and swings A and B
+towards the rails. In the extracted supply testbench that stopped the transient at ff_hot_low and
+ss_cold_low on a time step of 1e-20 s. A hold capacitor of 1 pF across A and B (CH1 and CH2, two MIMs of
+18 um by 18 um, one each way round so that both ports see the same plate parasitics) slows the regeneration
+to C abs(RN), about 2 ns. At 140 kHz, the loop's crossover, it is above 1 MOhm against the array's 1 kOhm.
+The clock generator should still give this chopper clocks that overlap rather than leave a gap.
+
 The collector-emitter voltage of Q1 and Q2 is their Vbe plus the small differential voltage, about 0.70 V
 at 85 C and 0.82 V at -40 C, well below the 1.5 V of the specification's cascode rule.
 
@@ -104,6 +112,19 @@ fraction of a nanovolt.
 | collector sources | 1.05 nV |
 | total, tool | 6.77 nV |
 | total, noise testbench with the post script | 6.92 nV |
+
+Magic extracts no resistance in the wires to an npn13G2, so the extracted netlists miss the base and
+emitter wiring of main_amp's pair and of this cell's pair. layout/cells/npn_wiring.py estimates it from the
+drawn squares and cuts (doc/preamp_layout.md): about 22.9 Ohm in main_amp's input loop (half of each base
+track and the emitter bus) and 22.9 Ohm in the cell's loop (both cross-coupling nets and both emitter
+leads). The tool adds its noise to the budget (design/preamp_budget.md): 0.33 nV from main_amp's wiring
+after the cell's attenuation and 0.35 nV from the cell's at ss_hot_low, 0.48 nV together. The estimate was
+checked once by putting those resistors in series with the six devices of the extracted preamp from the
+sign-off run on the layouts of commit 8dbdc62 (before the hold capacitor) and running its noise
+testbench at ss_hot_low through the post script:
+vn_1k went from 6.943 to 6.963 nV, which is 0.53 nV added in power against the 0.48 nV estimated. That run
+was made outside CI and is not repeated by it. Note that the inserted nets of the cell's devices must keep
+the xnr_ prefix, or the post script no longer knows those devices as chopped.
 
 ## Testbench and rows
 
