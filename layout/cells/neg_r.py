@@ -1,4 +1,5 @@
-# neg_r: cross-coupled npn pair in its own guard ring, degenerated to the tail below it, PMOS sources above
+# neg_r: cross-coupled npn pair in its own guard ring, degenerated to the tail below it, PMOS sources above,
+# the hold MIMs over the sources
 
 import math
 import os
@@ -10,7 +11,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.dirname(HERE))
 sys.path.insert(0, ROOT)
-from primitives import mos, npn, route, rppd  # noqa: E402
+from primitives import cmim, mos, npn, route, rppd, tech  # noqa: E402
 from primitives import npn_geometry as geometry  # noqa: E402
 from primitives.route import box, snap  # noqa: E402
 from risotron import sizes as sizefile  # noqa: E402
@@ -28,6 +29,7 @@ PAIR = geometry.PAIR_TRUNK
 EDGE = 0.6  # Metal1 supply trunks at the outer edges
 EDGE_GAP = 0.5
 HEIGHT_GOAL = 80.0  # the tallest outline the fold may give, so that the cell fits beside main_amp
+HOLD_STEP = 0.3  # each hold link's Metal5 pad to the bottom plate beside it
 
 
 def put(top, device, x, y, flip_x=False, flip_y=False):
@@ -141,6 +143,15 @@ def build(layout, sizes):
                              sizes["pbias_diode"]["ng"], strap=STRAP)
     reach = geometry.RING_REACH
     ring_width = 4 * pitch + 2 * reach
+    hold = sizes["hold"]
+    cap = cmim.cmim(layout, hold["w"], hold["l"])
+    cap_box, top_plate = cap[1]["B_plate"][1], cap[1]["T_plate"][1]
+    link = cmim.PAD / 1000
+    link_space = tech.METAL_RULES["TopMetal1"]["space"] / 1000
+    gap_half = math.ceil((HOLD_STEP + link + link_space - (cap_box.right - top_plate.right)) * 100) / 200
+    hold_half = gap_half + cap_box.width()
+    if gap_half > pitch - PAIR / 2 or hold_half < pitch + PAIR / 2:
+        raise ValueError("the hold capacitors do not cover the A and B trunks")
 
     # Fold
     # The sources are folded into rows of equal fingers on each side and the tail into half rows
@@ -150,7 +161,8 @@ def build(layout, sizes):
     for per_row in range(1, source_fingers + 1):
         sources = Rows(route.new_layout(), "pmos", sizes["source"], per_row, None, False)
         half = CENTRE_GAP / 2 + sources.width()
-        half = max(half, ring_width / 2, diode_pmos[1].bbox.width() / 2, sink[1].bbox.width() / 2 + MNL_GAP + 3.0)
+        half = max(half, ring_width / 2, diode_pmos[1].bbox.width() / 2, sink[1].bbox.width() / 2 + MNL_GAP + 3.0,
+                   hold_half)
         tail_per_row = tail_fold(sizes["tail"], half, sink[1].bbox.width())
         if tail_per_row is None:
             continue
@@ -293,6 +305,32 @@ def build(layout, sizes):
         for _, left, right in source_rows:
             drain = term(right if net == "A" else left, "D")
             stack(top, "Metal2", "Metal4", x - PAIR / 2, drain.bottom, x + PAIR / 2, drain.top)
+
+    # Hold capacitor over the source rows
+    # CH1 (top plate A) stands over B's trunk and CH2 (top plate B) over A's, so each bottom plate
+    # drops straight onto its own trunk. Each top plate crosses the gap on TopMetal1 to a pad on the
+    # other bottom plate, A's above the middle and B's below it, so that the two links are the same
+    # shape turned half a turn.
+    rows_bottom = source_rows[0][1].bbox.bottom
+    y_hold = snap(max(rows_bottom + PAIR, (rows_bottom + pmos_top - cap_box.height() + PAIR) / 2))
+    ch1 = put(top, cap, -gap_half - cap_box.width(), y_hold)
+    ch2 = put(top, cap, gap_half, y_hold)
+    for part, net in ((ch1, "B"), (ch2, "A")):
+        bottom = part["B_plate"][1]
+        x = trunk[net]
+        stack(top, "Metal4", "Metal5", x - PAIR / 2, bottom.bottom - PAIR, x + PAIR / 2, bottom.bottom)
+    rise = snap((link + link_space) / 2 + 0.05)
+    middle = snap(ch1["B_plate"][1].center().y)
+    for near, far, side in ((ch1, ch2, 1), (ch2, ch1, -1)):
+        y = middle + side * rise
+        edge = near["B_plate"][1].right if side > 0 else near["B_plate"][1].left
+        inner, outer_end = edge + side * HOLD_STEP, edge + side * (HOLD_STEP + link)
+        landing = far["B_plate"][1].left if side > 0 else far["B_plate"][1].right
+        tab = near["T_plate"][1].right - 1.0 if side > 0 else near["T_plate"][1].left + 1.0
+        pad = box(min(inner, outer_end), y - link / 2, max(inner, outer_end), y + link / 2)
+        route.rect(top, "Metal5", box(min(inner, landing), pad.bottom, max(inner, landing), pad.top))
+        route.rect(top, "TopMetal1", box(min(tab, outer_end), pad.bottom, max(tab, outer_end), pad.top))
+        stack(top, "Metal5", "TopMetal1", pad.left, pad.bottom, pad.right, pad.top)
 
     # Collectors: Q1 (A) and Q2 (B) cross over to the trunks on two tracks above the row
     tracks = geometry.pair_tracks(yn + pins["C"].top)

@@ -8,7 +8,7 @@ check) with three other sets in scratch copies of that file:
 
 | Set | neg_r tail | neg_r sources | Degeneration l | Switch | preamp |
 |---|---|---|---|---|---|
-| small | 28u/14 | 28u/14 | 0.5u | 20u/4 | 212.3 um x 199.7 um |
+| small | 28u/14 | 28u/14 | 0.5u | 20u/4 | 215.2 um x 199.7 um |
 | odd | 38u/19 | 42u/21 | 2.5u | 60u/12 | 228.8 um x 199.7 um |
 | large | 52u/26 | 52u/26 | 6u | 80u/16 | 245.6 um x 199.7 um |
 
@@ -46,7 +46,8 @@ from the resistors' implants, because every rppd body is on VSS.
 ## Negative-R cell
 
 neg_r is mirrored about its vertical centre line. From the bottom up it holds the tail, the two emitter
-resistors, the npn row in its guard ring, MPD and the rows of the collector sources.
+resistors, the npn row in its guard ring, MPD and the rows of the collector sources, with the hold
+capacitor over them.
 
 | Part | Placement |
 |---|---|
@@ -54,6 +55,7 @@ resistors, the npn row in its guard ring, MPD and the rows of the collector sour
 | RE1, RE2 | one straight rppd each, centred under Q1 and Q2, 1 um below the ring's pSD |
 | MT, MNL | MT in half rows left and right of the centre line, MNL at the centre of the top row |
 | MPA, MPB | MPA in rows right of the centre line, MPB mirrored on the left, MPD centred below them |
+| CH1, CH2 | one cap_cmim each over the source rows, CH1 left of the centre line and CH2 right of it |
 
 The sources are folded into rows of equal fingers. The script tries every fold and takes the narrowest one
 whose outline stays within 80 um of height, which is what fits above the chopper in the top cell. The tail
@@ -64,14 +66,26 @@ A is the collector of Q1, the base of Q2 and the drain of MPA, and B the other w
 on Metal3 and Metal4 (1.2 um wide) one pitch from the centre, A on the right and B on the left, that runs
 from the top source row down to the cell's bottom edge, where A and B are labelled. A base reaches its
 own side's trunk on a Metal1 strap under the base bar, so the base wiring is short. The collectors cross
-over to the other side on two Metal2 tracks above the row, B's next to the row and A's above it. This is
-the one place where A and B are not mirror images: A's riser and trunk are each 0.9 um longer.
+over to the other side on two Metal2 tracks above the row, B's next to the row and A's above it. Here A
+and B are not mirror images: A's riser and trunk are each 0.9 um longer.
 
 Each emitter goes straight down on Metal4 (1 um wide) to a Metal1 plate over its resistor's upper head,
 with 12 vias on each level at the emitter and 15 at the resistor. The lower heads are joined by T, which
 drops on two Metal3 lines to the tail's drain bars. PG runs on Metal3 along the centre line from MNL's
 drain past the ring to MPD and every source gate line. NB is a Metal3 line at the left edge that takes
 every tail gate line.
+
+The hold capacitor lies over the source rows, where the cell has no Metal5 or TopMetal1 of its own, so it
+takes no area. CH1 and CH2 have the size in `[neg_r.hold]` (18 um x 18 um at the committed sizes) and
+stand side by side, CH1 (top plate A) over B's trunk and CH2 (top plate B) over A's. Each bottom plate
+drops onto its own trunk through a Metal5 tab below the plate with 9 Via4. Each top plate crosses the gap
+on a TopMetal1 tab to a 2.2 um Metal5 pad with 4 TopVia1, which is joined to the other bottom plate. A's
+link lies above the middle of the pair and B's below it. Each link is the other turned half a turn about
+the middle, which gives A and B the same plates, link lengths, layers and vias. The gap between the
+bottom plates (3.36 um) is the least that keeps each TopMetal1 link 1.64 um from the other top plate with
+its pad 0.3 um from the bottom plate it passes. Each bottom plate covers only its own side's rows and
+trunk, so A and B couple equally to PG and VDD. With smaller sources, the rows are widened to the width of
+the pair.
 
 ## Chopper
 
@@ -151,7 +165,7 @@ as wiring here.
 | added to RF by jumpers and returns, P and N side | 362 Ohm, 367 Ohm |
 | feedback cell | 199.7 um x 12.4 um |
 | neg_r cell | 57.6 um x 74.1 um (4,260 um2) |
-| chopper cell | 22.2 um x 20.1 um (446 um2) |
+| chopper cell | 28.9 um x 20.1 um (579 um2) |
 | preamp cell | 228.8 um x 199.7 um (45,700 um2) |
 
 The RF wiring raises the gain by about 0.6% (0.05 dB), on both sides alike.
@@ -188,15 +202,27 @@ A's wire is 0.14 Ohm above B's, which is the 0.9 um of riser and trunk noted abo
 ### Extracted wiring capacitance
 
 From `signoff extract signoff/preamp.toml neg_r chopper preamp`, all wiring capacitance of each net to
-every other net:
+every other net. CH1 and CH2 are devices in the extracted netlists, so their own capacitance is not
+counted here.
 
 | Cell | Total | Nets |
 |---|---|---|
-| neg_r | 291 fF | A 33.5, B 33.2, E1 2.4, E2 2.4, T 19.0, PG 190, NB 55.7 fF |
-| chopper | 53.3 fF | A 15.5, B 15.4, P 13.4, N 13.9, CK 13.7, CKB 13.7 fF |
-| preamp | 1456 fF | XP 54.3, XN 49.6, RA 49.4, RB 49.5, CLK 24.7, CLKB 16.8 fF |
+| neg_r | 324 fF | A 47.8, B 47.6, E1 2.4, E2 2.4, T 19.5, PG 205, NB 58.0 fF |
+| chopper | 71.6 fF | A 20.1, B 20.0, P 18.0, N 18.5, CK 19.4, CKB 19.4 fF |
+| preamp | 1510 fF | XP 61.4, XN 54.2, RA 68.8, RB 69.0, CLK 30.5, CLKB 22.6 fF |
 
-Inside the chopper, CK and CKB couple by 2.24 fF each to P and to N. To A and B they differ by the
-crossing: CK to A 1.38 fF and to B 1.32 fF, CKB to A 1.33 fF and to B 1.37 fF. In the top cell CLK
-couples 2.92 fF to XP and 2.30 fF to XN, and CLKB 2.72 fF and 2.28 fF. In neg_r, E1 couples 0.55 fF to B
+Inside the chopper, CK and CKB couple by 3.09 fF each to P and to N. To A and B they differ by the
+crossing: CK to A 1.97 fF and to B 1.90 fF, CKB to A 1.91 fF and to B 1.96 fF. In the top cell CLK
+couples 3.78 fF to XP and 3.15 fF to XN, and CLKB 3.57 fF and 3.15 fF. In neg_r, E1 couples 0.55 fF to B
 and 0.18 fF to A, E2 0.44 fF to A and 0.27 fF to B, because the collector tracks cross above the row.
+
+Against the same cell drawn without them, the hold capacitor's plates and links add 13.1 fF of wiring to
+each of A and B (5.2 fF between them, 3.3 fF to PG, 2.6 fF to VDD and 2.0 fF to VSS). The table gives the
+wiring of A and B to each other and to ground (VSS). In the top cell they are RA and RB, which also join
+the chopper.
+
+| Nets | neg_r | preamp |
+|---|---|---|
+| A to B (RA to RB) | 6.68 fF | 8.89 fF |
+| A to VSS (RA) | 10.78 fF | 14.91 fF |
+| B to VSS (RB) | 10.45 fF | 14.57 fF |
