@@ -5,7 +5,8 @@ Rows 1 to 10 are the findings of the design review held on the plan before desig
 cases of a second review of the plan, and rows 14 to 16 faults found while building main_amp. Rows N1 to N5
 are the findings of the review of the revised noise budget, rows 17 to 20 faults found while the tool sized
 main_amp, rows 21 to 24 those of the review of the resized main_amp, row 25 a fault found in its last
-check, and rows 26 to 31 those found while closing the first preamplifier and in the review of it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
+check, rows 26 to 31 those found while closing the first preamplifier and in the review of it, and rows 32
+to 43 those found while adding the negative-R cell and in the review of it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A row whose part is not built yet says so and names the part that brings it.
 
 .. list-table::
@@ -23,7 +24,9 @@ covers it. A row whose part is not built yet says so and names the part that bri
      - high
      - Cross-coupled npn13G2 pair with small rppd degeneration, PTAT-biased so that 2/gm tracks rppd;
        alpha about 2 is a tool variable, about 62 uA for the cell.
-     - Not built yet; comes with neg_r and its bench (abs(RN) and alpha at three corners and 40 samples).
+     - xschem/tb_alpha.sch after extraction (rows alpha_corners and alpha_mismatch): least alpha 1.469 at
+       ss_hot_low and rsrc 175 Ohm, 1.586 over 40 samples at tt (signoff run, commit 0031016). The cell takes
+       60 uA at 27 C and the block 172.6 uA at ff_hot_low and 3.3 V.
    * - 2
      - 175 Ohm of source resistance per leg pushes alpha below 1 and the amplifier latches; every bench
        used an ideal source.
@@ -42,7 +45,8 @@ covers it. A row whose part is not built yet says so and names the part that bri
      - Static .noise counts the 1/f noise of chopped devices at 1 kHz.
      - high
      - A post script moves the flicker noise of chopped devices to the odd harmonics of 120 kHz.
-     - Not built yet; comes with the noise bench and the trnoise run.
+     - benches/noise_post.py, run by signoff on the noise testbench, with its hand-computed tests
+       (tests/test_noise_post.py). The trnoise run is not built yet (signoff/pending).
    * - 5
      - An offset bench started from one static operating point reads millivolts after 40 periods.
      - high
@@ -100,7 +104,9 @@ covers it. A row whose part is not built yet says so and names the part that bri
      - high
      - Count 2 Ron when sizing the cell, and measure alpha through its chopper at 175 Ohm at every corner and
        sample, failing below 1.15.
-     - Not built yet; the rule is in signoff/pending (risotron:case:alpha_chopper) for neg_r.
+     - `risotron size` counts 2 Ron at every corner, and the alpha testbench measures through the chopper in
+       both states at rsrc 0 and 175 Ohm at seven corners and over 40 samples after extraction (rows
+       alpha_corners and alpha_mismatch, signoff run on commit 0031016: least 1.469 and 1.586).
    * - 14
      - main_amp as a unity-gain follower has a second DC solution with OUT at VDD, where the saturated pair
        starves the mirror and the nulling pair holds N1 low; ngspice finds it at 50 C and above.
@@ -294,3 +300,92 @@ covers it. A row whose part is not built yet says so and names the part that bri
      - None yet. The row holds at its corners without mismatch. More margin would need a higher GBW (less CS)
        at the cost of the follower's margin.
      - Monte Carlo outside CI, made in the review; signoff/pending (risotron:case:gain_mismatch).
+   * - 32
+     - The operating point of the extracted preamp takes gmin stepping, which fails, before source stepping
+       finds it. Every op and AC run paid for it, so one loop run took 211 CPU seconds at tt and the whole
+       sign-off run 40 CPU minutes.
+     - medium
+     - The preamp testbenches skip gmin stepping (gminsteps=0) and start from nodesets for main_amp and the
+       cell: 37 s for the same run with the same figures.
+     - signoff run on commit 0031016, where every row is measured at every corner.
+   * - 33
+     - While sizing, emitter resistors of a quarter and 0.4 of a square left the loop testbench without an
+       operating point at tt, and the cell's noise read 11% over its prediction at ss_hot_low because the
+       pair's base resistances add to its noise in full but to abs(RN) only through beta.
+     - medium
+     - RE is at least half a square (1 um at 2 um width). The tool characterises the pair's loop noise as a
+       resistance from a shorted pair, so cell and prediction now agree within 1%.
+     - `risotron size` (design/preamp_budget.md, the cell's white noise at tt and ss_hot_low).
+   * - 34
+     - The cell's offset current is chopped into a square wave at OUT. The kit gives every npn13G2 10% area
+       mismatch whatever its size, so the offset current has sigma 1.9 uA at ss_hot_low and OUT(a) -
+       OUT(b) sigma 0.47 V over 40 samples (largest 1.1 V), which clips a 1 V peak in every other phase. The
+       offset loop cannot remove it, because it is a current into the feedback array.
+     - high
+     - None in this step. More npn instances a side divide it by the square root of their count, and a
+       ripple-reduction loop removes it. The offset bench and the output swing will show it.
+     - Mismatch runs of the review on the schematic; signoff/pending (risotron:case:chop_ripple).
+   * - 35
+     - CLKB comes from CLK through an inverter, so both switch pairs are open for up to 1.7 ns at one edge.
+       The cell regenerates in about 0.2 ns, swings RA - RB by up to 0.7 V and kicks XP - XN by 91 mV at
+       every edge, and the extracted supply testbench stopped on a time step of 1e-20 s.
+     - high
+     - A 1 pF hold capacitor across A and B (two MIMs, one each way round) slows the regeneration to about
+       2 ns: RA - RB then stays within 0.1 mV and XP - XN within 0.06 mV at the edges at ss_hot_low and tt.
+       The clock generator must still give this chopper phases that overlap.
+     - A transient of the supply testbench with the edges measured, outside CI; the supply row at seven
+       corners (signoff run, commit 0031016); signoff/pending (risotron:cell:clock_gen).
+   * - 36
+     - The supply row at 3.3 V and the loop margin at ff_hot_low with 175 Ohm could no longer be measured on
+       the schematic: the transient stopped at a clock edge and the second operating point of the loop
+       testbench failed.
+     - high
+     - Rows 32 and 35, and Gear integration in the supply testbench.
+     - signoff run on commit 0031016: 7 of 7 supply runs and 14 of 14 loop runs.
+   * - 37
+     - Below about 2 V of supply the NMOS switches cannot close at mid-supply, alpha falls to 1.03 at 2.0 V
+       (ss_hot_low, 175 Ohm) and the cell latches during the supply ramp, where the transient aborted.
+     - medium
+     - The switches must be held closed, A shorted to B, until the supply and the bias are up; that comes
+       with the clock generator and the start-up circuit.
+     - Not built yet; signoff/pending (risotron:cell:clock_gen, preamp:spec:startup).
+   * - 38
+     - With the inputs open the cell latches and puts about 1 V square on XP - XN. The block recovers in
+       about 12 us where the transient runs, but most open-input transients aborted at some corner.
+     - medium
+     - Limit the latched swing or short the cell while an input is open, and fix the bench's integration
+       before the recovery row is judged.
+     - Not built yet; signoff/pending (risotron:case:recovery_latch).
+   * - 39
+     - main_amp's offset at XP - XN has sigma 2.7 mV over 40 samples at ss_hot_low (largest 5.4 mV), against
+       a planned nulling range of 3.0 to 3.5 mV.
+     - medium
+     - Size the nulling tail for at least 8 mV with the auxiliary path.
+     - Not built yet; signoff/pending (risotron:case:null_range).
+   * - 40
+     - With NMOS switches alpha depends on the common mode: at ss_hot_low and 175 Ohm it is 1.20 with REF
+       0.3 V above VDD/2 and 0.73 (latched) at 0.4 V above.
+     - low
+     - The specification pins REF at VDD/2. The window goes into the datasheet.
+     - Review runs on the schematic; signoff/pending (risotron:case:ref_window).
+   * - 41
+     - The noise bench had no post script in signoff/preamp.toml, so the noise row could not be judged, and
+       signoff/pending and doc/preamp.md still described the cell as unbuilt.
+     - medium
+     - The post script is configured and the files are updated.
+     - signoff run on commit 0031016 (noise_1k and nef from the post script at seven corners).
+   * - 42
+     - The post script knows an extracted device of the cell by a net named xnr_*. Resistors put in series
+       with the cell's npn on new nets without that prefix made it count their flicker at 1 kHz (7.57 against
+       6.96 nV). A chopped device whose every terminal is on a port net would be missed the same way.
+     - low
+     - Every device of neg_r touches an internal net of the cell, so the rule holds for the present layout.
+       Keep the prefix on any net added inside the cell.
+     - The one-off wiring run of doc/neg_r.md.
+   * - 43
+     - The post script's band integral differs from ngspice's inoise_total by 3% when the gain falls within
+       the band, and a chopped flicker generator behind a capacitor, whose density does not fall as 1/f at
+       the two lowest frequencies, stops the script.
+     - low
+     - None. The preamp's gain is flat in the band, and the cell's generators fall as 1/f.
+     - Two expected failures in tests/test_noise_post.py.

@@ -60,7 +60,8 @@ def ptat(current, celsius):
 @dataclass(frozen=True)
 class Corner:
     """One corner's characterisation: the pair's share of abs(RN) = a / I + b and its loop noise resistance
-    c / I + d, the switch's Ron W, and one collector-source finger's noise current (A^2/Hz)."""
+    c / I + d, the switch's Ron W and channel charge per um of width (C), and one collector-source finger's
+    noise current (A^2/Hz)."""
     name: str
     celsius: float
     pair_slope: float
@@ -68,6 +69,7 @@ class Corner:
     noise_slope: float
     noise_offset: float
     switch_ohm_um: float
+    switch_charge_um: float
     source_noise: float
     degeneration: feedback.Unit
     unit: feedback.Unit
@@ -145,6 +147,8 @@ VN nin 0 dc 0 ac 1
 RN nin 0 1k
 .control
 op
+let switch_charge_um = @n.xs.nsg13_hv_nmos[cgg] * (v(vdd) - v(ref) - @n.xs.nsg13_hv_nmos[vth]) / 10
+print switch_charge_um
 ac lin 1 1k 1k
 let switch_ohm_um = real(v(s) - v(ref)) * 10
 print switch_ohm_um
@@ -167,7 +171,7 @@ def characterise(corner, folder):
                                            source_w=SOURCE_FINGER[0], source_l=SOURCE_FINGER[1]),
                         folder / "devices", corner)
     for name, found in (("pair_low", pair), ("pair_high", pair), ("short_low", pair), ("short_high", pair),
-                        ("switch_ohm_um", devices), ("source_noise", devices)):
+                        ("switch_ohm_um", devices), ("switch_charge_um", devices), ("source_noise", devices)):
         if name not in found or not math.isfinite(found[name]) or found[name] <= 0:
             raise spice.SimulationError(f"{folder}: the characterisation gave no positive {name}")
     celsius = corner["temp"]
@@ -183,7 +187,7 @@ def characterise(corner, folder):
     noise_high = pair["short_high"] * pair["pair_high"] ** 2 / kt4
     noise_slope = (noise_low - noise_high) / (1 / current_low - 1 / current_high)
     return Corner(corner["name"], celsius, slope, offset, noise_slope, noise_high - noise_slope / current_high,
-                  devices["switch_ohm_um"], devices["source_noise"],
+                  devices["switch_ohm_um"], devices["switch_charge_um"], devices["source_noise"],
                   feedback.characterise(corner, folder / "degeneration", DEGENERATION_WIDTH, (1.0, 4.0)),
                   feedback.characterise(corner, folder / "unit"))
 
@@ -291,11 +295,9 @@ def size(unit_length, corners, slow_name, amplifier):
     return best[1]
 
 
-def switch_charge(design, corner, oxide_capacitance):
-    """Channel charge of one switch when on (C), the charge that each clock edge moves."""
-    width, length = SWITCH_FINGER
-    area = width * design.switch_fingers * length * 1e-12
-    return area * oxide_capacitance * (corner["vdd"] / 2)
+def switch_charge(design, corner):
+    """Channel charge of one closed switch (C): Cgg (VDD/2 - Vth), what each clock edge moves."""
+    return corner.switch_charge_um * SWITCH_FINGER[0] * design.switch_fingers
 
 
 CELL_DECK = """* neg_r through its chopper, abs(RN) from an AC run

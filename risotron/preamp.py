@@ -354,14 +354,17 @@ def report(design, unit_length, units, spec, tables, rows, command, cell, cell_r
               f"while alpha stays at {neg_r.ALPHA_LIMIT + neg_r.ALPHA_MARGIN:.2f} or more at every corner with "
               f"rsrc = {neg_r.SOURCE_RESISTANCE:g} Ohm and the bias current {neg_r.BIAS_TOLERANCE:.0%} high.", "",
               "| Corner | RS | 2/gm of the pair | 2 Ron | abs(RN) - 2 Ron | alpha, rsrc 0 | alpha, rsrc 175 | "
-              "alpha, rsrc 175 and bias high |", "|---|---|---|---|---|---|---|---|"]
+              "alpha, rsrc 175 and bias high | Switch charge |", "|---|---|---|---|---|---|---|---|---|"]
     for name, corner in characterised.items():
         plain = neg_r.figures(cell_design, unit_length, corner)
         source = neg_r.figures(cell_design, unit_length, corner, neg_r.SOURCE_RESISTANCE)
         high = neg_r.figures(cell_design, unit_length, corner, neg_r.SOURCE_RESISTANCE, 1 + neg_r.BIAS_TOLERANCE)
         lines.append(f"| {name} | {plain['rs']:.0f} Ohm | {plain['pair']:.0f} Ohm | {2 * plain['ron']:.0f} Ohm | "
-                     f"{plain['rn_eff']:.0f} Ohm | {plain['alpha']:.3f} | {source['alpha']:.3f} | {high['alpha']:.3f} |")
-    lines += ["", "abs(RN) - 2 Ron of the relation against an AC run of neg_r through its chopper, with 1 kOhm from "
+                     f"{plain['rn_eff']:.0f} Ohm | {plain['alpha']:.3f} | {source['alpha']:.3f} | {high['alpha']:.3f} | "
+                     f"{neg_r.switch_charge(cell_design, corner) * 1e15:.0f} fC |")
+    lines += ["", "The switch charge is one closed switch's channel charge, Cgg (VDD/2 - Vth) from its operating "
+              "point, which each clock edge moves (for the Eq. 5 residual of the auxiliary path).", "",
+              "abs(RN) - 2 Ron of the relation against an AC run of neg_r through its chopper, with 1 kOhm from "
               "each side to REF:", "", "| Corner | Relation | Predicted | AC run |", "|---|---|---|---|"]
     for corner, what, predicted, simulated in cell_rows:
         lines.append(f"| {corner} | {what} | {predicted:.1f} | {simulated:.1f} |")

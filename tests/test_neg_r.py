@@ -8,8 +8,8 @@ DEGENERATION = feedback.Unit(slope=100.0, heads=50.0)   # RE = 100 Ohm at 0.5 um
 
 def corner(name, celsius=27.0, pair_offset=100.0, switch_ohm_um=5000.0, unit=UNIT):
     # pair share a / I + b with a = 2 VT at 27 C, so 2/gm + b; its noise resistance 1/gm + 150 Ohm
-    return neg_r.Corner(name, celsius, 2 * 0.025865, pair_offset, 0.025865, 150.0, switch_ohm_um, 1e-26,
-                        DEGENERATION, unit)
+    return neg_r.Corner(name, celsius, 2 * 0.025865, pair_offset, 0.025865, 150.0, switch_ohm_um, 1.2e-15,
+                        1e-26, DEGENERATION, unit)
 
 
 def test_figures_by_hand():
@@ -97,3 +97,18 @@ def test_characterisation_without_ngspice_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(neg_r.spice.SimulationError):
         neg_r.characterise({"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27}, tmp_path)
+
+
+def test_switch_charge_by_hand():
+    # 1.2 fC per um of width, 12 fingers of 5 um
+    design = neg_r.Design(fingers=20, degeneration_length=1.0, switch_fingers=12)
+    assert neg_r.switch_charge(design, corner("tt")) == pytest.approx(72e-15)
+
+
+def test_switch_charge_against_the_oxide_by_hand(tmp_path):
+    # hv NMOS: toxo 7.43 nm gives 4.65 fF/um2; 0.45 um drawn less two 0.064 um overlaps is 0.32 um of
+    # channel; with the source at 1.65 V the threshold is about 0.9 V, so 0.75 V of overdrive at tt
+    corner = {"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27}
+    found = neg_r.characterise(corner, tmp_path)
+    hand = 4.65e-15 * 0.32 * 0.75
+    assert found.switch_charge_um == pytest.approx(hand, rel=0.25)

@@ -11,7 +11,7 @@ The feedback array has R of 2 rppd units in parallel and RF of 50 in series, eac
 
 Magic extracts no resistance in the wires to an npn13G2, so the layout's own estimate of that wiring (layout/cells/npn_wiring.py, squares and cuts at the kit's sheet and via targets) is added here by hand:
 
-| Corner | main_amp pair wiring | Through the cell | neg_r wiring | Closed preamplifier with the wiring |
+| Corner | main_amp pair wiring | Its noise after the cell | neg_r wiring | Closed preamplifier with the wiring |
 |---|---|---|---|---|
 | tt | 22.9 Ohm | 0.33 nV | 22.9 Ohm, 0.29 nV | 6.01 nV |
 | ss_hot_low | 22.9 Ohm | 0.33 nV | 22.9 Ohm, 0.35 nV | 6.79 nV |
@@ -22,15 +22,17 @@ RF/R is 100 by construction. The unit resistance comes from an operating point o
 
 The cell runs 28.75 uA a side at 27 C (23 fingers in the tail and in each collector source), PTAT, and 60.0 uA in all with its PMOS bias leg. Each emitter resistor is rppd 2 um by 1 um, and each chopper switch 12 fingers of 5 um by 0.45 um. These give the least noise at ss_hot_low within the cell's current share of 62 uA while alpha stays at 1.20 or more at every corner with rsrc = 175 Ohm and the bias current 10% high.
 
-| Corner | RS | 2/gm of the pair | 2 Ron | abs(RN) - 2 Ron | alpha, rsrc 0 | alpha, rsrc 175 | alpha, rsrc 175 and bias high |
-|---|---|---|---|---|---|---|---|
-| tt | 328 Ohm | 1924 Ohm | 121 Ohm | 2131 Ohm | 2.164 | 1.606 | 1.480 |
-| ss_hot_low | 354 Ohm | 1964 Ohm | 214 Ohm | 2104 Ohm | 1.941 | 1.475 | 1.356 |
-| ff_cold_high | 305 Ohm | 1884 Ohm | 69 Ohm | 2119 Ohm | 2.381 | 1.721 | 1.586 |
-| ss_cold_low | 356 Ohm | 1922 Ohm | 134 Ohm | 2144 Ohm | 2.001 | 1.517 | 1.399 |
-| ff_hot_low | 301 Ohm | 1927 Ohm | 154 Ohm | 2074 Ohm | 2.307 | 1.672 | 1.535 |
-| ss_hot_low_bcs | 301 Ohm | 1927 Ohm | 214 Ohm | 2014 Ohm | 2.240 | 1.623 | 1.487 |
-| ff_cold_high_wcs | 356 Ohm | 1922 Ohm | 69 Ohm | 2208 Ohm | 2.061 | 1.562 | 1.445 |
+| Corner | RS | 2/gm of the pair | 2 Ron | abs(RN) - 2 Ron | alpha, rsrc 0 | alpha, rsrc 175 | alpha, rsrc 175 and bias high | Switch charge |
+|---|---|---|---|---|---|---|---|---|
+| tt | 328 Ohm | 1924 Ohm | 121 Ohm | 2131 Ohm | 2.164 | 1.606 | 1.480 | 73 fC |
+| ss_hot_low | 354 Ohm | 1964 Ohm | 214 Ohm | 2104 Ohm | 1.941 | 1.475 | 1.356 | 52 fC |
+| ff_cold_high | 305 Ohm | 1884 Ohm | 69 Ohm | 2119 Ohm | 2.381 | 1.721 | 1.586 | 98 fC |
+| ss_cold_low | 356 Ohm | 1922 Ohm | 134 Ohm | 2144 Ohm | 2.001 | 1.517 | 1.399 | 49 fC |
+| ff_hot_low | 301 Ohm | 1927 Ohm | 154 Ohm | 2074 Ohm | 2.307 | 1.672 | 1.535 | 72 fC |
+| ss_hot_low_bcs | 301 Ohm | 1927 Ohm | 214 Ohm | 2014 Ohm | 2.240 | 1.623 | 1.487 | 52 fC |
+| ff_cold_high_wcs | 356 Ohm | 1922 Ohm | 69 Ohm | 2208 Ohm | 2.061 | 1.562 | 1.445 | 98 fC |
+
+The switch charge is one closed switch's channel charge, Cgg (VDD/2 - Vth) from its operating point, which each clock edge moves (for the Eq. 5 residual of the auxiliary path).
 
 abs(RN) - 2 Ron of the relation against an AC run of neg_r through its chopper, with 1 kOhm from each side to REF:
 

@@ -44,24 +44,30 @@ to the R units adds to R directly, so it is kept wide and short (under 0.5 Ohm, 
 
 | Testbench | Analysis | Figures |
 |---|---|---|
-| xschem/tb_ac.sch | AC, balanced input, CLK low | gain_db, printed twice: least and greatest from 20 Hz to 20 kHz |
-| xschem/tb_noise.sch | .noise from INP - INN to OUT, CLK low | vn_1k (nV/rtHz), nef over 20 Hz to 20 kHz with the whole supply current |
-| xschem/tb_supply.sch | transient over 10 periods of a 240 kHz CLK | idd (uA), averaged |
-| xschem/tb_loop.sch | AC | pm (main_amp follower), pm_closed (preamp) |
+| xschem/tb_ac.sch | AC, balanced input, CLK high and then low | gain_db, printed four times: least and greatest from 20 Hz to 20 kHz in each state |
+| xschem/tb_noise.sch | .noise from INP - INN to OUT, CLK high and then low, with benches/noise_post.py | vn_1k (nV/rtHz) and nef over 20 Hz to 20 kHz with the whole supply current, for each state |
+| xschem/tb_supply.sch | transient over 10 chopping periods of a 240 kHz CLK | idd (uA), averaged |
+| xschem/tb_loop.sch | AC, CLK high and then low for the preamp | pm (main_amp follower), pm_closed (preamp, each state) |
+| xschem/tb_alpha.sch | AC of neg_r through its chopper across the feedback array | alpha, abs(RN) - 2 Ron and Vce of the cell's pair, each state (doc/neg_r.md) |
 | xschem/tb_split.sch | AC, run by `risotron size` only | pm_split |
 
-Every testbench loads OUT with 10 pF and 100 kOhm to REF, feeds IBP with a PTAT 5 uA and IBF with 5 uA, both
-from VDD, and puts rsrc (0 by default) in each input leg. The source resistors and the load are noiseless in
-the noise testbench.
+Every preamp testbench loads OUT with 10 pF and 100 kOhm to REF, feeds IBP with a PTAT 5 uA and IBF with
+5 uA, both from VDD, and puts rsrc (0 by default) in each input leg. The source resistors and the load are
+noiseless in the noise testbench. CLK high holds the cell's chopper in state a (A to XP, B to XN) and CLK
+low in state b, and every figure of the two states is judged. The testbenches start from nodesets for the
+amplifier and the cell and skip gmin stepping, which fails on the extracted preamp before source stepping
+finds the point. The extracted loop testbench at tt took 211 CPU seconds with gmin stepping and 37 s
+without it, with the same figures. The supply testbench integrates with Gear, because the trapezoidal rule
+stalled at one corner on the cell's regeneration before the hold capacitor was added (doc/neg_r.md).
 
-The noise testbench holds CLK low, so .noise leaves the flicker noise of every device behind a chopper at
+The noise testbench holds CLK static, so .noise leaves the flicker noise of every device behind a chopper at
 baseband, where the running chopper would not. benches/noise_post.py moves it. For each device of the
 negative-R cell (instance xnr) the flicker density of every generator goes to the odd harmonics of 120 kHz,
 and its thermal and shot noise stay where they are. The deck runs `noise v(out) vin dec 20 20 20k 1` once
 for each chopper state, selects the spectrum plot with `setplot previous` (the noise command leaves the
 integrated plot current) and writes it in ASCII to noise_a.raw and noise_b.raw in its run folder. It also
-prints idd_ua and kelvin. Once the deck writes these files and the cell is placed, the noise bench runs
-`python3 benches/noise_post.py --dut xdut --chopped xnr` as its post script. It prints vn_1k and nef for
+prints idd_ua and kelvin. The noise bench runs `python3 benches/noise_post.py --dut xdut --chopped xnr` as
+its post script. It prints vn_1k and nef for
 each state, so the deck must no longer print those two itself. The script's `--help` gives the deck's exact
 lines. In the schematic netlist a device of xnr is found by its instance path (xdut.xnr.xm3), and in the
 extracted netlist, where devices are renumbered, by its nets, which keep the cell's name (xnr_tail).
@@ -70,57 +76,58 @@ The preamp's loop closes inside the cell, where no series probe can be inserted.
 taken from two AC runs of the cell with probes at XP, XN and OUT: the input run gives the amplifier's gain
 under its real loads, v(OUT) / v(XP - XN), and a run with a test current into OUT gives the feedback ratio,
 -v(XP - XN) / v(OUT), because only OUT drives the network then. Their product is the loop gain. A second
-testbench, xschem/tb_split.sch, joins main_amp and the feedback array itself and breaks that loop at OUT
-with a Tian probe (pm_split). `risotron size` runs it on the schematic, where the two agree within
+testbench, xschem/tb_split.sch, joins main_amp, the feedback array and the cell through its chopper itself
+and breaks that loop at OUT with a Tian probe (pm_split). `risotron size` runs it on the schematic, where the two agree within
 0.01 degrees. It is not run on the extracted cells, because the feedback cell extracted on its own is not
 the array that the preamp extraction holds (review row 30).
 
 ## Current budget
 
-The supply row holds at 3.3 V at every corner, 85 C included, where both PTAT currents are 1.19 times their
-27 C value. main_amp with its two bias currents is the only part measured so far. The other parts get their
-shares now, at 85 C and 3.3 V, so that each is designed to a number:
+The supply row holds at 3.3 V at every corner, 85 C included, where the PTAT currents are 1.19 times their
+27 C value. main_amp and the negative-R cell are measured, and the parts still to come keep the shares
+they were given before the cell was designed:
 
 | Part | Share at 85 C and 3.3 V |
 |---|---|
-| main_amp with IBP and IBF (measured, ff_hot_low) | 99.4 uA |
-| negative-R cell, PTAT (62 uA at 27 C) | 74 uA |
+| main_amp with IBP and IBF, and the negative-R cell (measured, ff_hot_low) | 172.6 uA |
 | auxiliary path and integrator | 12 uA |
 | clock divider and delay, averaged | 5 uA |
 | bias core and start-up, beyond IBP and IBF | 6 uA |
-| total | 196.4 uA |
+| total | 195.6 uA |
 
-That leaves 3.6 uA against the row's 200 uA, which is thin. If a share is missed, main_amp's two 5 uA
-references can be halved (one-finger diodes) to win about 5 uA.
+The cell takes 60 uA at 27 C, against its share of 62 uA. That leaves 4.4 uA against the row's 200 uA.
 
 ## Figures
 
-After extraction, from `signoff run signoff/preamp.toml` on commit 9213105 (the extracted preamp, its
-layout in doc/preamp_layout.md), at the specification's three corners and the four crossings:
+After extraction, from `signoff run signoff/preamp.toml` on commit 0031016 (its layout in
+doc/preamp_layout.md), at the specification's three corners and the four crossings. Each figure of the
+preamp is the worse of the two chopper states.
 
 | Row | Limit | tt | ss_hot_low | ff_cold_high | Worst of all seven |
 |---|---|---|---|---|---|
-| noise_1k | 8 nV/rtHz | 7.76 | 8.76 | 6.64 | 8.76 (ss_hot_low), missed |
-| supply_current at 3.3 V | 200 uA | 90.5 | 99.0 | 80.6 | 99.4 (ff_hot_low) |
-| gain, band least and greatest | 39.5 to 40.5 dB | 39.82 to 40.10 | 39.75 to 40.09 | 39.89 to 40.12 | 39.75 (ss_hot_low) |
-| loop_margin, rsrc 0 and 175 Ohm | 55 deg | 88.4, 87.7 | 88.6, 88.1 | 88.2, 87.3 | 86.7 (ss_hot_low_bcs, 175 Ohm) |
+| noise_1k | 8 nV/rtHz | 6.06 | 6.94 | 5.17 | 6.94 (ss_hot_low) |
+| supply_current at 3.3 V | 200 uA | 151.9 | 171.8 | 128.8 | 172.6 (ff_hot_low) |
+| gain, band least and greatest | 39.5 to 40.5 dB | 40.01 to 40.08 | 40.00 to 40.07 | 40.02 to 40.09 | 39.99 (ff_cold_high_wcs), 40.09 (ff_cold_high) |
+| loop_margin, rsrc 0 and 175 Ohm | 55 deg | 86.5, 82.7 | 86.5, 82.4 | 86.3, 82.4 | 80.3 (ss_hot_low_bcs, 175 Ohm) |
 | phase_margin (main_amp follower) | 55 deg | 87.8 | 89.0 | 87.2 | 72.3 (ss_hot_low_bcs) |
-| nef (stretch) | 4 | 2.69 | 2.65 | 2.81 | 2.94 (ff_cold_high_wcs) |
-| area | 80,000 um2 | | | | 33,901 (preamp's box) |
+| alpha_corners, rsrc 0 and 175 Ohm | 1.15 | 2.14, 1.59 | 1.93, 1.47 | 2.34, 1.70 | 1.469 (ss_hot_low, 175 Ohm) |
+| alpha_mismatch, 40 samples at tt, 175 Ohm | 1.15 | 1.586 to 1.756 | | | 1.586 |
+| vce of the cell's pair | 0.4 to 1.5 V | 0.755 | 0.706 | 0.816 | 0.688 to 0.827 |
+| nef (stretch) | 4 | 2.80 | 2.85 | 2.84 | 3.05 (ss_cold_low) |
+| area | 80,000 um2 | | | | 45,695 (preamp's box) |
 
-The noise row is missed at ss_hot_low, ff_hot_low (8.35) and ss_hot_low_bcs (8.35) and met at the four
-cold or typical corners. Without the negative-R cell, R and RF give 4.68 nV at ss_hot_low and the raw main
-path 7.39 nV, which add to 8.76 nV. At alpha = 2 the cell halves the main path's share, and it is placed in
-the next step.
+The negative-R cell brought the noise row in: at ss_hot_low it went from 8.76 nV without the cell to
+6.94 nV. The npn wiring that the extraction leaves out adds about 0.5 nV in power there (doc/neg_r.md),
+which would make it about 6.96 nV. With the cell the noise gain is about 45, so the loop's crossover rose
+to about 140 kHz and pm_closed fell by 2 to 7 degrees.
 
-Extraction raises the gain by about 0.1 dB against the schematic, mostly through the 362 Ohm of jumpers and
-returns in each RF chain. The wiring in series with R is under 0.5 Ohm a side, and each ohm there costs
-0.017 dB.
+Extraction raises the gain by about 0.07 dB against the schematic, mostly through the jumpers and returns
+in each RF chain. The wiring in series with R is under 0.5 Ohm a side, and each ohm there costs 0.017 dB.
 
 ## Faults
 
 | Fault | Patch | Result in the same run |
 |---|---|---|
-| rppd_ratio_skewed | 54 RF units a side in place of 50 (RF/R = 108) | caught by the gain row: 40.36 to 40.78 dB, 10 of 14 values over 40.5 |
+| rppd_ratio_skewed | 54 RF units a side in place of 50 (RF/R = 108) | caught by the gain row: 40.65 to 40.76 dB, all 28 values over 40.5 |
 | comp_cap_quarter | CS cut to a quarter | caught by the phase-margin row: 43.6 deg at ss_hot_low_bcs, 2 of 7 corners under 55 |
 | guard_ring_deleted | main_amp's ring removed | caught by the own ring check |
