@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.dirname(HERE))
 sys.path.insert(0, ROOT)
 from primitives import mos, npn_geometry, route  # noqa: E402
 from primitives.npn import guard_ring  # noqa: E402
-from primitives.route import box, snap  # noqa: E402
+from primitives.route import box, put, snap, stack  # noqa: E402
 from risotron import sizes as sizefile  # noqa: E402
 
 CELL = "chopper"
@@ -26,22 +26,6 @@ EXIT = 0.6  # gate line past the device's outer end, where it climbs to Metal2
 TGO_OVER_RING = 0.3
 LANDING = 2.4  # via stacks where the crossing meets a source bar
 SHIELD_GAP = 0.3  # between the P and N shields over the gate lines, at the centre
-
-
-def put(top, device, x, y, flip_x=False, flip_y=False):
-    cell, terms = device
-    w, h = terms.bbox.width(), terms.bbox.height()
-    if flip_x and flip_y:
-        return route.place(top, cell, terms, snap(x + w), snap(y + h), rot=180)
-    if flip_y:
-        return route.place(top, cell, terms, snap(x), snap(y + h), mirror=True)
-    if flip_x:
-        return route.place(top, cell, terms, snap(x + w), snap(y), rot=180, mirror=True)
-    return route.place(top, cell, terms, snap(x), snap(y))
-
-
-def stack(cell, bottom, top, x1, y1, x2, y2):
-    return route.via_stack(cell, bottom, top, box=box(x1, y1, x2, y2))
 
 
 def build(layout, switch):

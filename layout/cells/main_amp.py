@@ -12,7 +12,7 @@ from primitives import cmim, mos, npn_geometry, route, rppd  # noqa: E402
 from primitives.npn import check_geometry, guard_ring, pcell  # noqa: E402
 from primitives.npn import terminals as npn_terminals  # noqa: E402
 from primitives.npn_geometry import RING_CLEARANCE, RING_WIDTH  # noqa: E402
-from primitives.route import box, snap  # noqa: E402
+from primitives.route import box, put, snap, stack  # noqa: E402
 from risotron import sizes as sizefile  # noqa: E402
 
 CELL = "main_amp"
@@ -31,26 +31,10 @@ FINGER_ONE_TIE = 19_000
 FINGER_TWO_TIES = 37_000
 
 
-def put(top, device, x, y, flip_x=False, flip_y=False):
-    cell, terms = device
-    w, h = terms.bbox.width(), terms.bbox.height()
-    if flip_x and flip_y:
-        return route.place(top, cell, terms, snap(x + w), snap(y + h), rot=180)
-    if flip_y:
-        return route.place(top, cell, terms, snap(x), snap(y + h), mirror=True)
-    if flip_x:
-        return route.place(top, cell, terms, snap(x + w), snap(y), rot=180, mirror=True)
-    return route.place(top, cell, terms, snap(x), snap(y))
-
-
 def join_span(cell, metal, a, b):
     """Metal between two bars of the same height, across the gap along x."""
     left, right = (a, b) if a.left < b.left else (b, a)
     route.rect(cell, metal, box(left.right - 0.01, max(a.bottom, b.bottom), right.left + 0.01, min(a.top, b.top)))
-
-
-def stack(cell, bottom, top, x1, y1, x2, y2):
-    return route.via_stack(cell, bottom, top, box=box(x1, y1, x2, y2))
 
 
 def tie_source(cell, terms):

@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.dirname(HERE))
 sys.path.insert(0, ROOT)
 from primitives import cmim, mos, npn, route, rppd, tech  # noqa: E402
 from primitives import npn_geometry as geometry  # noqa: E402
-from primitives.route import box, snap  # noqa: E402
+from primitives.route import box, put, snap, stack  # noqa: E402
 from risotron import sizes as sizefile  # noqa: E402
 
 CELL = "neg_r"
@@ -30,22 +30,6 @@ EDGE = 0.6  # Metal1 supply trunks at the outer edges
 EDGE_GAP = 0.5
 HEIGHT_GOAL = 80.0  # the tallest outline the fold may give, so that the cell fits beside main_amp
 HOLD_STEP = 0.3  # each hold link's Metal5 pad to the bottom plate beside it
-
-
-def put(top, device, x, y, flip_x=False, flip_y=False):
-    cell, terms = device
-    w, h = terms.bbox.width(), terms.bbox.height()
-    if flip_x and flip_y:
-        return route.place(top, cell, terms, snap(x + w), snap(y + h), rot=180)
-    if flip_y:
-        return route.place(top, cell, terms, snap(x), snap(y + h), mirror=True)
-    if flip_x:
-        return route.place(top, cell, terms, snap(x + w), snap(y), rot=180, mirror=True)
-    return route.place(top, cell, terms, snap(x), snap(y))
-
-
-def stack(cell, bottom, top, x1, y1, x2, y2):
-    return route.via_stack(cell, bottom, top, box=box(x1, y1, x2, y2))
 
 
 def tie_source(cell, terms):

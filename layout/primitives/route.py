@@ -214,3 +214,20 @@ def save(layout, cell, output=None):
     os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
     layout.write(target)
     print(f"{cell.name}: {cell.dbbox()} um -> {target}")
+
+
+def put(top, device, x, y, flip_x=False, flip_y=False):
+    """Places a (cell, terminals) device with its lower left at (x, y) whatever the flip."""
+    cell, terms = device
+    w, h = terms.bbox.width(), terms.bbox.height()
+    if flip_x and flip_y:
+        return place(top, cell, terms, snap(x + w), snap(y + h), rot=180)
+    if flip_y:
+        return place(top, cell, terms, snap(x), snap(y + h), mirror=True)
+    if flip_x:
+        return place(top, cell, terms, snap(x + w), snap(y), rot=180, mirror=True)
+    return place(top, cell, terms, snap(x), snap(y))
+
+
+def stack(cell, bottom, top, x1, y1, x2, y2):
+    return via_stack(cell, bottom, top, box=box(x1, y1, x2, y2))

@@ -88,7 +88,7 @@ The tool checks abs(RN) - 2 Ron against an AC run of neg_r through its chopper a
 ff_cold_high (within 0.5%), the attenuation of Eq. 8 against the main_amp generators of the preamp's noise
 testbench with and without the cell (0.29 against 0.29 at tt, 0.235 against 0.256 at ss_hot_low), and the
 cell's white noise against its own generators (2.66 against 2.68 nV at tt, 3.42 against 3.45 nV at
-ss_hot_low). Each must agree within 10%. These figures are from `risotron size` on commit 33d964b.
+ss_hot_low). Each must agree within 10%. These figures are from `risotron size` on commit f21c0eb (design/preamp_budget.md).
 
 ## Noise
 
