@@ -301,13 +301,17 @@ covers it. A row whose part is not built yet says so and names the part that bri
        at the cost of the follower's margin.
      - Monte Carlo outside CI, made in the review; signoff/pending (risotron:case:gain_mismatch).
    * - 32
-     - The operating point of the extracted preamp takes gmin stepping, which fails, before source stepping
-       finds it. Every op and AC run paid for it, so one loop run took 211 CPU seconds at tt and the whole
-       sign-off run 40 CPU minutes.
+     - The operating point of the extracted preamp takes gmin stepping, which is slow on the extracted
+       matrix. Every op and AC run paid for it, so one loop run took 211 CPU seconds at tt and the whole
+       sign-off run 40 CPU minutes. Skipping gmin stepping (37 s a run) left source stepping alone, which
+       failed at ff_hot_low in a clean build and gave one noise state a wrong point (8.58 nV).
      - medium
-     - The preamp testbenches skip gmin stepping (gminsteps=0) and start from nodesets for main_amp and the
-       cell: 37 s for the same run with the same figures.
-     - signoff run on commit 0031016, where every row is measured at every corner.
+     - The preamp testbenches solve with KLU (70 s for the same run, same figures) and keep gmin stepping,
+       start from nodesets for main_amp and the cell, and set gmin to 1e-10, because the off chopper
+       switches' inner nodes still left the matrix singular at tt and ff_hot_low in another build (the
+       figures move by under 0.01%). The noise testbench keeps the default solver, which .noise needs.
+     - Clean-clone CI run of the closing note; the failed clean run on commit f21c0eb with gmin stepping
+       skipped.
    * - 33
      - While sizing, emitter resistors of a quarter and 0.4 of a square left the loop testbench without an
        operating point at tt, and the cell's noise read 11% over its prediction at ss_hot_low because the

@@ -88,8 +88,10 @@ C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
 .param rsrc=0 state=1
 
 * 1 TOhm from every node to ground lets the extracted netlist find its operating point at -40 C.
-* Gmin stepping fails on the extracted preamp and costs most of a run, so source stepping comes first.
-.option rshunt=1e12 gminsteps=0
+* KLU takes the extracted preamp's operating point, gmin stepping included, about three times faster.
+* Gmin is 100 times the default, because the off chopper switches' inner nodes left the matrix singular
+* at some corners.
+.option rshunt=1e12 klu gmin=1e-10
 
 * PTAT tail bias, as the bias cell will give it
 Bibp vdd ibp I=5u*(temper+273.15)/300.15

@@ -47,8 +47,9 @@ C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
 .param rsrc=0 state=1
 
 * 1 TOhm from every node to ground lets the extracted netlist find its operating point at -40 C.
-* Gmin stepping fails on the extracted preamp and costs most of a run, so source stepping comes first.
-.option rshunt=1e12 gminsteps=0
+* KLU would be faster, but ngspice runs no noise analysis with it. Gmin is 100 times the default,
+* because the off chopper switches' inner nodes left the matrix singular at some corners.
+.option rshunt=1e12 gmin=1e-10
 
 * Starting guesses for the operating point, which the cross-coupled cell makes hard to find
 .nodeset v(out)=\{vdd/2\} v(xdut.xp)=\{vdd/2\} v(xdut.xn)=\{vdd/2\} v(xdut.xamp.e)=\{vdd/2-0.7\} v(xdut.xamp.c1)=\{vdd/2+0.1\} v(xdut.xamp.c2)=\{vdd/2+0.1\}

@@ -61,10 +61,10 @@ The testbenches are xschem/tb_ac.sch, tb_noise.sch (with benches/noise_post.py),
 | tt | loop crossover (kHz) | 153.3 | 140.5 | 25% |
 | tt | NEF, Eq. 23 on the post script's noise and the current | 2.795 | 2.795 | 1% |
 | tt | loop margin, one pole and the next at GBW (deg) | 88.84 | 86.22 | 5 deg |
-| tt | loop margin, Tian probe on the split cells (deg) | 86.13 | 86.22 | 1 deg |
-| ss_hot_low | noise at 1 kHz (nV/rtHz) | 6.771 | 6.921 | 10% |
-| ss_hot_low | noise at 1 kHz without the negative-R cell (nV/rtHz) | 8.614 | 8.756 | 10% |
-| ss_hot_low | main path attenuation, Eq. 8 ((alpha - 1)/alpha)^2 | 0.235 | 0.2559 | 10% |
+| tt | loop margin, Tian probe on the split cells (deg) | 86.22 | 86.22 | 1 deg |
+| ss_hot_low | noise at 1 kHz (nV/rtHz) | 6.771 | 6.922 | 10% |
+| ss_hot_low | noise at 1 kHz without the negative-R cell (nV/rtHz) | 8.614 | 8.757 | 10% |
+| ss_hot_low | main path attenuation, Eq. 8 ((alpha - 1)/alpha)^2 | 0.235 | 0.256 | 10% |
 | ss_hot_low | negative-R cell and switches, white (nV/rtHz) | 3.417 | 3.446 | 10% |
 | ss_hot_low | supply current (uA) | 170.3 | 170.8 | 10% |
 | ss_hot_low | gain at 20 kHz | 99.17 | 99.08 | 3% |
