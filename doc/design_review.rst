@@ -309,7 +309,9 @@ covers it. A row whose part is not built yet says so and names the part that bri
      - The preamp testbenches solve with KLU (70 s for the same run, same figures) and keep gmin stepping,
        start from nodesets for main_amp and the cell, and set gmin to 1e-10, because the off chopper
        switches' inner nodes still left the matrix singular at tt and ff_hot_low in another build (the
-       figures move by under 0.01%). The noise testbench keeps the default solver, which .noise needs.
+       figures move by under 0.01%). Source stepping ramps CLK with the supply, so the switches opened and the
+       cell latched on the way at ss_cold_low; CLK is a behavioural source that source stepping leaves
+       alone. The noise testbench keeps the default solver, which .noise needs.
      - Clean-clone CI run of the closing note; the failed clean run on commit f21c0eb with gmin stepping
        skipped.
    * - 33

@@ -43,9 +43,6 @@ C {lab_pin.sym} -500 -70 0 0 {name=l35 lab=ref}
 C {vsource.sym} -600 -100 0 0 {name=VINN value="dc 0 ac 0.5 180"}
 C {lab_pin.sym} -600 -130 0 0 {name=l36 lab=sn}
 C {lab_pin.sym} -600 -70 0 0 {name=l37 lab=ref}
-C {vsource.sym} -700 -100 0 0 {name=VCLK value=\{state*vdd\}}
-C {lab_pin.sym} -700 -130 0 0 {name=l38 lab=clk}
-C {lab_pin.sym} -700 -70 0 0 {name=l39 lab=0}
 C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
 .param rsrc=0 state=1
 
@@ -59,6 +56,10 @@ C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
 .nodeset v(out)=\{vdd/2\} v(xdut.xp)=\{vdd/2\} v(xdut.xn)=\{vdd/2\} v(xdut.xamp.e)=\{vdd/2-0.7\} v(xdut.xamp.c1)=\{vdd/2+0.1\} v(xdut.xamp.c2)=\{vdd/2+0.1\}
 .nodeset v(xdut.xamp.n1)=\{vdd-0.75\} v(xdut.xamp.d2)=\{vdd-1.05\} v(xdut.xamp.vcg)=\{vdd/2+1.15\} v(xdut.xamp.nz)=\{vdd-0.75\}
 .nodeset v(xdut.ra)=\{vdd/2\} v(xdut.rb)=\{vdd/2\} v(xdut.xnr.e1)=\{vdd/2-0.78\} v(xdut.xnr.e2)=\{vdd/2-0.78\} v(xdut.xnr.t)=\{vdd/2-0.8\} v(xdut.xnr.pg)=\{vdd-1.27\}
+
+* CLK is a behavioural source, which source stepping does not ramp. In state a the switches on CLK then
+* stay closed while the supply ramps, and the cell does not latch on the way to the operating point.
+BCLK clk 0 V=\{state*vdd\}
 
 * PTAT tail bias, as the bias cell will give it
 Bibp vdd ibp I=5u*(temper+273.15)/300.15

@@ -67,9 +67,6 @@ C {res.sym} -300 1180 1 0 {name=RSNP value=\{rsrc+1m\} m=1}
 C {lab_pin.sym} -330 1180 0 0 {name=l81 lab=ref}
 C {lab_pin.sym} -270 1180 0 1 {name=l82 lab=pn}
 C {vsource.sym} -500 1200 0 0 {name=Vs value="dc 0 ac 0"}
-C {vsource.sym} -700 1200 0 0 {name=VCLK3 value=\{state*vdd\}}
-C {lab_pin.sym} -700 1170 0 0 {name=l200 lab=clk3}
-C {lab_pin.sym} -700 1230 0 0 {name=l201 lab=0}
 C {lab_pin.sym} -500 1170 0 0 {name=l83 lab=sp3}
 C {lab_pin.sym} -500 1230 0 0 {name=l84 lab=ref}
 C {isource.sym} 150 1280 0 0 {name=Io value="dc 0 ac 0"}
@@ -92,6 +89,10 @@ C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
 * Gmin is 100 times the default, because the off chopper switches' inner nodes left the matrix singular
 * at some corners.
 .option rshunt=1e12 klu gmin=1e-10
+
+* CLK is a behavioural source, which source stepping does not ramp. In state a the switches on CLK then
+* stay closed while the supply ramps, and the cell does not latch on the way to the operating point.
+BCLK3 clk3 0 V=\{state*vdd\}
 
 * PTAT tail bias, as the bias cell will give it
 Bibp vdd ibp I=5u*(temper+273.15)/300.15

@@ -60,7 +60,10 @@ stepping, which took about 170 of the loop testbench's 211 CPU seconds a run wit
 at tt (70 s with KLU, with the same figures). Skipping gmin stepping was faster still, but at ff_hot_low
 source stepping alone then failed in a clean build. Gmin is 1e-10, a hundred times ngspice's default,
 because the inner nodes of the off chopper switches left the matrix singular at tt and ff_hot_low in
-another build. That moves the figures by less than 0.01%. The noise testbench keeps the default solver,
+another build. That moves the figures by less than 0.01%. Source stepping ramps every independent source,
+so below about 2 V the chopper's switches opened and the cell latched on the way to the operating point at
+ss_cold_low. CLK is therefore a behavioural source in the ac, noise and loop testbenches, which source
+stepping leaves at its full value. The noise testbench keeps the default solver,
 because ngspice runs no noise analysis with KLU. The supply testbench integrates with Gear, because the trapezoidal rule
 stalled at one corner on the cell's regeneration before the hold capacitor was added (doc/neg_r.md).
 
