@@ -311,9 +311,13 @@ covers it. A row whose part is not built yet says so and names the part that bri
        switches' inner nodes still left the matrix singular at tt and ff_hot_low in another build (the
        figures move by under 0.01%). Source stepping ramps CLK with the supply, so the switches opened and the
        cell latched on the way at ss_cold_low; CLK is a behavioural source that source stepping leaves
-       alone. The noise testbench keeps the default solver, which .noise needs.
-     - Clean-clone CI run of the closing note; the failed clean run on commit f21c0eb with gmin stepping
-       skipped.
+       alone. The noise testbench keeps the default solver, which .noise needs. In the loop testbench the
+       follower and the preamp were one matrix, so the preamp's gmin stepping was forced on the follower,
+       which then found no point at ss_cold_low in the compensation fault's copy (clean-clone CI on 3b702aa,
+       twice). Op runs of each part alone over four builds' extractions and seven corners all converged, so
+       the testbench now powers one circuit at a time (parameters fol and pre).
+     - Clean-clone CI run of the closing note; the failed clean runs on commits f21c0eb (gmin stepping
+       skipped) and 3b702aa (follower and preamp solved together).
    * - 33
      - While sizing, emitter resistors of a quarter and 0.4 of a square left the loop testbench without an
        operating point at tt, and the cell's noise read 11% over its prediction at ss_hot_low because the

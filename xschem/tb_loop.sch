@@ -16,13 +16,13 @@ C {lab_pin.sym} -80 40 0 0 {name=l6 lab=ibp}
 C {lab_pin.sym} -80 60 0 0 {name=l7 lab=ibf}
 C {lab_pin.sym} 0 -100 0 0 {name=l8 lab=vdd}
 C {lab_pin.sym} 0 100 0 0 {name=l9 lab=0}
-C {vsource.sym} -300 -200 0 0 {name=VDD value=\{vdd\}}
+C {vsource.sym} -300 -200 0 0 {name=VDD value=\{vdd*fol\}}
 C {lab_pin.sym} -300 -230 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} -300 -170 0 0 {name=l11 lab=0}
-C {vsource.sym} -200 -200 0 0 {name=VREF value=\{vdd/2\}}
+C {vsource.sym} -200 -200 0 0 {name=VREF value=\{vdd/2*fol\}}
 C {lab_pin.sym} -200 -230 0 0 {name=l12 lab=ref}
 C {lab_pin.sym} -200 -170 0 0 {name=l13 lab=0}
-C {isource.sym} -100 -200 0 0 {name=IIBF value=5u}
+C {isource.sym} -100 -200 0 0 {name=IIBF value=\{5u*fol\}}
 C {lab_pin.sym} -100 -230 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} -100 -170 0 0 {name=l15 lab=ibf}
 C {vsource.sym} 200 0 1 0 {name=Vi value="dc 0 ac 0"}
@@ -54,36 +54,46 @@ C {preamp.sym} 0 1200 0 0 {name=xpre}
 C {lab_pin.sym} -80 1140 0 0 {name=l70 lab=pp}
 C {lab_pin.sym} -80 1160 0 0 {name=l71 lab=pn}
 C {lab_pin.sym} 80 1200 0 1 {name=l72 lab=po}
-C {lab_pin.sym} -80 1200 0 0 {name=l73 lab=ref}
+C {lab_pin.sym} -80 1200 0 0 {name=l73 lab=ref3}
 C {lab_pin.sym} -80 1220 0 0 {name=l74 lab=clk3}
 C {lab_pin.sym} -80 1240 0 0 {name=l75 lab=ibp3}
 C {lab_pin.sym} -80 1260 0 0 {name=l76 lab=ibf3}
-C {lab_pin.sym} 0 1100 0 0 {name=l77 lab=vdd}
+C {lab_pin.sym} 0 1100 0 0 {name=l77 lab=vdd3}
 C {lab_pin.sym} 0 1300 0 0 {name=l78 lab=0}
 C {res.sym} -300 1140 1 0 {name=RSPP value=\{rsrc+1m\} m=1}
 C {lab_pin.sym} -330 1140 0 0 {name=l79 lab=sp3}
 C {lab_pin.sym} -270 1140 0 1 {name=l80 lab=pp}
 C {res.sym} -300 1180 1 0 {name=RSNP value=\{rsrc+1m\} m=1}
-C {lab_pin.sym} -330 1180 0 0 {name=l81 lab=ref}
+C {lab_pin.sym} -330 1180 0 0 {name=l81 lab=ref3}
 C {lab_pin.sym} -270 1180 0 1 {name=l82 lab=pn}
 C {vsource.sym} -500 1200 0 0 {name=Vs value="dc 0 ac 0"}
 C {lab_pin.sym} -500 1170 0 0 {name=l83 lab=sp3}
-C {lab_pin.sym} -500 1230 0 0 {name=l84 lab=ref}
+C {lab_pin.sym} -500 1230 0 0 {name=l84 lab=ref3}
 C {isource.sym} 150 1280 0 0 {name=Io value="dc 0 ac 0"}
 C {lab_pin.sym} 150 1250 0 0 {name=l85 lab=0}
 C {lab_pin.sym} 150 1310 0 0 {name=l86 lab=po}
 C {capa.sym} 400 1280 0 0 {name=CLO value=10p m=1}
 C {lab_pin.sym} 400 1250 0 0 {name=l87 lab=po}
-C {lab_pin.sym} 400 1310 0 0 {name=l88 lab=ref}
+C {lab_pin.sym} 400 1310 0 0 {name=l88 lab=ref3}
 C {res.sym} 500 1280 0 0 {name=RLO value=100k m=1}
 C {lab_pin.sym} 500 1250 0 0 {name=l89 lab=po}
-C {lab_pin.sym} 500 1310 0 0 {name=l90 lab=ref}
-C {isource.sym} -100 1000 0 0 {name=IIBF3 value=5u}
-C {lab_pin.sym} -100 970 0 0 {name=l91 lab=vdd}
+C {lab_pin.sym} 500 1310 0 0 {name=l90 lab=ref3}
+C {isource.sym} -100 1000 0 0 {name=IIBF3 value=\{5u*pre\}}
+C {lab_pin.sym} -100 970 0 0 {name=l91 lab=vdd3}
 C {lab_pin.sym} -100 1030 0 0 {name=l92 lab=ibf3}
+C {vsource.sym} -300 1000 0 0 {name=VDD3 value=\{vdd*pre\}}
+C {lab_pin.sym} -300 970 0 0 {name=l93 lab=vdd3}
+C {lab_pin.sym} -300 1030 0 0 {name=l94 lab=0}
+C {vsource.sym} -200 1000 0 0 {name=VREF3 value=\{vdd/2*pre\}}
+C {lab_pin.sym} -200 970 0 0 {name=l95 lab=ref3}
+C {lab_pin.sym} -200 1030 0 0 {name=l96 lab=0}
 C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
-.param rsrc=0 state=1
+.param rsrc=0 state=1 fol=1 pre=0
 
+* The follower and the preamp cell share no node, and each is solved on its own: fol and pre
+* power one and leave the other at zero volts. Solved together, the preamp's operating point
+* needs gmin stepping, under which the follower finds none at ss_cold_low in the compensation
+* fault's extraction; alone, each is found (review row 32).
 * 1 TOhm from every node to ground lets the extracted netlist find its operating point at -40 C.
 * KLU takes the extracted preamp's operating point, gmin stepping included, about three times faster.
 * Gmin is 100 times the default, because the off chopper switches' inner nodes left the matrix singular
@@ -92,11 +102,11 @@ C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
 
 * CLK is a behavioural source, which source stepping does not ramp. In state a the switches on CLK then
 * stay closed while the supply ramps, and the cell does not latch on the way to the operating point.
-BCLK3 clk3 0 V=\{state*vdd\}
+BCLK3 clk3 0 V=\{state*vdd*pre\}
 
 * PTAT tail bias, as the bias cell will give it
-Bibp vdd ibp I=5u*(temper+273.15)/300.15
-Bibp3 vdd ibp3 I=5u*(temper+273.15)/300.15
+Bibp vdd ibp I=5u*fol*(temper+273.15)/300.15
+Bibp3 vdd3 ibp3 I=5u*pre*(temper+273.15)/300.15
 
 * The follower has a second, latched DC solution with OUT at VDD, where the saturated
 * pair starves the mirror. These clamps keep inn out of it and are off at the operating point.
@@ -106,12 +116,12 @@ Dlo lo inn dclamp
 Vlo ref lo 0.3
 .model dclamp d is=1e-15
 
-.nodeset v(y)=\{vdd/2\} v(x)=\{vdd/2\} v(inn)=\{vdd/2\} v(xdut.e)=\{vdd/2-0.7\} v(xdut.c1)=\{vdd/2+0.1\} v(xdut.c2)=\{vdd/2+0.1\}
-.nodeset v(xdut.n1)=\{vdd-0.75\} v(xdut.d2)=\{vdd-1.05\} v(xdut.vcg)=\{vdd/2+1.15\} v(xdut.nz)=\{vdd-0.75\}
+.nodeset v(y)=\{fol*vdd/2\} v(x)=\{fol*vdd/2\} v(inn)=\{fol*vdd/2\} v(xdut.e)=\{fol*(vdd/2-0.7)\} v(xdut.c1)=\{fol*(vdd/2+0.1)\} v(xdut.c2)=\{fol*(vdd/2+0.1)\}
+.nodeset v(xdut.n1)=\{fol*(vdd-0.75)\} v(xdut.d2)=\{fol*(vdd-1.05)\} v(xdut.vcg)=\{fol*(vdd/2+1.15)\} v(xdut.nz)=\{fol*(vdd-0.75)\}
 
-.nodeset v(po)=\{vdd/2\} v(xpre.xp)=\{vdd/2\} v(xpre.xn)=\{vdd/2\} v(xpre.xamp.e)=\{vdd/2-0.7\} v(xpre.xamp.c1)=\{vdd/2+0.1\} v(xpre.xamp.c2)=\{vdd/2+0.1\}
-.nodeset v(xpre.ra)=\{vdd/2\} v(xpre.rb)=\{vdd/2\} v(xpre.xnr.e1)=\{vdd/2-0.78\} v(xpre.xnr.e2)=\{vdd/2-0.78\} v(xpre.xnr.t)=\{vdd/2-0.8\} v(xpre.xnr.pg)=\{vdd-1.27\}
-.nodeset v(xpre.xamp.n1)=\{vdd-0.75\} v(xpre.xamp.d2)=\{vdd-1.05\} v(xpre.xamp.vcg)=\{vdd/2+1.15\} v(xpre.xamp.nz)=\{vdd-0.75\}
+.nodeset v(po)=\{pre*vdd/2\} v(xpre.xp)=\{pre*vdd/2\} v(xpre.xn)=\{pre*vdd/2\} v(xpre.xamp.e)=\{pre*(vdd/2-0.7)\} v(xpre.xamp.c1)=\{pre*(vdd/2+0.1)\} v(xpre.xamp.c2)=\{pre*(vdd/2+0.1)\}
+.nodeset v(xpre.ra)=\{pre*vdd/2\} v(xpre.rb)=\{pre*vdd/2\} v(xpre.xnr.e1)=\{pre*(vdd/2-0.78)\} v(xpre.xnr.e2)=\{pre*(vdd/2-0.78)\} v(xpre.xnr.t)=\{pre*(vdd/2-0.8)\} v(xpre.xnr.pg)=\{pre*(vdd-1.27)\}
+.nodeset v(xpre.xamp.n1)=\{pre*(vdd-0.75)\} v(xpre.xamp.d2)=\{pre*(vdd-1.05)\} v(xpre.xamp.vcg)=\{pre*(vdd/2+1.15)\} v(xpre.xamp.nz)=\{pre*(vdd-0.75)\}
 
 .control
 * Newton's method fails above 27 C with the kit's npn self-heating network in this loop,
@@ -120,18 +130,12 @@ Vlo ref lo 0.3
 alterparam npn13g2 selft=0
 reset
 op
-* The two circuits share only ideal sources, so each run drives both at once: the series probe
-* and the preamp's input first, then the shunt probe and the test current into OUT.
+* follower, with the preamp cell unpowered: the series probe first, then the shunt probe
 alter vi acmag=1
-alter vs acmag=1
 ac dec 20 100 100meg
 alter vi acmag=0
-alter vs acmag=0
 alter ii acmag=1
-alter io acmag=1
 ac dec 20 100 100meg
-
-* follower
 let tv = -ac1.v(y)/ac1.v(x)
 let ti = ac2.i(vi)/(1 - ac2.i(vi))
 let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -147,10 +151,22 @@ let vce_q1 = op1.v(xdut.c1) - op1.v(xdut.e)
 let vce_q2 = op1.v(xdut.c2) - op1.v(xdut.e)
 print d2_c2 vce_q1 vce_q2
 
-* preamp cell: the amplifier's gain under its real loads from the input run, the feedback ratio
-* from the test-current run, where only OUT drives the network
-let gain_open = ac1.v(po)/(ac1.v(xpre.xp) - ac1.v(xpre.xn))
-let ratio = -(ac2.v(xpre.xp) - ac2.v(xpre.xn))/ac2.v(po)
+* preamp cell, with the follower unpowered: the amplifier's gain under its real loads from the
+* input run, the feedback ratio from the test-current run, where only OUT drives the network.
+* The negative-R cell's chopper is held in state a (CLK high), then in state b (CLK low).
+alterparam fol=0
+alterparam pre=1
+reset
+alterparam npn13g2 selft=0
+reset
+op
+alter vs acmag=1
+ac dec 20 100 100meg
+alter vs acmag=0
+alter io acmag=1
+ac dec 20 100 100meg
+let gain_open = ac3.v(po)/(ac3.v(xpre.xp) - ac3.v(xpre.xn))
+let ratio = -(ac4.v(xpre.xp) - ac4.v(xpre.xn))/ac4.v(po)
 let loop_closed = gain_open*ratio
 let loop_closed_db = db(loop_closed)
 let loop_closed_deg = 180/pi*cph(loop_closed)
@@ -159,22 +175,18 @@ meas ac phase_closed find loop_closed_deg when loop_closed_db=0
 let pm_closed = 180 + phase_closed
 print pm_closed
 
-* the negative-R cell's chopper in its other state, CLK low, for the preamp's margin only
 alterparam state=0
 reset
 alterparam npn13g2 selft=0
 reset
 op
-alter vi acmag=1
 alter vs acmag=1
 ac dec 20 100 100meg
-alter vi acmag=0
 alter vs acmag=0
-alter ii acmag=1
 alter io acmag=1
 ac dec 20 100 100meg
-let gain_open = ac3.v(po)/(ac3.v(xpre.xp) - ac3.v(xpre.xn))
-let ratio = -(ac4.v(xpre.xp) - ac4.v(xpre.xn))/ac4.v(po)
+let gain_open = ac5.v(po)/(ac5.v(xpre.xp) - ac5.v(xpre.xn))
+let ratio = -(ac6.v(xpre.xp) - ac6.v(xpre.xn))/ac6.v(po)
 let loop_closed = gain_open*ratio
 let loop_closed_db = db(loop_closed)
 let loop_closed_deg = 180/pi*cph(loop_closed)

@@ -47,7 +47,7 @@ to the R units adds to R directly, so it is kept wide and short (under 0.5 Ohm, 
 | xschem/tb_ac.sch | AC, balanced input, CLK high and then low | gain_db, printed four times: least and greatest from 20 Hz to 20 kHz in each state |
 | xschem/tb_noise.sch | .noise from INP - INN to OUT, CLK high and then low, with benches/noise_post.py | vn_1k (nV/rtHz) and nef over 20 Hz to 20 kHz with the whole supply current, for each state |
 | xschem/tb_supply.sch | transient over 10 chopping periods of a 240 kHz CLK | idd (uA), averaged |
-| xschem/tb_loop.sch | AC, CLK high and then low for the preamp | pm (main_amp follower), pm_closed (preamp, each state) |
+| xschem/tb_loop.sch | AC of the follower, then of the preamp with CLK high and then low; each circuit is solved with the other unpowered | pm (main_amp follower), pm_closed (preamp, each state) |
 | xschem/tb_alpha.sch | AC of neg_r through its chopper across the feedback array | alpha, abs(RN) - 2 Ron and Vce of the cell's pair, each state (doc/neg_r.md) |
 | xschem/tb_split.sch | AC, run by `risotron size` only | pm_split |
 
@@ -63,7 +63,11 @@ because the inner nodes of the off chopper switches left the matrix singular at 
 another build. That moves the figures by less than 0.01%. Source stepping ramps every independent source,
 so below about 2 V the chopper's switches opened and the cell latched on the way to the operating point at
 ss_cold_low. CLK is therefore a behavioural source in the ac, noise and loop testbenches, which source
-stepping leaves at its full value. The noise testbench keeps the default solver,
+stepping leaves at its full value. The loop testbench holds the main_amp follower and the preamp, which share no node,
+and powers one at a time (parameters fol and pre): solved together, the preamp needed gmin stepping, under
+which the follower of the compensation fault's copy found no operating point at ss_cold_low in every build
+tried, while each alone is found (the follower by Newton's method or a transient operating point, the
+preamp by gmin stepping). The noise testbench keeps the default solver,
 because ngspice runs no noise analysis with KLU. The supply testbench integrates with Gear, because the trapezoidal rule
 stalled at one corner on the cell's regeneration before the hold capacitor was added (doc/neg_r.md).
 
