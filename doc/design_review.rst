@@ -316,6 +316,9 @@ covers it. A row whose part is not built yet says so and names the part that bri
        which then found no point at ss_cold_low in the compensation fault's copy (clean-clone CI on 3b702aa,
        twice). Op runs of each part alone over four builds' extractions and seven corners all converged, so
        the testbench now powers one circuit at a time (parameters fol and pre).
+       The clean-clone CI run on 0bc291f then failed the ac testbench at ff_cold_high and ff_cold_high_wcs
+       (state a, every method failed with KLU); the same deck converged in 10 s with the default solver and
+       the same gain, so tb_ac drops KLU. That change has had no CI run yet.
      - Clean-clone CI run of the closing note; the failed clean runs on commits f21c0eb (gmin stepping
        skipped) and 3b702aa (follower and preamp solved together).
    * - 33

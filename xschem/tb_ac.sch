@@ -47,10 +47,11 @@ C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
 .param rsrc=0 state=1
 
 * 1 TOhm from every node to ground lets the extracted netlist find its operating point at -40 C.
-* KLU takes the extracted preamp's operating point, gmin stepping included, about three times faster.
+* ngspice's default sparse solver: with KLU, no method found the operating point at ff_cold_high in the
+* extraction of a clean clone of 0bc291f (CI run of 2026-12-24), where the default solver took 10 s.
 * Gmin is 100 times the default, because the off chopper switches' inner nodes left the matrix singular
 * at some corners.
-.option rshunt=1e12 klu gmin=1e-10
+.option rshunt=1e12 gmin=1e-10
 
 * Starting guesses for the operating point, which the cross-coupled cell makes hard to find
 .nodeset v(out)=\{vdd/2\} v(xdut.xp)=\{vdd/2\} v(xdut.xn)=\{vdd/2\} v(xdut.xamp.e)=\{vdd/2-0.7\} v(xdut.xamp.c1)=\{vdd/2+0.1\} v(xdut.xamp.c2)=\{vdd/2+0.1\}
