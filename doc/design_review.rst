@@ -318,7 +318,8 @@ covers it. A row whose part is not built yet says so and names the part that bri
        the testbench now powers one circuit at a time (parameters fol and pre).
        The clean-clone CI run on 0bc291f then failed the ac testbench at ff_cold_high and ff_cold_high_wcs
        (state a, every method failed with KLU); the same deck converged in 10 s with the default solver and
-       the same gain, so tb_ac drops KLU. That change has had no CI run yet.
+       the same gain, so tb_ac drops KLU. In the clean-clone CI run on 20ee6a4 the spec group then met the
+       gain row at every corner; that run's full verdict is in the closing note of issue 9.
      - Clean-clone CI run of the closing note; the failed clean runs on commits f21c0eb (gmin stepping
        skipped) and 3b702aa (follower and preamp solved together).
    * - 33

@@ -55,7 +55,7 @@ Every preamp testbench loads OUT with 10 pF and 100 kOhm to REF, feeds IBP with 
 5 uA, both from VDD, and puts rsrc (0 by default) in each input leg. The source resistors and the load are
 noiseless in the noise testbench. CLK high holds the cell's chopper in state a (A to XP, B to XN) and CLK
 low in state b, and every figure of the two states is judged. The testbenches start from nodesets for the
-amplifier and the cell and solve with KLU, because the extracted preamp's operating point needs gmin
+amplifier and the cell and, except the ac and noise testbenches, solve with KLU, because the extracted preamp's operating point needs gmin
 stepping, which took about 170 of the loop testbench's 211 CPU seconds a run with ngspice's default solver
 at tt (70 s with KLU, with the same figures). Skipping gmin stepping was faster still, but at ff_hot_low
 source stepping alone then failed in a clean build. Gmin is 1e-10, a hundred times ngspice's default,
@@ -68,7 +68,8 @@ and powers one at a time (parameters fol and pre): solved together, the preamp n
 which the follower of the compensation fault's copy found no operating point at ss_cold_low in every build
 tried, while each alone is found (the follower by Newton's method or a transient operating point, the
 preamp by gmin stepping). The noise testbench keeps the default solver,
-because ngspice runs no noise analysis with KLU. The supply testbench integrates with Gear, because the trapezoidal rule
+because ngspice runs no noise analysis with KLU. The ac testbench went back to the default solver, which found the
+operating point at ff_cold_high in a clean clone's extraction where KLU found none (review row 32). The supply testbench integrates with Gear, because the trapezoidal rule
 stalled at one corner on the cell's regeneration before the hold capacitor was added (doc/neg_r.md).
 
 The noise testbench holds CLK static, so .noise leaves the flicker noise of every device behind a chopper at
