@@ -7,8 +7,8 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 PRIMITIVES := prim_nmos prim_pmos prim_rppd prim_cmim
-CELLS := $(PRIMITIVES) main_amp feedback neg_r chopper preamp
-SCHEMATICS := main_amp feedback neg_r chopper preamp
+CELLS := $(PRIMITIVES) main_amp feedback neg_r chopper clock_gen aux_amp preamp
+SCHEMATICS := main_amp feedback neg_r chopper clock_gen aux_amp preamp
 BENCHES := loop amp_noise ac noise supply split alpha
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -34,6 +34,7 @@ build/gds/%.gds: layout/cells/%.py $(wildcard layout/primitives/*.py) design/siz
 
 # The top cell reads its sub-cells from their GDS
 build/gds/preamp.gds: build/gds/main_amp.gds build/gds/feedback.gds build/gds/neg_r.gds build/gds/chopper.gds
+build/gds/aux_amp.gds: build/gds/chopper.gds
 
 # xschem descends into every symbol's schematic, so a netlist depends on all of them
 CELL_SOURCES := $(wildcard xschem/*.sym) $(SCHEMATICS:%=xschem/%.sch) design/sizes.toml risotron/netlist.py risotron/sizes.py
@@ -41,7 +42,8 @@ CELL_SOURCES := $(wildcard xschem/*.sym) $(SCHEMATICS:%=xschem/%.sch) design/siz
 xschem/feedback.sch: xschem/feedback_sch.py risotron/feedback.py
 	$(PYTHON) $< $@
 
-xschem/neg_r.sch xschem/neg_r.sym xschem/chopper.sch xschem/chopper.sym &: xschem/cells_sch.py
+xschem/neg_r.sch xschem/neg_r.sym xschem/chopper.sch xschem/chopper.sym xschem/clock_gen.sch xschem/clock_gen.sym \
+    xschem/aux_amp.sch xschem/aux_amp.sym &: xschem/cells_sch.py
 	$(PYTHON) $<
 
 build/netlist/%.spice: xschem/%.sch $(CELL_SOURCES)
