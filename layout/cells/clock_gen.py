@@ -330,13 +330,14 @@ def build(layout, sizes):
     caps = {"A": route.place(top, mim[0], mim[1], snap(x_centre - RES_SPLIT / 2), y0, rot=90),
             "B": route.place(top, mim[0], mim[1], snap(x_centre + RES_SPLIT / 2), y0, rot=90, mirror=True)}
 
-    # Band: TOP and RISE from the row down to the heads and the top-plate pads
+    # Band: TOP on Metal2 to the outer heads, RISE on Metal3 to the inner heads and the top-plate pads
     for side, sign in (("A", -1), ("B", 1)):
         head_top, head_rise = chains[side]["A"][1], chains[side]["B"][1]
         x_drop = drops[f"TOP{side}"]
         x_head = snap(head_top.center().x)
-        route.wire(top, "Metal3", [(x_drop, y_top_net), (x_head, y_top_net), (x_head, snap(head_top.center().y))], BAND_WIRE)
-        stack(top, "Metal1", "Metal3", head_top.left, head_top.bottom, head_top.right, head_top.top)
+        route.wire(top, "Metal2", [(x_drop, y_top_net), (x_head, y_top_net), (x_head, snap(head_top.center().y))], BAND_WIRE)
+        stack(top, "Metal2", "Metal3", x_drop - BAND_WIRE / 2, y_top_net - BAND_WIRE / 2, x_drop + BAND_WIRE / 2, y_top_net + BAND_WIRE / 2)
+        stack(top, "Metal1", "Metal2", head_top.left, head_top.bottom, head_top.right, head_top.top)
 
         drain = [a for a in accesses if a.net == f"RISE{side}" and a.kind == "drain"][0]
         pad = caps[side]["T"][1]
@@ -353,8 +354,9 @@ def build(layout, sizes):
         # Bottom plate to the VSS rail on a Metal5 tab at the plate's outer end
         plate = caps[side]["B_plate"][1]
         edge = plate.left if sign < 0 else plate.right
-        x1, x2 = sorted((edge - sign * 1.0, edge - sign * (1.0 + TAB)))
         rail = rails["VSS"]
+        edge = max(edge, rail.left + 0.5) if sign < 0 else min(edge, rail.right - 0.5)
+        x1, x2 = sorted((edge - sign * 1.0, edge - sign * (1.0 + TAB)))
         route.rect(top, "Metal5", box(x1, plate.top - 0.5, x2, rail.top))
         stack(top, "Metal1", "Metal5", x1, rail.bottom, x2, rail.top)
 
