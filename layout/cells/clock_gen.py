@@ -126,10 +126,12 @@ def plan(placed):
 
     for index, (p, n, nets, mirrored, (left, right)) in enumerate(placed):
         (_, _, _, pd, pg, ps), (_, _, _, nd, ng, ns) = nets
-        outer = [left + INSET, (left + right) / 2, right - INSET]
+
+        # Slots: s0 and s2 over the end strips, s1 between, and the gap beside the column
+        slots = [left + INSET, (left + right) / 2, right - INSET]
         if mirrored:
-            outer.reverse()
-        s0, s1, s2 = outer
+            slots.reverse()
+        s0, s1, s2 = slots
         own_gap = index if mirrored else index + 1
         gap_x = right + GAP / 2 if not mirrored else left - GAP / 2
 
@@ -139,6 +141,7 @@ def plan(placed):
             accesses.append(Access(ng, s0, "gate", [n["G"][1]]))
             accesses.append(Access(pg, s2, "gate", [p["G"][1]]))
 
+        # A transmission gate's sources take s1 across both devices, so its drains meet in the gap.
         if ps == ns and ps not in SUPPLIES:
             accesses.append(Access(ps, s1, "source", [n["S"][1], p["S"][1]]))
             take_gap(own_gap, nets[0][0])
@@ -236,10 +239,11 @@ def build(layout, sizes):
         n_top = max(n_top, n_row[-1]["D"][1].top)
 
     # Channel tracks
-    probe = [(None, None, devices, mirrored, spot) for (devices, mirrored), spot in zip(layout_columns, spots)]
-    fake = {"G": ("Metal1", db.DBox()), "S": ("Metal1", db.DBox()), "D": ("Metal2", db.DBox())}
-    planned, gaps = plan([(fake, fake, d, m, s) for _, _, d, m, s in probe])
-    gap_of = {name: k for k, name in gaps.items()}
+    # The accesses are planned once on blank terminals, since only their x and nets set the tracks,
+    # and the tracks set the channel's height and so where the PMOS row goes.
+    blank = {"G": ("Metal1", db.DBox()), "S": ("Metal1", db.DBox()), "D": ("Metal2", db.DBox())}
+    planned, gaps = plan([(blank, blank, devices, mirrored, spot)
+                          for (devices, mirrored), spot in zip(layout_columns, spots)])
 
     def gap_x(index):
         return snap(spots[index][0] - GAP / 2) if index < len(spots) else snap(spots[-1][1] + GAP / 2)
@@ -308,7 +312,7 @@ def build(layout, sizes):
 
     # Tracks
     for net, k in index.items():
-        lo, hi, width = spans[net]
+        lo, hi, _ = spans[net]
         width = widths[k] if net in PORT_NETS else WIRE
         end = max(0.15, width / 2 + 0.05)
         route.rect(top, "Metal4", box(lo - end, track_y[k] - width / 2, hi + end, track_y[k] + width / 2))
