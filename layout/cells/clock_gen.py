@@ -328,7 +328,7 @@ def build(layout, sizes):
     # MIMs over the chains, top-plate pad up
     cap = sizes["delay_cap"]
     mim = cmim.cmim(layout, cap["w"], cap["l"], stack="Metal5")
-    mim_width, mim_height = mim[1].bbox.height(), mim[1].bbox.width()
+    mim_height = mim[1].bbox.width()  # turned a quarter: the pad side faces the row
     mim_top = snap(chain_top - PAD_DROP)
     y0 = snap(mim_top - mim_height)
     caps = {"A": route.place(top, mim[0], mim[1], snap(x_centre - RES_SPLIT / 2), y0, rot=90),
