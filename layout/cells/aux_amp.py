@@ -132,7 +132,7 @@ def build(layout, folder, sizes):
     x_db = snap(x_da + STEP)
     res_half = RES_GAP / 2 + chain_w
     xc = snap(max(x_db + 1.0 + res_half, big_w + CAP_GAP + small_w / 2,
-                  mpb[1].bbox.width() + mt[1].bbox.width() + 4.0 + LOAD_GAP / 2))
+                  0.8 + mpb[1].bbox.width() + 0.6 + mt[1].bbox.width() + 3.3 + res_half))
     res_left, res_right = snap(xc - res_half), snap(xc + res_half)
     x_fnv = snap(res_right + 0.8)
     x_fpv = snap(x_fnv + 1.2)
@@ -187,7 +187,9 @@ def build(layout, folder, sizes):
     y_mti = 1.5
     mti_ = route.place(top, mti[0], mti[1], x_mti + mti_w, y_mti, rot=90)
 
-    height = snap(max(big_h, rla.bbox.top + 2.5, mti_.bbox.top + 5.0, mmb.bbox.top + 5.0, bias_box.top + 5.0))
+    # VY comes down through the Metal4 of IBA and VDD, so its stack must stay below the IBA line
+    y_vy = snap(mmb.bbox.top + 1.2)
+    height = snap(max(big_h, rla.bbox.top + 2.5, mti_.bbox.top + 5.0, y_vy + 5.8, bias_box.top + 5.0))
     width = snap(max(xc + small_w / 2 + CAP_GAP + big_w, mti_.bbox.right + 0.8))
     y_iba = snap(height - 4.0)
     y_vdd = snap(height - 1.5)
@@ -355,7 +357,6 @@ def build(layout, folder, sizes):
     route.rect(top, "Metal2", box(x_ti - 0.3, tie.bottom, d.right, tie.top))
 
     # VY: the CFa top plates bridged on TopMetal1 over the middle, down to Metal3 and over to MMB
-    y_vy = snap(mmb.bbox.top + 1.2)
     plate1, plate2 = cfa1["T_plate"][1], cfa2["T_plate"][1]
     route.rect(top, "TopMetal1", box(plate1.right - 1.0, y_vy - 2.0, plate2.left + 1.0, y_vy + 2.0))
     x_vy = snap(xc + 3.0)
