@@ -248,7 +248,7 @@ def build(layout, folder, sizes):
     ties = term(m1a, "B"), term(m1b, "B")
     bridge(top, "Metal1", *ties)
     drain = term(mt_, "D")
-    if not drain.left < x_pair - 0.4 and x_pair + 0.4 < drain.right:
+    if not (drain.left < x_pair - 0.4 and x_pair + 0.4 < drain.right):
         raise ValueError("MT does not reach over the pair's centre line")
     stack(top, "Metal1", "Metal2", x_pair - 0.4, ties[0].bottom, x_pair + 0.4, ties[0].top)
     route.rect(top, "Metal2", box(x_pair - 0.4, ties[0].bottom, x_pair + 0.4, drain.top))
@@ -284,7 +284,7 @@ def build(layout, folder, sizes):
         reach(top, "Metal2", d, x_out)
         route.rect(top, "Metal2", box(head.left, d.bottom, head.right, head.top))
         stack(top, "Metal1", "Metal2", head.left, head.bottom, head.right, head.top)
-    for side, (a, b) in (("FP", (cf1["T"][1], cf2["B"][1])), ("FN", (cf1["B"][1], cf2["T"][1]))):
+    for _, (a, b) in (("FP", (cf1["T"][1], cf2["B"][1])), ("FN", (cf1["B"][1], cf2["T"][1]))):
         route.rect(top, "Metal3", box(a.left, a.bottom, a.right, b.top))
     d = term(m5b, "D")
     stack(top, "Metal2", "Metal3", x_fnv - 0.3, d.bottom, x_fnv + 0.3, d.top)
