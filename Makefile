@@ -28,7 +28,7 @@ benches: $(DECKS)
 sizes:
 	$(PYTHON) -m risotron size
 
-build/gds/%.gds: layout/cells/%.py $(wildcard layout/primitives/*.py) design/sizes.toml risotron/feedback.py
+build/gds/%.gds: layout/cells/%.py $(wildcard layout/primitives/*.py) design/sizes.toml risotron/feedback.py xschem/cells_sch.py
 	@mkdir -p $(dir $@)
 	$(KLAYOUT) -zz -rd output=$@ -r $<
 

@@ -222,3 +222,119 @@ def collector_noise(r, current_noise):
     if current_noise < 0:
         raise ValueError(f"current_noise must not be negative, not {current_noise}")
     return 2 * r ** 2 * current_noise
+
+
+# Delay-time chopping, lead paper section 2
+
+def filter_time_constant(corner_frequency):
+    """tau_c of a first-order filter with its -3 dB point at corner_frequency."""
+    _positive(corner_frequency=corner_frequency)
+    return 1 / (2 * math.pi * corner_frequency)
+
+
+def eq6_optimum_delay(tau):
+    """Lead paper Eq. 6: the delay between m1 and m2 that cancels a spike of time constant tau."""
+    _positive(tau=tau)
+    return math.log(2) * tau
+
+
+def delay_target(tau_c, ratio=0.8):
+    """The delay the lead paper chooses, dt = ratio tau_c, with ratio 0.8 for the worst-case source."""
+    _positive(tau_c=tau_c, ratio=ratio)
+    return ratio * tau_c
+
+
+def rc_delay(r, c, threshold):
+    """Time for an RC node charged from 0 towards the supply to cross threshold (a fraction of the supply)."""
+    _positive(r=r, c=c)
+    if not 0 < threshold < 1:
+        raise ValueError(f"threshold is a fraction of the supply between 0 and 1, not {threshold}")
+    return r * c * math.log(1 / (1 - threshold))
+
+
+def eq5_residual(resistance, charge_mismatch, chopping_frequency):
+    """Lead paper Eq. 5, 2 R (dC1 - dC2) Vclk f_CH, with the clock-coupled charge mismatch dC Vclk per edge (C)."""
+    _positive(resistance=resistance, chopping_frequency=chopping_frequency)
+    return 2 * resistance * charge_mismatch * chopping_frequency
+
+
+def delayed_residual(dt, tau_c, tau=0.0):
+    """The share of the Eq. 5 residual left when m2 lags m1 by dt behind the spike filter.
+
+    A spike of time constant tau shaped by the filter's tau_c is demodulated with one sign up to dt and
+    the other after it, so the share is 1 - 2 x (the part of its area after dt). It is -1 without delay
+    and crosses zero at Eq. 6's ln(2) tau_c when tau is much smaller than tau_c.
+    """
+    _positive(dt=dt, tau_c=tau_c)
+    if not 0 <= tau < tau_c:
+        raise ValueError(f"tau must lie from 0 to below tau_c, not {tau}")
+    spike = tau * math.exp(-dt / tau) if tau else 0.0
+    after = (tau_c * math.exp(-dt / tau_c) - spike) / (tau_c - tau)
+    return 1 - 2 * after
+
+
+def delay_band(share, residual, widest=(0.6, 1.0)):
+    """The dt/tau_c on either side of ln 2 that keeps abs(delayed_residual) * residual within share.
+
+    residual is the undelayed Eq. 5 figure (V), share what the offset budget leaves it (V). The band is
+    never wider than widest.
+    """
+    _positive(share=share, residual=residual)
+    low, high = widest
+    if not 0 < low < math.log(2) < high:
+        raise ValueError(f"the widest band {widest} must hold ln 2")
+    if residual * abs(delayed_residual(low, 1.0)) <= share and residual * abs(delayed_residual(high, 1.0)) <= share:
+        return low, high
+
+    def edge(inside, outside):
+        for _ in range(60):
+            middle = (inside + outside) / 2
+            if residual * abs(delayed_residual(middle, 1.0)) <= share:
+                inside = middle
+            else:
+                outside = middle
+        return inside
+
+    bottom = low if residual * abs(delayed_residual(low, 1.0)) <= share else edge(math.log(2), low)
+    top = high if residual * abs(delayed_residual(high, 1.0)) <= share else edge(math.log(2), high)
+    return bottom, top
+
+
+def demodulation_gain(dt, period):
+    """Gain of a square-wave demodulator that lags the modulator by dt: 1 - 4 dt / T."""
+    _positive(dt=dt, period=period)
+    if not dt < period / 4:
+        raise ValueError(f"dt = {dt} s leaves no gain in a period of {period} s")
+    return 1 - 4 * dt / period
+
+
+def duty_residual(duty_error, aux_offset, dt, period):
+    """Input offset that a duty error of m2 leaves: 2 epsilon Vos_aux / (1 - 4 dt/T)."""
+    if aux_offset < 0:
+        raise ValueError(f"aux_offset must not be negative, not {aux_offset}")
+    return 2 * abs(duty_error) * aux_offset / demodulation_gain(dt, period)
+
+
+def duty_bound(share, aux_offset, dt, period):
+    """The largest duty error (a fraction) whose duty_residual stays within share."""
+    _positive(share=share, aux_offset=aux_offset)
+    return share * demodulation_gain(dt, period) / (2 * aux_offset)
+
+
+# Offset loop
+
+def loop_crossover(stage_gain, demodulation, integrator_unity, null_gain):
+    """Crossover of the offset loop: the stage, the demodulator, the integrator and the nulling input in series."""
+    _positive(stage_gain=stage_gain, demodulation=demodulation, integrator_unity=integrator_unity,
+              null_gain=null_gain)
+    return stage_gain * demodulation * integrator_unity * null_gain
+
+
+def recovery_tau(limit, start, tolerance, return_time):
+    """The longest loop time constant that brings an error from start to tolerance within limit (finding N5)."""
+    _positive(limit=limit, start=start, tolerance=tolerance)
+    if not start > tolerance:
+        raise ValueError(f"start {start} must exceed tolerance {tolerance}")
+    if not 0 <= return_time < limit:
+        raise ValueError(f"return_time {return_time} leaves no time within {limit}")
+    return (limit - return_time) / math.log(start / tolerance)

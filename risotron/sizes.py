@@ -75,3 +75,8 @@ def dump(cells, first_line):
                 lines.append(f"{key} = {int(raw)}" if key in COUNTS else f'{key} = "{length(raw)}"')
             lines.append("")
     return "\n".join(lines)
+
+
+def rendered(cells):
+    """cells as a sizes file would read back: lengths as "4u" strings, counts as integers."""
+    return tomllib.loads(dump(cells, "# trial sizes"))

@@ -12,6 +12,7 @@ ROWS = {
     "supply_current": ("max",),
     "gain": ("min", "max"),
     "phase_margin": ("min",),
+    "recovery": ("max",),
 }
 CORNER_KEYS = ("name", "process", "vdd", "temp")
 
