@@ -5,8 +5,9 @@ Rows 1 to 10 are the findings of the design review held on the plan before desig
 cases of a second review of the plan, and rows 14 to 16 faults found while building main_amp. Rows N1 to N5
 are the findings of the review of the revised noise budget, rows 17 to 20 faults found while the tool sized
 main_amp, rows 21 to 24 those of the review of the resized main_amp, row 25 a fault found in its last
-check, rows 26 to 31 those found while closing the first preamplifier and in the review of it, and rows 32
-to 43 those found while adding the negative-R cell and in the review of it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
+check, rows 26 to 31 those found while closing the first preamplifier and in the review of it, rows 32
+to 43 those found while adding the negative-R cell and in the review of it, and rows 44 to 51 those found
+while building the auxiliary path and the clock generator, and rows 52 to 56 from the review of them, made by a reviewer who had no part in the two cells. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A row whose part is not built yet says so and names the part that brings it.
 
 .. list-table::
@@ -57,7 +58,9 @@ covers it. A row whose part is not built yet says so and names the part that bri
      - medium
      - Keep the entry as a listed miss with the Eq. 5 figure, and add a companion fault on the clock
        generator's own dt/tau_c test.
-     - Not built yet; comes with the clock generator (signoff/pending).
+     - The companion fault clock_ratio_test cuts the delay MIMs to a quarter and must fail row
+       clock_delay_ratio on the clock testbench (signoff run, SIGNOFF6). The tool's Eq. 5 figure is 5 nV
+       (design/chopping_budget.md). The entry on the offset row comes with the offset bench (signoff/pending).
    * - 7
      - Deleting the input-pair guard ring does not break LU.b, because the kit's npn cell draws its own p+
        ring.
@@ -71,14 +74,21 @@ covers it. A row whose part is not built yet says so and names the part that bri
      - An RC delay cell switching at 0.475 VDD skews m2's duty cycle by 1.5%.
      - medium
      - 240 kHz CLK, a toggle flip-flop for m1, two RC cells that each switch on a rising node into a latch.
-     - Not built yet; comes with the clock generator.
+       clock_gen does this, with a NOR latch for m2 (row 44).
+     - Rows clock_duty_m1 and clock_duty_m2 on the clock testbench after extraction at the three
+       specification corners with CLK at 40, 50 and 60% (signoff run, SIGNOFF8), and the four crossings on
+       the schematic (doc/clock_gen.md). The offset run with a +3 sigma auxiliary-offset sample comes with
+       the offset bench.
    * - 9
      - An operating-point supply figure misses the clock and delay circuits.
      - medium
      - The supply bench averages a transient over 10 chopping periods.
      - The supply bench averages a transient over 10 chopping periods after the first (row 29) and is
-       compared with the sum of the branch currents in design/preamp_budget.md. The clock path is not built
-       yet, so the C V f comparison comes with clock_gen.
+       compared with the sum of the branch currents in design/preamp_budget.md. For the clock path, C V f of
+       the two delay MIMs (1.63 pF each, charged once a period) and the twelve chopper switches that M1,
+       M1B, M2 and M2B drive (Cgg about 77 fF each, from the tool's 73.5 fC of channel charge) gives 1.67 uA
+       at tt against the clock testbench's 2.77 uA. The rest is the crowbar current of the detectors and
+       latches and the flip-flop's own nodes, which the hand figure leaves out.
    * - 10
      - The amplifier line of the noise budget was 2 to 3.5 times low at ss_hot_low.
      - medium
@@ -403,3 +413,111 @@ covers it. A row whose part is not built yet says so and names the part that bri
      - low
      - None. The preamp's gain is flat in the band, and the cell's generators fall as 1/f.
      - Two expected failures in tests/test_noise_post.py.
+   * - 44
+     - Mod2 works in the voltage domain ahead of the integrator, and on overlapping phases it shorts the
+       spike filter's outputs FP and FN at every edge, which resets the filter's state 240,000 times a
+       second. The plan held that an overlap does no harm there.
+     - medium
+     - m2 comes from a NOR latch, whose outputs are never high together, while m1 keeps the NAND latch's
+       overlap that the negative-R cell needs (row 35).
+     - clock_gen's schematic; the clock testbench's duty rows (row 8).
+   * - 45
+     - About a quarter of the spike filter's capacitance on FP and FN is not the MIMs but Mod2's 60 um
+       switches and the mirrors' drains, so R and C alone put the filter near 250 kHz.
+     - low
+     - The tool sizes the MIMs on the aux testbench for 300 kHz, and the row's band holds 5% for that
+       capacitance beside 10% each for the sheet and the MIM.
+     - Row aux_filter at seven corners after extraction (signoff run, SIGNOFF8).
+   * - 46
+     - Eq. 2 with the long-channel gamma of 2/3 read the stage 15% low at tt with a weakly inverted pair
+       (20 um by 4 um a side at 1.5 uA), and the kit's fitted gamma holds only from 0.15 V of effective
+       overdrive.
+     - medium
+     - The pair is 20 um wide (0.18 V), inside the fit, where Eq. 2 with the fitted gamma agrees within
+       1.1%. Its noise is about a fifth higher than the weakly inverted pair's.
+     - ``risotron size`` stops past 10% (design/chopping_budget.md); tests/test_chopping.py.
+   * - 47
+     - The auxiliary stage's noise through the offset loop, at the crossover that the recovery row allows
+       (152 Hz), is 11.5 nV raw at 1 kHz at ss_hot_low, against the plan's 2.0 nV line. With the cell's
+       attenuation it would take the noise row from 6.95 to about 8.3 nV.
+     - high
+     - None yet. More current in the stage, a wider nulling range per volt of VY, or a loop that slows after
+       recovery; settled with the offset loop in the top cell.
+     - design/chopping_budget.md; signoff/pending (risotron:case:aux_noise_line).
+   * - 48
+     - m1 also chops the negative-R cell's offset current, so a duty error of m1 leaves epsilon times its
+       square wave at DC. With 14.1 mV (3 sigma) of that square wave at the input, m2's bound of 0.099% would
+       allow 14 uV.
+     - medium
+     - m1's bound is 0.070% (10 uV), measured as row clock_duty_m1.
+     - Row clock_duty_m1 (signoff run, SIGNOFF8); tests/test_chopping.py.
+   * - 49
+     - Eq. 5 assumes that each clock spike flows while the chopper is in one state. With m1's overlapping
+       phases the injection falls in the overlap, where all four switches short Mod1's inputs: a planted
+       100 fF left 2 uV against Eq. 5's 52.6 uV.
+     - low
+     - None needed: the residual is smaller than Eq. 5 says. The tool checks Eq. 5 on a deck whose phases
+       switch together and whose spike outlasts the edge (4.8% apart).
+     - ``risotron size`` (doc/clock_gen.md).
+   * - 50
+     - With C and CB made by one inverter from CLK, a 10 ns CLK edge toggled the flip-flop twice, and m2
+       never switched. With the three-inverter buffer a 10 ns edge works at ff_cold_high, and a 30 ns edge
+       stopped the transient there on a time step of 2.5e-21 s at the first buffer.
+     - medium
+     - CLK is buffered by three inverters. The port table asks for a 3.3 V CMOS clock; edges slower than
+       10 ns were not shown to work.
+     - Prototype transients at ff_cold_high outside CI; the clock testbench uses 2 ns edges.
+   * - 51
+     - The clock testbench stopped on a time step of 2.5e-21 s at ff_cold_high in the flip-flop's clock
+       nodes, and at ss_hot_low and ff_cold_high in aux_amp's input node while aux_amp was powered in the
+       transient.
+     - low
+     - reltol 1e-4, and aux_amp (which gives tau_c from an AC run) is switched off for the transient.
+     - The clock testbench at seven corners on the schematic (doc/clock_gen.md).
+   * - 52
+     - Mod2's 60 um switches (the chopper cell that the negative-R cell needs) throw FP, FN, IP and IN down by
+       about 1.3 V in common mode at every m2 edge, because only 490 kOhm and parasitics hold that common
+       mode. The integrator's current spikes to -56 and +30 uA and the two edges differ, so with the real
+       clocks and VY held at REF the offset loop would null 1.4 mV off (1.2 to 1.4 mV at the three corners,
+       no mismatch). With 1 um switches the kick falls to 0.13 V and the residual to 0.27 mV.
+     - high
+     - None yet. A small switch cell for Mod2, half the filter capacitor from FP and FN to REF, or
+       half-size dummies; the plan's single chopper cell for all four modulators is to be revised with the
+       offset loop in the top cell.
+     - Review transients of clock_gen into aux_amp at three corners; signoff/pending
+       (risotron:case:mod2_injection).
+   * - 53
+     - The integrator's offset reaches the input divided only by the stage gain times the demodulation gain
+       (about 6.5): 1.78 mV systematic and 5.3 mV sigma over 40 samples at tt in the five-transistor stage
+       are 0.27 mV and 0.81 mV at the input, about 2.7 mV for abs(mean) + 3 sigma against 50 uV. Moving VY
+       by 0.6 V takes another 0.9 mV at the integrator's input.
+     - high
+     - None yet. About 40 dB of gain ahead of the integrator, or a differential large-area integrator with
+       its own line in the offset budget; comes with the offset loop and its bench.
+     - Review Monte Carlo of the integrator in unity feedback; signoff/pending
+       (risotron:case:integrator_offset).
+   * - 54
+     - The crossover moves with the integrator's unity frequency and the demodulation gain, which row
+       aux_gain does not bound: at ss_hot_low it falls to about 94 Hz (tau 1.69 ms), and recovery by the
+       tool's own formula takes 5.35 ms. At ff_cold_high it rises to about 275 Hz, so the noise line there
+       is about 13.6 nV, not the 7.6 nV that the report gives with the typical crossover.
+     - medium
+     - None yet. Bound the product of the stage gain, the integrator's unity frequency, the demodulation
+       gain and the nulling gain at each corner, and give the noise line at each corner's own crossover.
+     - Review from design/chopping_budget.md; the step bench's aux_tau row comes with the offset loop
+       (signoff/pending, risotron:case:aux_loop_spread).
+   * - 55
+     - The 0.5 ms return time is set by the error, not by the integrator's slew: with the nulling pair fully
+       steered the integrator gives 4.5 nA of its 21 nA tail at ss_hot_low, and 0.87 V on 10.3 pF takes
+       about 2 ms, so recovery comes to about 6.9 ms against 5 ms.
+     - medium
+     - None yet. Clamp VY to the nulling pair's active range and take the return time from the
+       integrator's current at the starting error.
+     - Review transient; signoff/pending (risotron:case:aux_loop_spread).
+   * - 56
+     - The usable nulling range is about 58% of the 3.54 mV that the tool takes: the integrator's output
+       stops near REF + 0.4 V, and with VYN at REF the nulling tail starves to 1.52 uA at REF - 0.6 V
+       (ss_hot_low), leaving about 2.1 mV at the input against the 3 sigma of 8.1 mV of row 39.
+     - medium
+     - None yet. A differential VY, or a nulling pair that needs about 0.3 V, sized to row 39's range.
+     - Review DC sweeps; signoff/pending (risotron:case:vy_range, risotron:case:null_range).

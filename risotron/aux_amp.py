@@ -195,7 +195,10 @@ def loop_plan(design, corner, tables, recovery_limit):
 
 
 def size(base_table, root, folder, spec_table, tables, design, recovery_limit, jobs=2):
-    """Pair length, filter capacitor and CFa; every relation is checked before its result is used."""
+    """Pair length, filter capacitor and CFa; every relation is checked before its result is used.
+
+    The filter is sized on the schematic for 300 kHz after extraction, the wiring's share above it.
+    """
     folder = Path(folder)
     slow, typical = spec_table.slow, spec_table.typical
 
@@ -228,7 +231,7 @@ def size(base_table, root, folder, spec_table, tables, design, recovery_limit, j
         table = dict(base_table, **sizes.rendered({CELL: groups(pair_length, filter_side, integrator_side)}))
         found = run_bench(bench_deck(table, root), folder / "filter" / f"step{step}", typical)
         steps.append((filter_side, found))
-        error = found["f3db_khz"] * 1e3 / clock.FILTER_CORNER - 1
+        error = found["f3db_khz"] * 1e3 / (clock.FILTER_CORNER * (1 + clock.FILTER_WIRING)) - 1
         if abs(error) <= CORNER_TOLERANCE:
             break
         # the MIMs hold most of the node's capacitance; rescale them by what is still missing

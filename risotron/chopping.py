@@ -4,7 +4,7 @@ and the report of the auxiliary path and the clock generator."""
 import math
 import tomllib
 
-from . import aux_amp, clock, feedback, neg_r
+from . import aux_amp, clock, feedback, neg_r, relations
 
 
 class RowError(Exception):
@@ -62,6 +62,15 @@ def check_rows(config, aux, design, corner, unit_length, unit, typical):
         raise RowError("; ".join(problems))
 
 
+def corner_crossover(plan, typical, figures, clock_figures):
+    """The offset loop's crossover at a corner, from the typical one and the corner's own gains (Hz)."""
+    scale = figures["gain_120k"] / typical["gain_120k"] * figures["fug_hz"] / typical["fug_hz"]
+    if clock_figures is not None:
+        demodulation = relations.demodulation_gain(clock_figures["dt_ns"] * 1e-9, clock.PERIOD)
+        scale *= demodulation / plan["demodulation"]
+    return plan["crossover"] * scale
+
+
 def _figure(value, digits=4):
     return f"{value:.{digits}g}"
 
@@ -92,7 +101,9 @@ def report(aux, aux_rows, cap_side, clock_steps, clock_result, command):
     low, high = aux_amp.filter_band()
     lines += ["", "## Spike filter and offset loop", "",
               f"The filter capacitor is sized on the testbench at the typical corner for "
-              f"{clock.FILTER_CORNER / 1e3:g} kHz, with two MIMs of {aux['filter_side']:g} um, one each way round. "
+              f"{clock.FILTER_CORNER / 1e3:g} kHz after extraction, "
+              f"{clock.FILTER_CORNER * (1 + clock.FILTER_WIRING) / 1e3:.0f} kHz on the schematic, with two MIMs of "
+              f"{aux['filter_side']:g} um, one each way round. "
               f"Its band over the corners is {low:.0f} to {high:.0f} kHz: the rppd sheet and the MIM each move "
               f"{aux_amp.PASSIVE_SPREAD:.0%} and the switches' and mirrors' capacitance on FP and FN another "
               f"{aux_amp.PARASITIC_SPREAD:.0%}.", "",
@@ -107,17 +118,22 @@ def report(aux, aux_rows, cap_side, clock_steps, clock_result, command):
               f"| integrator unity-gain frequency that gives the crossover | {plan['unity']:.0f} Hz |",
               f"| CFa, two MIMs of {aux['integrator_side']:g} um | {plan['capacitance'] * 1e12:.2f} pF |",
               f"| least stage gain at 120 kHz for the recovery row (row aux_gain) | {aux_amp.gain_floor(plan):.3f} |",
-              "", "| Corner | Gain at 120 kHz | Filter corner | Integrator unity | Stage noise at 120 kHz | "
-              "Noise line at 1 kHz |", "|---|---|---|---|---|---|"]
+              "", "| Corner | Gain at 120 kHz | Filter corner | Integrator unity | Crossover | Stage noise at 120 kHz | "
+              "Noise line at 1 kHz |", "|---|---|---|---|---|---|---|"]
+    typical = next(iter(aux_rows.values()))
     for name, figures in aux_rows.items():
-        line = aux_amp.noise_line(figures["vn_120k"] * 1e-9, plan["crossover"])
+        crossover = corner_crossover(plan, typical, figures, clock_result["table"].get((name, 0.5)))
+        line = aux_amp.noise_line(figures["vn_120k"] * 1e-9, crossover)
         lines.append(f"| {name} | {figures['gain_120k']:.3f} | {figures['f3db_khz']:.1f} kHz | "
-                     f"{figures['fug_hz']:.0f} Hz | {figures['vn_120k']:.1f} nV | {line * 1e9:.2f} nV |")
-    lines += ["", "The noise line is the stage's white noise times the crossover over 1 kHz, raw, before the "
-              "negative-R cell's attenuation.", "",
+                     f"{figures['fug_hz']:.0f} Hz | {crossover:.0f} Hz | {figures['vn_120k']:.1f} nV | "
+                     f"{line * 1e9:.2f} nV |")
+    lines += ["", "Each corner's crossover scales the typical one by its stage gain, integrator and demodulation "
+              "gain (from that corner's dt); the nulling gain is the typical corner's. The noise line is the "
+              "stage's white noise times that crossover over 1 kHz, raw, before the negative-R cell's "
+              "attenuation.", "",
               "## Clock generator", "",
               f"The delay capacitor is sized on the clock testbench at the typical corner for dt/tau_c = "
-              f"{clock.RATIO:g}: two MIMs of {cap_side:g} um, one a cell, behind {clock.DELAY_UNITS} rppd units of "
+              f"{clock.RATIO:g} after extraction, {clock.schematic_ratio():.3f} on the schematic: two MIMs of {cap_side:g} um, one a cell, behind {clock.DELAY_UNITS} rppd units of "
               f"{clock.UNIT[1]:g} um. The detector switches at {clock_result['threshold']:.4f} of the supply, where "
               f"R C ln(1/(1 - Vsw/VDD)) falls {clock_result['gates'] * 1e9:.1f} ns short of dt at the typical corner: "
               f"that is the detector's, the inverter's and the NOR latch's delay less the m1 latch's.", "",

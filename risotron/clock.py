@@ -25,6 +25,11 @@ CHOPPING = 120e3
 PERIOD = 1 / CHOPPING
 FILTER_CORNER = 300e3
 RATIO = 0.8
+# Layout wiring lowers the spike filter's corner by FILTER_WIRING and lengthens dt by DELAY_WIRING at tt
+# (extracted against schematic, sign-off run on commit 870f871), so both are sized on the schematic to meet
+# 300 kHz and 0.8 after extraction.
+FILTER_WIRING = 0.070
+DELAY_WIRING = 0.022
 CAP_STEP = 0.1
 SIZING_TOLERANCE = 0.02
 TOLERANCE = 0.10
@@ -126,6 +131,11 @@ def run_bench(deck, folder, corner):
     return found
 
 
+def schematic_ratio():
+    """The dt/tau_c that the schematic must show for RATIO after extraction."""
+    return RATIO * (1 + FILTER_WIRING) / (1 + DELAY_WIRING)
+
+
 def size(base_table, root, folder, typical):
     """The delay capacitor's side that puts dt/tau_c on RATIO at the typical corner, by the clock testbench.
 
@@ -137,10 +147,11 @@ def size(base_table, root, folder, typical):
         table = dict(base_table, **sizes.rendered({CELL: groups(side)}))
         found = run_bench(bench_deck(table, root, 0.5), Path(folder) / f"step{step}", typical)
         runs.append((side, found))
-        error = found["dt_tau"] / RATIO - 1
+        target = schematic_ratio()
+        error = found["dt_tau"] / target - 1
         if abs(error) <= SIZING_TOLERANCE:
             return side, runs
-        side = round(side * math.sqrt(RATIO / found["dt_tau"]) / CAP_STEP) * CAP_STEP
+        side = round(side * math.sqrt(target / found["dt_tau"]) / CAP_STEP) * CAP_STEP
     raise ClockError(f"the delay capacitor did not converge: dt/tau_c {runs[-1][1]['dt_tau']:.3f} at side "
                      f"{runs[-1][0]:g} um")
 
@@ -216,8 +227,8 @@ def confirm(cap_side, sizes_table, root, folder, corners, units, r, rf, switch_c
 
     rows = [("RC cell to half the supply, R C ln 2", predicted_delay(typical, cap_side, unit, 0.5),
              bench["rc_ns"] * 1e-9, TOLERANCE),
-            ("dt = 0.8 tau_c", RATIO, bench["dt_tau"], TOLERANCE),
-            ("Eq. 5 with 100 fF planted on one switch", eq5_predicted, eq5_simulated, TOLERANCE)]
+            ("dt/tau_c on the schematic for 0.8 after extraction", schematic_ratio(), bench["dt_tau"], TOLERANCE),
+            ("Eq. 5 with 100 fF planted on one input of Mod1", eq5_predicted, eq5_simulated, TOLERANCE)]
     failures = [line for line in (compare(label, *rest) for label, *rest in rows) if line]
     for (name, duty), figures in table.items():
         low, high = bound["band"]

@@ -248,3 +248,13 @@ def test_noise_line_by_hand():
 def test_unit_counts_agree_with_the_schematics():
     assert cells_sch.DELAY_UNITS == clock.DELAY_UNITS
     assert cells_sch.FILTER_UNITS == aux_amp.FILTER_UNITS
+
+
+def test_corner_crossover_by_hand():
+    plan = {"crossover": 150.0, "demodulation": relations.demodulation_gain(424e-9, 1 / 120e3)}
+    typical = {"gain_120k": 7.0, "fug_hz": 4000.0}
+    slow = {"gain_120k": 6.3, "fug_hz": 3000.0}
+    assert chopping.corner_crossover(plan, typical, slow, None) == pytest.approx(150 * 0.9 * 0.75)
+    # a longer delay lowers the demodulation gain: 1 - 4 x 524 ns / 8.333 us against 0.79648 at 424 ns
+    assert chopping.corner_crossover(plan, typical, slow, {"dt_ns": 524.0}) == pytest.approx(
+        150 * 0.9 * 0.75 * 0.74848 / 0.79648, rel=1e-4)

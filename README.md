@@ -6,13 +6,17 @@ down to a layout that is clean in DRC and LVS and re-simulated after extraction.
 
 The top cell `preamp` is built for now as the main amplifier `main_amp` closed by the rppd feedback array
 `feedback` (gain RF/R = 100), with the negative-R cell `neg_r` across the amplifier's inputs behind its
-`chopper`. All four are sized by the tool: `risotron size` writes design/sizes.toml, with the budgets in
-design/main_amp_budget.md and design/preamp_budget.md. Each cell has an xschem schematic and a klayout.db
-layout. The ac, noise, supply and loop testbenches judge the preamplifier, and the alpha testbench the
-negative-R cell, at seven corners after extraction. doc/sizing.md explains the tool, doc/main_amp.md the
-amplifier, doc/neg_r.md the negative-R cell and its chopper, doc/preamp.md the top cell and
-doc/preamp_layout.md its layout. The auxiliary path, the clock generator and the bias cell are not built yet,
-and signoff/pending lists them with every other open item.
+`chopper`. The offset loop's two cells are built and judged on their own: `clock_gen` divides CLK into the
+chopping clock m1 and the delayed m2, and `aux_amp` is the auxiliary path from Mod1 through the spike filter
+and Mod2 to the integrator's output VY. All are sized by the tool: `risotron size` writes design/sizes.toml,
+with the budgets in design/main_amp_budget.md, design/preamp_budget.md and design/chopping_budget.md. Each
+cell has an xschem schematic and a klayout.db layout. The ac, noise, supply and loop testbenches judge the
+preamplifier, the alpha testbench the negative-R cell, and the clock and aux testbenches the two new cells,
+after extraction. doc/sizing.md explains the tool, doc/main_amp.md the amplifier, doc/neg_r.md the
+negative-R cell and its chopper, doc/clock_gen.md and doc/aux_amp.md the offset loop's cells, doc/preamp.md
+the top cell and doc/preamp_layout.md, doc/clock_gen_layout.md and doc/aux_amp_layout.md the layouts. The
+offset loop is not closed in the top cell yet and the bias cell is not built; signoff/pending lists them
+with every other open item.
 
 ## Set-up and use
 
@@ -24,8 +28,8 @@ make test   # installs pytest, patch and rsync where missing, then pytest, the o
 ```
 
 `make sizes` runs the sizing tool alone: `python -m risotron size` characterises the kit's devices in
-ngspice, sizes main_amp, the feedback array and the negative-R cell, checks its predictions against ngspice and writes
-design/sizes.toml and the two budget reports, or writes nothing and says why. `make test` installs pytest into the
+ngspice, sizes main_amp, the feedback array, the negative-R cell, aux_amp and clock_gen, checks its predictions
+against ngspice and writes design/sizes.toml and the three budget reports, or writes nothing and says why. `make test` installs pytest into the
 interpreter that has the klayout module (`$PYTHON_EXE`, else python3) when it is missing, and patch and
 rsync through apt when they are missing. `.ci/run` installs the same packages and then calls `make test`.
 The tool itself needs only the Python standard library. Its searches run over discrete sizes, so no
@@ -50,8 +54,8 @@ optimiser package is used yet.
 | Folder | Contents |
 |---|---|
 | risotron/ | the sizing tool: specification reader, relations, device characterisation, sizing and confirmation, netlister, ngspice runner, hand estimates |
-| design/ | sizes.toml, main_amp_budget.md and preamp_budget.md, written by `risotron size`; the netlister and the layout generators read sizes.toml |
-| xschem/ | schematics, symbols and testbenches; feedback.sch is typed out by feedback_sch.py, neg_r and chopper by cells_sch.py |
+| design/ | sizes.toml, main_amp_budget.md, preamp_budget.md and chopping_budget.md, written by `risotron size`; the netlister and the layout generators read sizes.toml |
+| xschem/ | schematics, symbols and testbenches; feedback.sch is typed out by feedback_sch.py, neg_r, chopper, clock_gen and aux_amp by cells_sch.py |
 | layout/ | primitives, cell generators and the own layout checks |
 | benches/ | the noise testbench's post script |
 | signoff/ | preamp.toml, the locked limits copy and the pending list |

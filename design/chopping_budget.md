@@ -31,7 +31,7 @@ Eq. 2 with the pair's gamma from the kit's fitted hv PMOS, against .noise of the
 
 ## Spike filter and offset loop
 
-The filter capacitor is sized on the testbench at the typical corner for 300 kHz, with two MIMs of 11.7 um, one each way round. Its band over the corners is 236 to 390 kHz: the rppd sheet and the MIM each move 10% and the switches' and mirrors' capacitance on FP and FN another 5%.
+The filter capacitor is sized on the testbench at the typical corner for 300 kHz after extraction, 321 kHz on the schematic, with two MIMs of 11.2 um, one each way round. Its band over the corners is 236 to 390 kHz: the rppd sheet and the MIM each move 10% and the switches' and mirrors' capacitance on FP and FN another 5%.
 
 | Figure | Value |
 |---|---|
@@ -40,29 +40,29 @@ The filter capacitor is sized on the testbench at the typical corner for 300 kHz
 | longest time constant that recovers within the row | 1.566 ms |
 | time constant used, recovery in 70% of the row | 1.044 ms |
 | crossover of the offset loop | 152.5 Hz |
-| stage and filter gain at 120 kHz, typical | 7.363 |
+| stage and filter gain at 120 kHz, typical | 7.427 |
 | demodulation gain, 1 - 4 dt/T | 0.7963 |
-| integrator unity-gain frequency that gives the crossover | 4337 Hz |
-| CFa, two MIMs of 58.6 um | 10.30 pF |
-| least stage gain at 120 kHz for the recovery row (row aux_gain) | 4.909 |
+| integrator unity-gain frequency that gives the crossover | 4299 Hz |
+| CFa, two MIMs of 58.8 um | 10.37 pF |
+| least stage gain at 120 kHz for the recovery row (row aux_gain) | 4.951 |
 
-| Corner | Gain at 120 kHz | Filter corner | Integrator unity | Stage noise at 120 kHz | Noise line at 1 kHz |
-|---|---|---|---|---|---|
-| tt | 7.363 | 298.7 kHz | 4329 Hz | 62.9 nV | 9.59 nV |
-| ss_hot_low | 6.821 | 251.3 kHz | 3076 Hz | 75.2 nV | 11.47 nV |
-| ff_cold_high | 8.100 | 360.1 kHz | 6715 Hz | 49.6 nV | 7.57 nV |
+| Corner | Gain at 120 kHz | Filter corner | Integrator unity | Crossover | Stage noise at 120 kHz | Noise line at 1 kHz |
+|---|---|---|---|---|---|---|
+| tt | 7.427 | 318.8 kHz | 4300 Hz | 153 Hz | 62.9 nV | 9.61 nV |
+| ss_hot_low | 6.902 | 268.6 kHz | 3055 Hz | 95 Hz | 75.2 nV | 7.12 nV |
+| ff_cold_high | 8.149 | 383.5 kHz | 6669 Hz | 274 Hz | 49.6 nV | 13.60 nV |
 
-The noise line is the stage's white noise times the crossover over 1 kHz, raw, before the negative-R cell's attenuation.
+Each corner's crossover scales the typical one by its stage gain, integrator and demodulation gain (from that corner's dt); the nulling gain is the typical corner's. The noise line is the stage's white noise times that crossover over 1 kHz, raw, before the negative-R cell's attenuation.
 
 ## Clock generator
 
-The delay capacitor is sized on the clock testbench at the typical corner for dt/tau_c = 0.8: two MIMs of 33 um, one a cell, behind 16 rppd units of 48 um. The detector switches at 0.4479 of the supply, where R C ln(1/(1 - Vsw/VDD)) falls 41.1 ns short of dt at the typical corner: that is the detector's, the inverter's and the NOR latch's delay less the m1 latch's.
+The delay capacitor is sized on the clock testbench at the typical corner for dt/tau_c = 0.8 after extraction, 0.838 on the schematic: two MIMs of 33 um, one a cell, behind 16 rppd units of 48 um. The detector switches at 0.4479 of the supply, where R C ln(1/(1 - Vsw/VDD)) falls 41.0 ns short of dt at the typical corner: that is the detector's, the inverter's and the NOR latch's delay less the m1 latch's.
 
 | Figure | Predicted | Simulated | Error |
 |---|---|---|---|
 | RC cell to half the supply, R C ln 2 | 4.441e-07 | 4.754e-07 | -6.6% |
-| dt = 0.8 tau_c | 0.8 | 0.7916 | +1.1% |
-| Eq. 5 with 100 fF planted on one switch | 5.255e-05 | 5.015e-05 | +4.8% |
+| dt/tau_c on the schematic for 0.8 after extraction | 0.8376 | 0.8446 | -0.8% |
+| Eq. 5 with 100 fF planted on one input of Mod1 | 5.255e-05 | 5.015e-05 | +4.8% |
 
 | Limit | Value | From |
 |---|---|---|
@@ -75,14 +75,14 @@ The delay capacitor is sized on the clock testbench at the typical corner for dt
 
 | Corner | CLK duty | dt | tau_c | dt/tau_c | m1 duty error | m2 duty error | Current |
 |---|---|---|---|---|---|---|---|
-| tt | 40% | 421.7 ns | 532.8 ns | 0.7916 | +0.0056% | -0.0093% | 2.77 uA |
-| tt | 50% | 421.7 ns | 532.8 ns | 0.7916 | +0.0056% | -0.0094% | 2.77 uA |
-| tt | 60% | 421.7 ns | 532.8 ns | 0.7916 | +0.0056% | -0.0093% | 2.77 uA |
-| ss_hot_low | 40% | 524.1 ns | 633.4 ns | 0.8273 | +0.0075% | -0.0132% | 2.40 uA |
-| ss_hot_low | 50% | 524.1 ns | 633.4 ns | 0.8273 | +0.0075% | -0.0131% | 2.40 uA |
-| ss_hot_low | 60% | 524.1 ns | 633.4 ns | 0.8273 | +0.0075% | -0.0132% | 2.40 uA |
-| ff_cold_high | 40% | 331.4 ns | 442.0 ns | 0.7499 | +0.0044% | -0.0066% | 3.27 uA |
-| ff_cold_high | 50% | 331.4 ns | 442.0 ns | 0.7499 | +0.0044% | -0.0066% | 3.27 uA |
-| ff_cold_high | 60% | 331.4 ns | 442.0 ns | 0.7499 | +0.0044% | -0.0066% | 3.27 uA |
+| tt | 40% | 421.7 ns | 499.2 ns | 0.8446 | +0.0056% | -0.0093% | 2.78 uA |
+| tt | 50% | 421.7 ns | 499.2 ns | 0.8446 | +0.0056% | -0.0093% | 2.78 uA |
+| tt | 60% | 421.7 ns | 499.2 ns | 0.8446 | +0.0056% | -0.0093% | 2.78 uA |
+| ss_hot_low | 40% | 524.0 ns | 592.5 ns | 0.8844 | +0.0075% | -0.0132% | 2.40 uA |
+| ss_hot_low | 50% | 524.0 ns | 592.5 ns | 0.8844 | +0.0075% | -0.0131% | 2.40 uA |
+| ss_hot_low | 60% | 524.0 ns | 592.5 ns | 0.8844 | +0.0075% | -0.0132% | 2.40 uA |
+| ff_cold_high | 40% | 331.4 ns | 415.0 ns | 0.7985 | +0.0044% | -0.0066% | 3.28 uA |
+| ff_cold_high | 50% | 331.4 ns | 415.0 ns | 0.7985 | +0.0044% | -0.0064% | 3.28 uA |
+| ff_cold_high | 60% | 331.4 ns | 415.0 ns | 0.7985 | +0.0043% | -0.0065% | 3.28 uA |
 
-Sizing steps of the delay capacitor: 33 um gave 0.7916.
+Sizing steps of the delay capacitor: 33 um gave 0.8446.
