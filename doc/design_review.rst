@@ -437,13 +437,15 @@ covers it. A row whose part is not built yet says so and names the part that bri
        1.1%. Its noise is about a fifth higher than the weakly inverted pair's.
      - ``risotron size`` stops past 10% (design/chopping_budget.md); tests/test_chopping.py.
    * - 47
-     - The auxiliary stage's noise through the offset loop, at the crossover that the recovery row allows
-       (152 Hz), is 11.5 nV raw at 1 kHz at ss_hot_low, against the plan's 2.0 nV line. With the cell's
-       attenuation it would take the noise row from 6.95 to about 8.3 nV.
+     - The auxiliary stage's noise through the offset loop is 9.6 nV raw at 1 kHz at tt, 7.1 nV at
+       ss_hot_low and 13.6 nV at ff_cold_high, where the crossover is 274 Hz, against the plan's 2.0 nV
+       line. With (alpha - 1)/alpha near 0.5 it would take the noise row at ff_cold_high from 5.17 to about
+       8.5 nV, and at ss_hot_low from 6.95 to about 7.8 nV.
      - high
      - None yet. More current in the stage, a wider nulling range per volt of VY, or a loop that slows after
        recovery; settled with the offset loop in the top cell.
-     - design/chopping_budget.md; signoff/pending (risotron:case:aux_noise_line).
+     - design/chopping_budget.md (each corner at its own crossover, row 54); signoff/pending
+       (risotron:case:aux_noise_line).
    * - 48
      - m1 also chops the negative-R cell's offset current, so a duty error of m1 leaves epsilon times its
        square wave at DC. With 14.1 mV (3 sigma) of that square wave at the input, m2's bound of 0.099% would
@@ -500,10 +502,11 @@ covers it. A row whose part is not built yet says so and names the part that bri
      - The crossover moves with the integrator's unity frequency and the demodulation gain, which row
        aux_gain does not bound: at ss_hot_low it falls to about 94 Hz (tau 1.69 ms), and recovery by the
        tool's own formula takes 5.35 ms. At ff_cold_high it rises to about 275 Hz, so the noise line there
-       is about 13.6 nV, not the 7.6 nV that the report gives with the typical crossover.
+       is about 13.6 nV, not the 7.6 nV that the report first gave with the typical crossover.
      - medium
-     - None yet. Bound the product of the stage gain, the integrator's unity frequency, the demodulation
-       gain and the nulling gain at each corner, and give the noise line at each corner's own crossover.
+     - The report now gives each corner's own crossover and noise line. Still open: bound the product of
+       the stage gain, the integrator's unity frequency, the demodulation gain and the nulling gain at each
+       corner.
      - Review from design/chopping_budget.md; the step bench's aux_tau row comes with the offset loop
        (signoff/pending, risotron:case:aux_loop_spread).
    * - 55

@@ -40,8 +40,10 @@ delay less the m1 latch's.
 
 ## Sizing
 
-`risotron size` fixes the gates and sizes the delay MIM on the clock testbench at tt for dt/tau_c = 0.8,
-with tau_c read from aux_amp's spike filter in the same deck. It then derives each row's bound
+`risotron size` fixes the gates and sizes the delay MIM on the clock testbench at tt for dt/tau_c = 0.8
+after extraction, with tau_c read from aux_amp's spike filter in the same deck. The layout's wiring lowers
+the filter's corner by 7.0% and lengthens dt by 2.2% at tt (extracted against schematic in the sign-off run
+of commit 870f871), so the schematic is sized for 0.838 and the filter for 321 kHz. It then derives each row's bound
 (design/chopping_budget.md) and stops if signoff/preamp.toml holds a looser row.
 
 | Row | Bound | Derivation |
@@ -51,12 +53,12 @@ with tau_c read from aux_amp's spike filter in the same deck. It then derives ea
 | clock_duty_m1 | within 0.070% | a duty error of m1 leaves epsilon times the chopped negative-R ripple at DC; 3 sigma of that ripple is 14.1 mV at the input (review row 34), so 10 uV needs 0.071% |
 
 The checks that run before the sizes are written, on the schematic at tt, are below (run of
-`risotron size` on commit 870f871).
+`risotron size` on commit e0f1ea2).
 
 | Relation | Predicted | Testbench | Error |
 |---|---|---|---|
 | RC cell to half the supply, R C ln 2 | 444 ns | 475 ns | -6.6% |
-| dt = 0.8 tau_c | 0.8 | 0.792 | +1.1% |
+| dt/tau_c on the schematic for 0.8 after extraction | 0.838 | 0.845 | -0.8% |
 | Eq. 5, 100 fF planted on one input of Mod1, both clocks switching together | 52.6 uV | 50.2 uV | +4.8% |
 
 The RC prediction leaves out the driver's on-resistance and the detector's gate and the wiring on RISE,
@@ -69,28 +71,29 @@ extracted capacitances is not computed yet (signoff/pending).
 ## Figures
 
 On the schematic at the three specification corners, CLK at 40, 50 and 60% (the same run of
-`risotron size`):
+`risotron size`). The schematic reads high by design, since the wiring lowers dt/tau_c by about 4.5%:
 
 | Corner | dt | tau_c | dt/tau_c | m1 duty error | m2 duty error | Current |
 |---|---|---|---|---|---|---|
-| tt | 421.7 ns | 532.8 ns | 0.792 | +0.0056% | -0.0094% | 2.77 uA |
-| ss_hot_low | 524.1 ns | 633.4 ns | 0.827 | +0.0075% | -0.0132% | 2.40 uA |
-| ff_cold_high | 331.4 ns | 442.0 ns | 0.750 | +0.0044% | -0.0066% | 3.27 uA |
+| tt | 421.7 ns | 499.2 ns | 0.845 | +0.0056% | -0.0093% | 2.78 uA |
+| ss_hot_low | 524.0 ns | 592.5 ns | 0.884 | +0.0075% | -0.0132% | 2.40 uA |
+| ff_cold_high | 331.4 ns | 415.0 ns | 0.799 | +0.0044% | -0.0066% | 3.28 uA |
 
 CLK's duty cycle moves none of these figures in the fourth digit. The current is the cell's alone,
 averaged over four m1 periods, with the three choppers that it will drive as its load.
 
 The sign-off rows run at the three specification corners only, because the clock testbench is the
-longest transient per corner. The four crossings were run once outside CI with CLK at 50% on the
-schematic (`python3 /tmp/runs/bench.py build/benches/clock.sp crossings corners=...`, a scratch driver of
-risotron.spice.run, commit 870f871):
+longest transient per corner (about 170 CPU seconds after extraction). clock_delay_ratio runs with CLK at
+50% only, since both delay cells start from m1, whose duty the two duty rows hold at 40 and 60%. The four crossings were run once outside CI with CLK at 50% on the
+schematic (build/benches/clock.sp of commit e0f1ea2, run through risotron.spice.run by a scratch driver that
+is not part of the project):
 
 | Crossing | dt | tau_c | dt/tau_c | m1 duty error | m2 duty error | Current |
 |---|---|---|---|---|---|---|
-| ss_cold_low | 511.5 ns | 620.9 ns | 0.824 | +0.0057% | -0.0102% | 2.36 uA |
-| ff_hot_low | 352.8 ns | 451.3 ns | 0.782 | +0.0065% | -0.0103% | 2.29 uA |
-| ss_hot_low_bcs | 359.1 ns | 447.6 ns | 0.802 | +0.0075% | -0.0130% | 2.00 uA |
-| ff_cold_high_wcs | 484.9 ns | 625.4 ns | 0.775 | +0.0044% | -0.0067% | 4.07 uA |
+| ss_cold_low | 511.5 ns | 580.8 ns | 0.881 | +0.0057% | -0.0104% | 2.37 uA |
+| ff_hot_low | 352.7 ns | 423.8 ns | 0.832 | +0.0065% | -0.0103% | 2.30 uA |
+| ss_hot_low_bcs | 359.1 ns | 420.2 ns | 0.855 | +0.0075% | -0.0129% | 2.01 uA |
+| ff_cold_high_wcs | 484.9 ns | 585.2 ns | 0.829 | +0.0044% | -0.0067% | 4.07 uA |
 
 Every crossing holds the three rows. The current reaches 4.07 uA at 3.6 V and -40 C, where the supply row
 does not apply.
