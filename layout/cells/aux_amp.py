@@ -13,7 +13,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "xschem"))
 from cells_sch import FILTER_UNITS  # noqa: E402
 from primitives import cmim, mos, route, rppd, tech  # noqa: E402
-from primitives.route import box, put, snap, stack  # noqa: E402
+from primitives.route import box, put, read_cell, snap, stack  # noqa: E402
 from risotron import sizes as sizefile  # noqa: E402
 
 CELL = "aux_amp"
@@ -30,31 +30,6 @@ TRACK = 0.5
 STEP = 1.5  # pitch of the tracks in the channels
 EDGE = 3.5  # left edge to Mod1: M1, M1B and GP leave on this side
 PORT = 0.6
-
-
-def load(layout, folder, name):
-    """Read a built cell, note its ports and take their labels off, as preamp.py does."""
-    options = db.LoadLayoutOptions()
-    options.cell_conflict_resolution = db.LoadLayoutOptions.CellConflictResolution.RenameCell
-    layout.read(os.path.join(folder, f"{name}.gds"), options)
-    cell = layout.cell(name)
-    if cell is None:
-        raise RuntimeError(f"{folder}/{name}.gds holds no cell {name}")
-    ports = {}
-    for metal in tech.METALS:
-        pin = layout.find_layer(*tech.pin_layer(metal))
-        text = layout.find_layer(*tech.text_layer(metal))
-        if pin is None or text is None:
-            continue
-        for label in cell.shapes(text).each():
-            point = db.Point(label.text.x, label.text.y)
-            for shape in cell.shapes(pin).each():
-                if shape.box.contains(point):
-                    ports[label.text.string] = (metal, shape.dbox)
-    for index in layout.layer_indexes():
-        if layout.get_info(index).datatype in (tech.PIN_DATATYPE, tech.TEXT_DATATYPE):
-            cell.shapes(index).clear()
-    return cell, route.Terminals(ports, cell.dbbox())
 
 
 def term(part, pin):
@@ -98,7 +73,7 @@ def well(top, parts):
 
 def build(layout, folder, sizes):
     top = layout.create_cell(CELL)
-    chop_cell, chop_ports = load(layout, folder, "chopper")
+    chop_cell, chop_ports = read_cell(layout, folder, "chopper")
     chop_w, chop_h = chop_ports.bbox.width(), chop_ports.bbox.height()
 
     # Parts

@@ -11,7 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.dirname(HERE))
 sys.path.insert(0, ROOT)
 from primitives import mos, route, tech  # noqa: E402
-from primitives.route import box, snap  # noqa: E402
+from primitives.route import box, read_cell, snap  # noqa: E402
 from risotron import sizes as sizefile  # noqa: E402
 
 CELL = "preamp"
@@ -27,45 +27,15 @@ CLOCK = 0.5
 CLOCK_SPACE = 3.0  # CLK's track beside P's drop: closer, CLK would couple more to XP than to XN
 
 
-def load(layout, folder, name):
-    """Read a built cell, note its ports and take their labels off.
-
-    main_amp's INP and INN labels sit on the top cell's XP and XN, and a flattened extraction
-    would take them for the top cell's own INP and INN, so only the top cell keeps labels.
-    """
-    options = db.LoadLayoutOptions()
-    options.cell_conflict_resolution = db.LoadLayoutOptions.CellConflictResolution.RenameCell
-    layout.read(os.path.join(folder, f"{name}.gds"), options)
-    cell = layout.cell(name)
-    if cell is None:
-        raise RuntimeError(f"{folder}/{name}.gds holds no cell {name}")
-
-    ports = {}
-    for metal in tech.METALS:
-        pin = layout.find_layer(*tech.pin_layer(metal))
-        text = layout.find_layer(*tech.text_layer(metal))
-        if pin is None or text is None:
-            continue
-        for label in cell.shapes(text).each():
-            point = db.Point(label.text.x, label.text.y)
-            for shape in cell.shapes(pin).each():
-                if shape.box.contains(point):
-                    ports[label.text.string] = (metal, shape.dbox)
-    for index in layout.layer_indexes():
-        if layout.get_info(index).datatype in (tech.PIN_DATATYPE, tech.TEXT_DATATYPE):
-            cell.shapes(index).clear()
-    return cell, route.Terminals(ports, cell.dbbox())
-
-
 def stack(cell, bottom, top, x1, y1, x2, y2):
     return route.via_stack(cell, bottom, top, box=box(x1, y1, x2, y2))
 
 
 def build(layout, folder, sizes):
-    amp_cell, amp_ports = load(layout, folder, "main_amp")
-    row_cell, row_ports = load(layout, folder, "feedback")
-    neg_cell, neg_ports = load(layout, folder, "neg_r")
-    chop_cell, chop_ports = load(layout, folder, "chopper")
+    amp_cell, amp_ports = read_cell(layout, folder, "main_amp")
+    row_cell, row_ports = read_cell(layout, folder, "feedback")
+    neg_cell, neg_ports = read_cell(layout, folder, "neg_r")
+    chop_cell, chop_ports = read_cell(layout, folder, "chopper")
     top = layout.create_cell(CELL)
 
     def term(side, name):

@@ -231,3 +231,33 @@ def put(top, device, x, y, flip_x=False, flip_y=False):
 
 def stack(cell, bottom, top, x1, y1, x2, y2):
     return via_stack(cell, bottom, top, box=box(x1, y1, x2, y2))
+
+
+def read_cell(layout, folder, name):
+    """Read a built cell, note its ports and take their labels off.
+
+    main_amp's INP and INN labels sit on the top cell's XP and XN, and a flattened extraction
+    would take them for the top cell's own INP and INN, so only the top cell keeps labels.
+    """
+    options = db.LoadLayoutOptions()
+    options.cell_conflict_resolution = db.LoadLayoutOptions.CellConflictResolution.RenameCell
+    layout.read(os.path.join(folder, f"{name}.gds"), options)
+    cell = layout.cell(name)
+    if cell is None:
+        raise RuntimeError(f"{folder}/{name}.gds holds no cell {name}")
+
+    ports = {}
+    for metal in tech.METALS:
+        pin = layout.find_layer(*tech.pin_layer(metal))
+        text = layout.find_layer(*tech.text_layer(metal))
+        if pin is None or text is None:
+            continue
+        for label in cell.shapes(text).each():
+            point = db.Point(label.text.x, label.text.y)
+            for shape in cell.shapes(pin).each():
+                if shape.box.contains(point):
+                    ports[label.text.string] = (metal, shape.dbox)
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype in (tech.PIN_DATATYPE, tech.TEXT_DATATYPE):
+            cell.shapes(index).clear()
+    return cell, Terminals(ports, cell.dbbox())
