@@ -56,8 +56,9 @@ C {code_shown.sym} -400 600 0 0 {name=bench only_toplevel=false value="
 
 * 1 TOhm from every node to ground, as in the other testbenches. The flip-flop's nodes stalled the
 * time step at ff_cold_high with the default tolerance, and a reltol of 1e-4 goes through. After extraction
-* the trapezoidal rule stalled at a delay chain's head at tt; Gear integration goes through.
-.option rshunt=1e12 reltol=1e-4 method=gear
+* the trapezoidal rule stalled between two units of a delay chain at tt, and Gear integration there at
+* ff_cold_high; Gear with the truncation error held tighter (trtol 1) goes through.
+.option rshunt=1e12 reltol=1e-4 method=gear trtol=1
 
 VDD vdd 0 \{vdd\}
 VDDA vdda 0 \{vdd\}
