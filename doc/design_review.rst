@@ -59,7 +59,7 @@ covers it. A row whose part is not built yet says so and names the part that bri
      - Keep the entry as a listed miss with the Eq. 5 figure, and add a companion fault on the clock
        generator's own dt/tau_c test.
      - The companion fault clock_ratio_test cuts the delay MIMs to a quarter and must fail row
-       clock_delay_ratio on the clock testbench (signoff run, SIGNOFF6). The tool's Eq. 5 figure is 5 nV
+       clock_delay_ratio on the clock testbench (signoff run on commit 175794e: 0.240 to 0.261 against 0.6 to 1.0, caught). The tool's Eq. 5 figure is 5 nV
        (design/chopping_budget.md). The entry on the offset row comes with the offset bench (signoff/pending).
    * - 7
      - Deleting the input-pair guard ring does not break LU.b, because the kit's npn cell draws its own p+
@@ -76,7 +76,7 @@ covers it. A row whose part is not built yet says so and names the part that bri
      - 240 kHz CLK, a toggle flip-flop for m1, two RC cells that each switch on a rising node into a latch.
        clock_gen does this, with a NOR latch for m2 (row 44).
      - Rows clock_duty_m1 and clock_duty_m2 on the clock testbench after extraction at the three
-       specification corners with CLK at 40, 50 and 60% (signoff run, SIGNOFF8), and the four crossings on
+       specification corners with CLK at 40, 50 and 60% (signoff run on commit 175794e), and the four crossings on
        the schematic (doc/clock_gen.md). The offset run with a +3 sigma auxiliary-offset sample comes with
        the offset bench.
    * - 9
@@ -427,7 +427,7 @@ covers it. A row whose part is not built yet says so and names the part that bri
      - low
      - The tool sizes the MIMs on the aux testbench for 300 kHz, and the row's band holds 5% for that
        capacitance beside 10% each for the sheet and the MIM.
-     - Row aux_filter at seven corners after extraction (signoff run, SIGNOFF8).
+     - Row aux_filter at seven corners after extraction (signoff run on commit 175794e).
    * - 46
      - Eq. 2 with the long-channel gamma of 2/3 read the stage 15% low at tt with a weakly inverted pair
        (20 um by 4 um a side at 1.5 uA), and the kit's fitted gamma holds only from 0.15 V of effective
@@ -452,7 +452,7 @@ covers it. A row whose part is not built yet says so and names the part that bri
        allow 14 uV.
      - medium
      - m1's bound is 0.070% (10 uV), measured as row clock_duty_m1.
-     - Row clock_duty_m1 (signoff run, SIGNOFF8); tests/test_chopping.py.
+     - Row clock_duty_m1 (signoff run on commit 175794e); tests/test_chopping.py.
    * - 49
      - Eq. 5 assumes that each clock spike flows while the chopper is in one state. With m1's overlapping
        phases the injection falls in the overlap, where all four switches short Mod1's inputs: a planted

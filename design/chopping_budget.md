@@ -56,12 +56,12 @@ Each corner's crossover scales the typical one by its stage gain, integrator and
 
 ## Clock generator
 
-The delay capacitor is sized on the clock testbench at the typical corner for dt/tau_c = 0.8 after extraction, 0.838 on the schematic: two MIMs of 33 um, one a cell, behind 16 rppd units of 48 um. The detector switches at 0.4479 of the supply, where R C ln(1/(1 - Vsw/VDD)) falls 40.9 ns short of dt at the typical corner: that is the detector's, the inverter's and the NOR latch's delay less the m1 latch's.
+The delay capacitor is sized on the clock testbench at the typical corner for dt/tau_c = 0.8 after extraction, 0.838 on the schematic: two MIMs of 33 um, one a cell, behind 16 rppd units of 48 um. The detector switches at 0.4479 of the supply, where R C ln(1/(1 - Vsw/VDD)) falls 41.0 ns short of dt at the typical corner: that is the detector's, the inverter's and the NOR latch's delay less the m1 latch's.
 
 | Figure | Predicted | Simulated | Error |
 |---|---|---|---|
 | RC cell to half the supply, R C ln 2 | 4.441e-07 | 4.754e-07 | -6.6% |
-| dt/tau_c on the schematic for 0.8 after extraction | 0.8376 | 0.8444 | -0.8% |
+| dt/tau_c on the schematic for 0.8 after extraction | 0.8376 | 0.8447 | -0.8% |
 | Eq. 5 with 100 fF planted on one input of Mod1 | 5.255e-05 | 5.015e-05 | +4.8% |
 
 | Limit | Value | From |
@@ -75,14 +75,14 @@ The delay capacitor is sized on the clock testbench at the typical corner for dt
 
 | Corner | CLK duty | dt | tau_c | dt/tau_c | m1 duty error | m2 duty error | Current |
 |---|---|---|---|---|---|---|---|
-| tt | 40% | 421.6 ns | 499.2 ns | 0.8444 | +0.0056% | -0.0093% | 2.78 uA |
-| tt | 50% | 421.6 ns | 499.2 ns | 0.8444 | +0.0056% | -0.0091% | 2.78 uA |
-| tt | 60% | 421.6 ns | 499.2 ns | 0.8444 | +0.0056% | -0.0091% | 2.78 uA |
-| ss_hot_low | 40% | 523.9 ns | 592.5 ns | 0.8841 | +0.0075% | -0.0128% | 2.40 uA |
-| ss_hot_low | 50% | 523.8 ns | 592.5 ns | 0.8841 | +0.0075% | -0.0131% | 2.40 uA |
-| ss_hot_low | 60% | 523.9 ns | 592.5 ns | 0.8841 | +0.0075% | -0.0128% | 2.40 uA |
-| ff_cold_high | 40% | 331.3 ns | 415.0 ns | 0.7984 | +0.0044% | -0.0065% | 3.27 uA |
-| ff_cold_high | 50% | 331.3 ns | 415.0 ns | 0.7984 | +0.0044% | -0.0066% | 3.27 uA |
-| ff_cold_high | 60% | 331.3 ns | 415.0 ns | 0.7984 | +0.0044% | -0.0066% | 3.27 uA |
+| tt | 40% | 421.7 ns | 499.2 ns | 0.8447 | +0.0056% | -0.0093% | 2.77 uA |
+| tt | 50% | 421.7 ns | 499.2 ns | 0.8447 | +0.0056% | -0.0093% | 2.77 uA |
+| tt | 60% | 421.7 ns | 499.2 ns | 0.8447 | +0.0056% | -0.0093% | 2.77 uA |
+| ss_hot_low | 40% | 524.0 ns | 592.5 ns | 0.8844 | +0.0075% | -0.0130% | 2.40 uA |
+| ss_hot_low | 50% | 524.0 ns | 592.5 ns | 0.8844 | +0.0075% | -0.0130% | 2.40 uA |
+| ss_hot_low | 60% | 524.0 ns | 592.5 ns | 0.8844 | +0.0075% | -0.0130% | 2.40 uA |
+| ff_cold_high | 40% | 331.4 ns | 415.0 ns | 0.7986 | +0.0044% | -0.0066% | 3.26 uA |
+| ff_cold_high | 50% | 331.4 ns | 415.0 ns | 0.7986 | +0.0044% | -0.0066% | 3.26 uA |
+| ff_cold_high | 60% | 331.4 ns | 415.0 ns | 0.7986 | +0.0044% | -0.0066% | 3.26 uA |
 
-Sizing steps of the delay capacitor: 33 um gave 0.8444.
+Sizing steps of the delay capacitor: 33 um gave 0.8447.

@@ -83,7 +83,7 @@ CLK's duty cycle moves none of these figures in the fourth digit. The current is
 averaged over four m1 periods, with the three choppers that it will drive as its load.
 
 The sign-off rows run at the three specification corners only, because the clock testbench is the
-longest transient per corner (about 170 CPU seconds after extraction). clock_delay_ratio runs with CLK at
+longest transient per corner. clock_delay_ratio runs with CLK at
 50% only, since both delay cells start from m1, whose duty the two duty rows hold at 40 and 60%. The four crossings were run once outside CI with CLK at 50% on the
 schematic (build/benches/clock.sp of commit e0f1ea2, run through risotron.spice.run by a scratch driver that
 is not part of the project):
@@ -98,7 +98,18 @@ is not part of the project):
 Every crossing holds the three rows. The current reaches 4.07 uA at 3.6 V and -40 C, where the supply row
 does not apply.
 
+After extraction, in `signoff run signoff/preamp.toml` on commit 175794e:
+
+| Corner | dt | tau_c | dt/tau_c | m1 duty error | m2 duty error | Current |
+|---|---|---|---|---|---|---|
+| tt | 430.9 ns | 535.8 ns | 0.804 | +0.0051% | -0.0124% | 2.97 uA |
+| ss_hot_low | 535.8 ns | 633.4 ns | 0.846 | +0.0068% | -0.0174% | 2.57 uA |
+| ff_cold_high | 338.5 ns | 447.4 ns | 0.756 | +0.0040% | -0.0087% | 3.49 uA |
+
+The duty errors read the same with CLK at 40, 50 and 60%. Each clock run took about 230 CPU seconds after
+extraction.
+
 ## Test bugs
 
 The fault clock_ratio_test (tests/faults/clock_ratio_test.patch) cuts both delay MIMs to a quarter and must
-fail clock_delay_ratio.
+fail clock_delay_ratio. In the same sign-off run it read 0.240 to 0.261.
