@@ -122,9 +122,9 @@ def size_command(args):
         closed, _ = preamp.confirm(design, unit_length, units, spec_table, tables, table, ROOT, work / "preamp",
                                    (cell, characterised), jobs=args.jobs)
         aux_rows = aux_amp.confirm(table, ROOT, work / "aux_confirm", spec_corners, aux, jobs=args.jobs)
-        delay_units = {corner["name"]: feedback.characterise(corner, work / "delay_unit" / corner["name"], clock.UNIT[0],
-                                                             (clock.UNIT[1] / 2, clock.UNIT[1]))
-                       for corner in spec_corners}
+        typical = spec_table.typical
+        delay_units = {typical["name"]: feedback.characterise(typical, work / "delay_unit", clock.UNIT[0],
+                                                              (clock.UNIT[1] / 2, clock.UNIT[1]))}
         resistors = chopping.feedback_resistors(unit_length, units[spec_table.typical["name"]])
         clock_rows = clock.confirm(cap_side, table, ROOT, work / "clock_confirm", spec_corners, delay_units, *resistors,
                                    neg_r.switch_charge(cell, characterised[spec_table.typical["name"]]), jobs=args.jobs)
@@ -136,8 +136,7 @@ def size_command(args):
                                       (cell, characterised), cell_rows, wiring)
     except (spice.SimulationError, fit.FitError, kit.KitError, main_amp.ConfirmError, feedback.FeedbackError,
             preamp.PreampError, neg_r.NegativeRError, aux_amp.AuxError, clock.ClockError, chopping.RowError,
-            sizes.SizeError,
-            spec.SpecError, ValueError) as error:
+            sizes.SizeError, spec.SpecError, ValueError) as error:
         print(f"risotron size: {error}", file=sys.stderr)
         print("risotron size: nothing written", file=sys.stderr)
         return 1

@@ -4,7 +4,7 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import feedback, kit, netlist, relations, sizes, spice
+from . import kit, netlist, relations, sizes, spice
 
 CELL = "clock_gen"
 
@@ -210,7 +210,10 @@ def eq5_check(sizes_table, root, folder, corner, resistance, planted=100e-15):
 
 
 def confirm(cap_side, sizes_table, root, folder, corners, units, r, rf, switch_charge, jobs=2):
-    """Every relation of the clock against the testbench; returns the rows of the report."""
+    """Every relation of the clock against the testbench; returns the rows of the report.
+
+    units holds the delay chain's rppd unit at the first corner, where the relations are compared.
+    """
     folder = Path(folder)
     typical = corners[0]
     unit = units[typical["name"]]
