@@ -249,9 +249,7 @@ def size(base_table, root, folder, spec_table, tables, design, recovery_limit, j
     if integrator_side > MIM_SIDE_LIMIT:
         raise AuxError(f"CFa needs two MIMs of {integrator_side:g} um, past the {MIM_SIDE_LIMIT:g} um of rule MIM.g")
     capacitance = 2 * kit.mim_area_capacitance(typical) * integrator_side ** 2
-    plan.update(unity=unity, demodulation=demodulation, gain=found["gain_120k"], capacitance=capacitance,
-                transconductance=2 * math.pi * found["fug_hz"] * 2 * kit.mim_area_capacitance(typical)
-                * FIRST_INTEGRATOR_SIDE ** 2)
+    plan.update(unity=unity, demodulation=demodulation, gain=found["gain_120k"], capacitance=capacitance)
     return {"pair_length": pair_length, "predicted_length": predicted_length, "sweep": list(zip(LENGTHS, sums)),
             "eq2": eq2, "filter_side": filter_side, "integrator_side": integrator_side, "filter_steps": steps,
             "plan": plan}
@@ -259,9 +257,9 @@ def size(base_table, root, folder, spec_table, tables, design, recovery_limit, j
 
 def confirm(sizes_table, root, folder, corners, sized, jobs=2):
     """The aux bench at the given corners with the final sizes; stops when a corner misses its band."""
+    deck = bench_deck(sizes_table, root)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        found = list(pool.map(lambda corner: run_bench(bench_deck(sizes_table, root), Path(folder) / corner["name"],
-                                                       corner), corners))
+        found = list(pool.map(lambda corner: run_bench(deck, Path(folder) / corner["name"], corner), corners))
     table = {corner["name"]: figures for corner, figures in zip(corners, found)}
     low, high = filter_band()
     plan = sized["plan"]

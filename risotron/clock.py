@@ -112,11 +112,15 @@ def predicted_delay(corner, cap_side, unit, fraction):
     return relations.rc_delay(resistance, capacitance, fraction)
 
 
-def bench_deck(sizes_table, root, duty):
+def bench_deck(sizes_table, root):
     text = netlist.xschem_netlist(Path(root) / "xschem/tb_clock.sch", subckt=False)
     deck = "* clock_gen confirmation\n" + netlist.fill(text, "tb_clock", sizes_table, bench=True)
     if ".param duty=0.5" not in deck:
         raise ClockError("the clock testbench sets no .param duty=0.5")
+    return deck
+
+
+def at_duty(deck, duty):
     return deck.replace(".param duty=0.5", f".param duty={duty:g}")
 
 
@@ -145,7 +149,7 @@ def size(base_table, root, folder, typical):
     runs = []
     for step in range(4):
         table = dict(base_table, **sizes.rendered({CELL: groups(side)}))
-        found = run_bench(bench_deck(table, root, 0.5), Path(folder) / f"step{step}", typical)
+        found = run_bench(bench_deck(table, root), Path(folder) / f"step{step}", typical)
         runs.append((side, found))
         target = schematic_ratio()
         error = found["dt_tau"] / target - 1
@@ -219,8 +223,9 @@ def confirm(cap_side, sizes_table, root, folder, corners, units, r, rf, switch_c
     unit = units[typical["name"]]
     fraction = threshold(typical, folder / "threshold")
     runs = [(corner, duty) for corner in corners for duty in DUTIES]
+    deck = bench_deck(sizes_table, root)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        found = list(pool.map(lambda item: run_bench(bench_deck(sizes_table, root, item[1]),
+        found = list(pool.map(lambda item: run_bench(at_duty(deck, item[1]),
                                                      folder / f"{item[0]['name']}_{item[1]:g}", item[0]), runs))
     table = {(corner["name"], duty): figures for (corner, duty), figures in zip(runs, found)}
     bench = table[typical["name"], 0.5]
