@@ -33,7 +33,8 @@ build/gds/%.gds: layout/cells/%.py $(wildcard layout/primitives/*.py) design/siz
 	$(KLAYOUT) -zz -rd output=$@ -r $<
 
 # The top cell reads its sub-cells from their GDS
-build/gds/preamp.gds: build/gds/main_amp.gds build/gds/feedback.gds build/gds/neg_r.gds build/gds/chopper.gds
+build/gds/preamp.gds: build/gds/main_amp.gds build/gds/feedback.gds build/gds/neg_r.gds build/gds/chopper.gds \
+    build/gds/clock_gen.gds build/gds/aux_amp.gds
 build/gds/aux_amp.gds: build/gds/chopper.gds
 
 # xschem descends into every symbol's schematic, so a netlist depends on all of them
@@ -42,8 +43,10 @@ CELL_SOURCES := $(wildcard xschem/*.sym) $(SCHEMATICS:%=xschem/%.sch) design/siz
 xschem/feedback.sch: xschem/feedback_sch.py risotron/feedback.py
 	$(PYTHON) $< $@
 
-xschem/neg_r.sch xschem/neg_r.sym xschem/chopper.sch xschem/chopper.sym xschem/clock_gen.sch xschem/clock_gen.sym \
-    xschem/aux_amp.sch xschem/aux_amp.sym &: xschem/cells_sch.py
+# cells_sch.py reads main_amp's pair instances from sizes.toml and the drawn symbols' pins
+xschem/main_amp.sch xschem/preamp.sch xschem/neg_r.sch xschem/neg_r.sym xschem/chopper.sch xschem/chopper.sym \
+    xschem/clock_gen.sch xschem/clock_gen.sym xschem/aux_amp.sch xschem/aux_amp.sym &: xschem/cells_sch.py \
+    design/sizes.toml xschem/main_amp.sym xschem/feedback.sym
 	$(PYTHON) $<
 
 build/netlist/%.spice: xschem/%.sch $(CELL_SOURCES)
