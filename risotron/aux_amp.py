@@ -71,7 +71,8 @@ VDD vdd 0 {{vdd}}
 VREF ref 0 {{vdd/2}}
 VIP gp ref dc 0 ac 1
 VIN gn ref 0
-IB iba 0 {bias}
+.param rsh_typ={sheet}
+BIB iba 0 I={bias}*(temper+273.15)/300.15*{{rsh_typ/rsh_rppd}}
 XMPB iba iba vdd vdd sg13_hv_pmos w={bias_diode[0]}u l={bias_diode[1]}u ng={bias_diode[2]}
 XMT t iba vdd vdd sg13_hv_pmos w={tail[0]}u l={tail[1]}u ng={tail[2]}
 XM1A da gp t t sg13_hv_pmos w={pair_width}u l={length}u ng={pair_fingers}
@@ -98,7 +99,7 @@ POINT = re.compile(r"^@n\.(\w+)\.nsg13_hv_[np]mos\[(gm|ids)\]\s*=\s*(\S+)\s*$", 
 
 def stage(length, corner, folder, frequency):
     """Operating point and per-device noise of the stage with the pair at length L1 (um)."""
-    deck = STAGE_DECK.format(bias=BIAS, length=length, pair_width=PAIR_WIDTH, pair_fingers=PAIR_FINGERS,
+    deck = STAGE_DECK.format(bias=BIAS, sheet=kit.rppd_sheet({}), length=length, pair_width=PAIR_WIDTH, pair_fingers=PAIR_FINGERS,
                              frequency=frequency, **{name: FIXED[name] for name in
                                                      ("bias_diode", "tail", "load", "source")})
     spice.run(deck, folder, corner)
@@ -172,7 +173,7 @@ def bench_deck(sizes_table, root):
     return "* aux_amp confirmation\n" + netlist.fill(text, "tb_aux", sizes_table, bench=True)
 
 
-FIGURES = ("gain_120k", "f3db_khz", "fug_hz", "vn_120k")
+FIGURES = ("gain_120k", "gain_flat", "f3db_khz", "fug_hz", "vn_120k")
 
 
 def run_bench(deck, folder, corner):
@@ -279,6 +280,14 @@ def confirm(sizes_table, root, folder, corners, sized, jobs=2):
 def gain_floor(plan):
     """The least stage gain at 120 kHz that keeps the loop's time constant within the recovery row."""
     return plan["gain"] * plan["tau"] / plan["tau_max"]
+
+
+def supply(corner):
+    """aux_amp's supply current at a corner (A): the bias line and its mirrors, PTAT and following the sheet."""
+    ratio = {name: w / l * fingers / (FIXED["bias_diode"][0] / FIXED["bias_diode"][1] * FIXED["bias_diode"][2])
+             for name, (w, l, fingers) in FIXED.items()}
+    total = 1 + ratio["tail"] + 2 * ratio["source"] + ratio["int_tail"]
+    return total * BIAS * relations.kelvin(corner["temp"]) / main_amp.PTAT_REFERENCE * kit.sheet_ratio(corner)
 
 
 def noise_line(vn_120k, crossover, frequency=CHECK_FREQUENCY):

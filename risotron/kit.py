@@ -45,3 +45,8 @@ def mim_area_capacitance(corner):
 def rppd_sheet(corner):
     """rppd sheet resistance (Ohm) at a corner."""
     return corner_parameter("cornerRES.lib", f"res_{corner.get('res', 'typ')}", "rsh_rppd")
+
+
+def sheet_ratio(corner):
+    """The kit's typical rppd sheet over the corner's: how the bias cell's currents, and the benches', follow it."""
+    return rppd_sheet({}) / rppd_sheet(corner)

@@ -30,8 +30,16 @@ LINES = {"pair": 5.9e-9, "mirror": 4.0e-9, "null_pair": 2.0e-9}
 VSG_MAX = 1.25
 MIRROR_FINGERS = 4
 MIRROR_LENGTHS = [8, 10, 12, 14, 16, 18, 20, 22, 25, 28, 30]
-NULL_LENGTHS = [8, 10, 12, 14, 16, 18, 20, 22, 25, 28, 30]
-NULL_WIDTHS = [1 + 0.5 * k for k in range(15)]
+NULL_LENGTHS = [4, 8, 10, 12, 14, 16, 18, 20, 22, 25, 28, 30]
+NULL_WIDTHS = [1 + 0.5 * k for k in range(15)] + [float(width) for width in range(9, 61)]
+# The nulling pair is fully steered by sqrt(2) Vov; VY's swing about REF must cover that (review row 56)
+NULL_STEER = 0.3
+# The loop keeps the nulling pair this far from full steering, and the kit's npn13G2 has 10% area
+# mismatch an instance (one sigma) whatever its emitter count
+NULL_USABLE = 0.8
+AREA_MISMATCH = 0.10
+OFFSET_SIGMAS = 3.0
+NULL_FINGERS = 2
 TAIL_FINGERS = range(10, 25)
 
 # Second stage: the pole gm6/CL is left at GBW, where RZ's zero cancels it, and M6 takes the width of
@@ -60,27 +68,32 @@ FIXED = {
     "cascode": {"w": 20.0, "l": 0.5, "ng": 8},
     "cascode_diode": {"w": 2.5, "l": 0.5, "ng": 1},
     "cascode_shift": {"w": 8.0, "l": 0.5, "ng": 2},
-    "cascode_source": {"w": 4.0, "l": 4.0, "ng": 1},
+    "cascode_source": {"w": 8.0, "l": 4.0, "ng": 2},
     "pbias_sink": {"w": 2.0, "l": 4.0, "ng": 1},
-    "pbias_diode": {"w": 4.0, "l": 4.0, "ng": 1},
-    "null_tail": {"w": 2.0, "l": 4.0, "ng": 1},
+    "pbias_diode": {"w": 8.0, "l": 4.0, "ng": 2},
+    "null_tail": {"w": 2.0 * NULL_FINGERS, "l": 4.0, "ng": NULL_FINGERS},
 }
 
 ORDER = ("bias_diode", "tail", "pair", "cascode", "cascode_diode", "cascode_shift", "cascode_source", "pbias_sink",
          "pbias_diode", "mirror", "null_pair", "null_tail", "stage2", "stage2_load", "zero_res", "comp_cap")
-PAIR = ("xdut.xq1a", "xdut.xq1b", "xdut.xq2a", "xdut.xq2b")
+LETTERS = "abcdefghijklmnopqrstuvwxyz"
 MIRROR = ("xdut.xmp1", "xdut.xmp2")
 NULL = ("xdut.xmn1", "xdut.xmn2")
 TOLERANCE = 0.10
 
 CHARACTERISED = {"pmos": [STAGE2_LENGTH, 4] + MIRROR_LENGTHS, "nmos": [4] + NULL_LENGTHS}
-NPN_CURRENTS = [4e-6 + 1e-6 * k for k in range(15)]
+NPN_CURRENTS = [1e-6 + 0.5e-6 * k for k in range(35)]
 # nulling pair source: VY near VDD/2 less its Vgs
 NULL_SOURCE = 0.75
 
 
 class ConfirmError(Exception):
     pass
+
+
+def pair_devices(instances):
+    """Probe names of the pair's npn13G2, instances a side, in xschem/cells_sch.py's naming."""
+    return tuple(f"xdut.xq{side}{LETTERS[k]}" for side in (1, 2) for k in range(instances))
 
 
 @dataclass(frozen=True)
@@ -92,10 +105,12 @@ class Design:
     stage2_width: float     # um of M6
     cap_side: float         # um, each of the two MIMs
     zero_length: float      # um of rppd at ZERO_RES_WIDTH
+    instances: int = 2      # npn instances a side
     notes: dict = field(default_factory=dict, compare=False)
 
     def groups(self):
         table = {name: dict(values) for name, values in FIXED.items()}
+        table["pair"] = {"nx": 1, "n": self.instances}
         table["tail"] = {"w": 2.0 * self.tail, "l": 4.0, "ng": self.tail}
         table["mirror"] = {"w": self.mirror[0], "l": self.mirror[1], "ng": MIRROR_FINGERS}
         table["null_pair"] = {"w": self.null_pair[0], "l": self.null_pair[1], "ng": 1}
@@ -113,11 +128,11 @@ def currents(design, corner, scale=1.0):
     tail = design.tail * ptat
     stack = unit
     pair = tail - stack
-    null = unit
+    null = NULL_FINGERS * unit
     stage2 = design.load * unit
     side = pair / 2
     return {
-        "pair": pair, "side": side, "collector": side / 2, "null": null, "mirror": side + null / 2,
+        "pair": pair, "side": side, "collector": side / design.instances, "null": null, "mirror": side + null / 2,
         "stage2": stage2,
         # MP1, MP2, MPC, MPB and M6, and the bench's two bias sources, all from VDD
         "supply": pair + null + stack + unit + stage2 + BIAS * scale * (1 + ptat / unit),
@@ -129,13 +144,14 @@ def predict(design, corner, tables, scale=1.0):
     name, celsius = corner["name"], corner["temp"]
     flow = currents(design, corner, scale)
     npn = tables["npn", name]
-    gm_side = 2 * npn.gm(flow["collector"])
-    pair = relations.pair_device_noise(flow["collector"], 2, npn.noise_resistance(flow["collector"]), celsius)
+    gm_side = design.instances * npn.gm(flow["collector"])
+    pair = relations.pair_device_noise(flow["collector"], design.instances, npn.noise_resistance(flow["collector"]),
+                                       celsius)
     mirror = tables["pmos", name].input_noise(*design.mirror, flow["mirror"], gm_side)
     null = tables["nmos", name].input_noise(*design.null_pair, flow["null"] / 2, gm_side)
     stage2 = tables["pmos", name].operating_point(design.stage2_width, STAGE2_LENGTH, flow["stage2"])
     noise_by_device = {}
-    for device in PAIR:
+    for device in pair_devices(design.instances):
         noise_by_device[device] = pair
     for device in MIRROR:
         noise_by_device[device] = mirror["flicker"] + mirror["thermal"]
@@ -157,8 +173,11 @@ def _cap_side(capacitance, density):
     return round(side * 2) / 2
 
 
-def _least_area(table, lengths, widths, current, gm_input, line, vgs_max=None):
-    """(W, L) of least gate area whose two devices meet line, or None; a device outside the fits is skipped."""
+def _least_area(table, lengths, widths, current, gm_input, line, vgs_max=None, steer_max=None):
+    """(W, L) of least gate area whose two devices meet line, or None; a device outside the fits is skipped.
+
+    steer_max bounds sqrt(2) Vov, the differential gate voltage that steers the pair's tail fully.
+    """
     best = None
     for length in lengths:
         for width in widths:
@@ -167,6 +186,8 @@ def _least_area(table, lengths, widths, current, gm_input, line, vgs_max=None):
             except fit.RangeError:
                 continue
             if vgs_max is not None and device["vgs"] > vgs_max:
+                continue
+            if steer_max is not None and math.sqrt(2) * device["vov"] > steer_max:
                 continue
             if math.sqrt(2 * (device["flicker"] + device["thermal"])) <= line:
                 if best is None or width * length < best[0]:
@@ -182,24 +203,27 @@ def size(spec, tables):
     probe = Design(0, (0, 0), (0, 0), 0, 0, 0, 0)
     notes = {}
 
-    # Tail: fewest fingers that keep the pair on its line
+    # Tail: fewest fingers that keep the pair on its line, then the fewest instances a side whose offset
+    # stays within the nulling range at three sigma; the tail is sized again for that count
     npn = tables["npn", slow["name"]]
-    for fingers in TAIL_FINGERS:
-        flow = currents(replace(probe, tail=fingers), slow)
-        if flow["collector"] <= 0:
-            continue
+    instances = 2
+    for _ in range(4):
+        tail = _least_tail(probe, instances, npn, slow)
+        flow = currents(replace(probe, tail=tail, instances=instances), slow)
+        gm_side = instances * npn.gm(flow["collector"])
+        null_range = NULL_USABLE * flow["null"] / gm_side
         try:
-            device = relations.pair_device_noise(flow["collector"], 2, npn.noise_resistance(flow["collector"]), celsius)
-        except fit.RangeError:
-            continue
-        if math.sqrt(4 * device) <= LINES["pair"]:
-            tail = fingers
+            needed = relations.pair_instances(null_range, celsius, AREA_MISMATCH, OFFSET_SIGMAS)
+        except ValueError as error:
+            raise ConfirmError(f"the nulling range of {null_range * 1e3:.2f} mV at {slow['name']}: {error}") from None
+        if needed == instances:
             break
+        instances = needed
     else:
-        raise ConfirmError(f"no tail of {TAIL_FINGERS.start} to {TAIL_FINGERS.stop - 1} fingers meets the pair's "
-                           f"line of {LINES['pair'] * 1e9:.1f} nV")
-    flow = currents(replace(probe, tail=tail), slow)
-    gm_side = 2 * npn.gm(flow["collector"])
+        raise ConfirmError("the pair's instances a side do not settle")
+    notes["instances"] = instances
+    notes["null_range"] = null_range
+    notes["offset_sigma"] = relations.pair_offset_sigma(instances, celsius, AREA_MISMATCH)
 
     # Mirror within its Vsg headroom, and the nulling pair
     mirror_widths = [float(width) for width in range(4 * MIRROR_FINGERS, 100 * MIRROR_FINGERS + 1, MIRROR_FINGERS)]
@@ -209,9 +233,10 @@ def size(spec, tables):
         raise ConfirmError(f"no mirror within the characterised sizes meets {LINES['mirror'] * 1e9:.1f} nV "
                            f"with Vsg at most {VSG_MAX} V")
     null_pair = _least_area(tables["nmos", slow["name"]], NULL_LENGTHS, NULL_WIDTHS, flow["null"] / 2, gm_side,
-                            LINES["null_pair"])
+                            LINES["null_pair"], steer_max=NULL_STEER)
     if null_pair is None:
-        raise ConfirmError(f"no nulling pair within the characterised sizes meets {LINES['null_pair'] * 1e9:.1f} nV")
+        raise ConfirmError(f"no nulling pair within the characterised sizes meets {LINES['null_pair'] * 1e9:.1f} nV "
+                           f"and steers fully within {NULL_STEER} V")
 
     # Bandwidth from the gain row's lower margin
     gain_row = spec.rows["gain"]
@@ -268,14 +293,30 @@ def size(spec, tables):
     zero_length = math.ceil((rz - heads) / sheet * ZERO_RES_WIDTH * 2) / 2
     notes["rz"] = rz
 
-    return Design(tail, mirror, null_pair, load, stage2_width, cap_side, zero_length, notes)
+    return Design(tail, mirror, null_pair, load, stage2_width, cap_side, zero_length, instances, notes)
+
+
+def _least_tail(probe, instances, npn, corner):
+    """Fewest tail fingers whose pair of instances a side meets the pair's line at corner."""
+    for fingers in TAIL_FINGERS:
+        flow = currents(replace(probe, tail=fingers, instances=instances), corner)
+        if flow["collector"] <= 0:
+            continue
+        try:
+            device = relations.pair_device_noise(flow["collector"], instances,
+                                                 npn.noise_resistance(flow["collector"]), corner["temp"])
+        except fit.RangeError:
+            continue
+        if math.sqrt(2 * instances * device) <= LINES["pair"]:
+            return fingers
+    raise ConfirmError(f"no tail of {TAIL_FINGERS.start} to {TAIL_FINGERS.stop - 1} fingers meets the pair's "
+                       f"line of {LINES['pair'] * 1e9:.1f} nV with {instances} instances a side")
 
 
 # Confirmation
 
 PROBES = """setplot op1
-let gm_xq1a = @q.xdut.xq1a.qnpn13g2[gm]
-let gm_xq1b = @q.xdut.xq1b.qnpn13g2[gm]
+{side_gm}
 let ic_xq1a = @q.xdut.xq1a.qnpn13g2[ic]
 let ic_xq2a = @q.xdut.xq2a.qnpn13g2[ic]
 let id_xmp1 = abs(@n.xdut.xmp1.nsg13_hv_pmos[ids])
@@ -286,15 +327,15 @@ let gds_xm6 = @n.xdut.xm6.nsg13_hv_pmos[gds]
 let gds_xm7 = @n.xdut.xm7.nsg13_hv_nmos[gds]
 let id_xmn1 = @n.xdut.xmn1.nsg13_hv_nmos[ids]
 let vsg_mirror = v(vdd) - v(xdut.d2)
-print gm_xq1a gm_xq1b ic_xq1a ic_xq2a id_xmp1 id_xmp2 id_xm6 gm_xm6 gds_xm6 gds_xm7 id_xmn1 vsg_mirror
+print gm_side ic_xq1a ic_xq2a id_xmp1 id_xmp2 id_xm6 gm_xm6 gds_xm6 gds_xm7 id_xmn1 vsg_mirror
 noise v(out) vin lin 1 1k 1k 1
 print all
 """
-PROBED = ("idd", "vn_raw", "gm_xq1a", "gm_xq1b", "ic_xq1a", "ic_xq2a", "id_xmp1", "id_xmp2", "id_xm6", "gm_xm6",
+PROBED = ("idd", "vn_raw", "gm_side", "ic_xq1a", "ic_xq2a", "id_xmp1", "id_xmp2", "id_xm6", "gm_xm6",
           "gds_xm6", "gds_xm7", "id_xmn1", "vsg_mirror")
 
 
-def bench(sizes_table, root, scale=1.0):
+def bench(sizes_table, root, instances, scale=1.0):
     """The noise bench with the tool's probes, at scale times the bias current."""
     text = netlist.fill(netlist.xschem_netlist(Path(root) / "xschem/tb_amp_noise.sch", subckt=False), CELL,
                         sizes_table, bench=True)
@@ -303,7 +344,9 @@ def bench(sizes_table, root, scale=1.0):
         raise ConfirmError("the noise bench does not set ibias=5u exactly once")
     if text.count(".endc") != 1:
         raise ConfirmError("the noise bench has no single .endc to put the probes before")
-    return "* main_amp noise confirmation\n" + text.replace(".endc", PROBES + ".endc")
+    side = " + ".join(f"@q.{device}.qnpn13g2[gm]" for device in pair_devices(instances)[:instances])
+    return "* main_amp noise confirmation\n" + text.replace(".endc", PROBES.replace("{side_gm}", f"let gm_side = {side}")
+                                                           + ".endc")
 
 
 def simulate(deck, folder, corner):
@@ -327,7 +370,7 @@ def compare(what, predicted, simulated, tolerance=TOLERANCE):
 def confirm(design, spec, tables, sizes_table, root, folder, scale=1.0):
     """Runs the bench at the typical and slow corners and compares; raises with every miss."""
     rows, misses, lambdas = [], [], {}
-    deck = bench(sizes_table, root, scale)
+    deck = bench(sizes_table, root, design.instances, scale)
     for corner in (spec.typical, spec.slow):
         expected = predict(design, corner, tables, scale)
         figures, measured = simulate(deck, Path(folder) / f"{corner['name']}_{scale:g}", corner)
@@ -336,14 +379,14 @@ def confirm(design, spec, tables, sizes_table, root, folder, scale=1.0):
             ("supply current (A)", flow["supply"], figures["idd"] * 1e-6),
             ("collector current of Q1A (A)", flow["collector"], figures["ic_xq1a"]),
             ("collector current of Q2A (A)", flow["collector"], figures["ic_xq2a"]),
-            ("gm of one side (S)", expected["gm_side"], figures["gm_xq1a"] + figures["gm_xq1b"]),
+            ("gm of one side (S)", expected["gm_side"], figures["gm_side"]),
             ("mirror current, MP1 (A)", flow["mirror"], figures["id_xmp1"]),
             ("mirror current, MP2 (A)", flow["mirror"], figures["id_xmp2"]),
             ("mirror Vsg (V)", expected["mirror"]["vgs"], figures["vsg_mirror"]),
             ("second-stage current, M6 (A)", flow["stage2"], figures["id_xm6"]),
             ("second-stage gm, M6 (S)", expected["stage2"]["gm"], figures["gm_xm6"]),
         ]
-        for device in PAIR + MIRROR + NULL:
+        for device in pair_devices(design.instances) + MIRROR + NULL:
             pairs.append((f"noise of {device} (V/rtHz)", math.sqrt(expected["noise"][device]), measured.group(device)))
         pairs.append(("raw noise, total (V/rtHz)", expected["total"], measured.total))
         for what, predicted, simulated in pairs:

@@ -271,11 +271,12 @@ def switch_fingers(design_fingers, degeneration_length, corners):
     return None
 
 
-def size(unit_length, corners, slow_name, amplifier):
-    """The design of least input noise at the slow corner that keeps alpha above its limit with margin."""
+def size(unit_length, corners, slow_name, amplifier, share=CURRENT_SHARE):
+    """The design of least input noise at the slow corner that keeps alpha above its limit with margin, within
+    share (A at 27 C)."""
     best = None
     for fingers in FINGERS:
-        if Design(fingers, 1.0, 1).supply > CURRENT_SHARE:
+        if Design(fingers, 1.0, 1).supply > share:
             continue
         for length in DEGENERATION_LENGTHS:
             count = switch_fingers(fingers, length, corners)
@@ -290,7 +291,7 @@ def size(unit_length, corners, slow_name, amplifier):
             if best is None or key < best[0]:
                 best = (key, design)
     if best is None:
-        raise NegativeRError(f"no cell current within {CURRENT_SHARE * 1e6:.0f} uA keeps alpha at "
+        raise NegativeRError(f"no cell current within {share * 1e6:.1f} uA keeps alpha at "
                              f"{ALPHA_LIMIT + ALPHA_MARGIN:.2f} at every corner")
     return best[1]
 

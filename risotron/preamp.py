@@ -9,6 +9,7 @@ the margin is that pole's 90 degrees less the lag of the next pole, which the de
 import importlib.util
 import math
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -20,8 +21,10 @@ ROOT = Path(__file__).resolve().parents[1]
 
 CELL = "preamp"
 BENCHES = ("ac", "noise", "supply", "loop", "split")
-# The inverter that gives CLKB until the clock generator is placed
-INVERTER = {"inverter_p": {"w": 4.0, "l": 0.45, "ng": 1}, "inverter_n": {"w": 2.0, "l": 0.45, "ng": 1}}
+# MBA mirrors aux_amp's 1 uA bias off main_amp's IBP diode (two 2 um by 4 um fingers at 5 uA)
+AUX_BIAS = {"aux_bias": {"w": 0.8, "l": 4.0, "ng": 1}}
+# aux_amp's stage between Mod1 and Mod2, whose flicker noise the chopping moves to 120 kHz
+CHOPPED_NETS = ("xaux.gp", "xaux.gn", "xaux.t", "xaux.da", "xaux.db", "xaux.fp", "xaux.fn")
 BAND = (20.0, 20e3)
 TOLERANCE = {"noise": 0.10, "supply": 0.10, "gain": 0.03, "crossover": 0.25, "nef": 0.01}
 MARGIN_TOLERANCE = 5.0
@@ -30,7 +33,7 @@ FIGURES = {
     "ac": ("gain_db",),
     "noise": ("idd_ua", "kelvin"),
     "supply": ("idd",),
-    "loop": ("pm", "pm_closed", "ugf_closed"),
+    "loop": ("pm_closed", "ugf_closed"),
     "split": ("pm_split",),
 }
 
@@ -39,20 +42,50 @@ class PreampError(Exception):
     pass
 
 
+# Supply: the whole block at the worst corner, at 3.3 V with the bench's sources following the sheet. The
+# cell takes what main_amp and the plan's lines for aux_amp and clock_gen leave.
+SUPPLY_TARGET = 190e-6
+AUX_LINE = 8e-6
+CLOCK_LINE = 4e-6
+
+
+def supply_scale(corner):
+    """How a PTAT bias line set at 27 C and typical rppd is scaled at a corner."""
+    return relations.kelvin(corner["temp"]) / main_amp.PTAT_REFERENCE * kit.sheet_ratio(corner)
+
+
+def cell_share(design, corners):
+    """The negative-R cell's current at 27 C (A) and the budget behind it, at the corner where PTAT lines peak."""
+    worst = max(corners.values(), key=supply_scale)
+    main = main_amp.currents(design, worst, kit.sheet_ratio(worst))["supply"]
+    left = SUPPLY_TARGET - main - AUX_LINE - CLOCK_LINE
+    if left <= 0:
+        raise PreampError(f"main_amp takes {main * 1e6:.1f} uA at {worst['name']}, which leaves the cell nothing "
+                          f"of {SUPPLY_TARGET * 1e6:.0f} uA")
+    return {"corner": worst["name"], "main_amp": main, "aux_amp": AUX_LINE, "clock_gen": CLOCK_LINE,
+            "cell_worst": left, "cell": left / supply_scale(worst)}
+
+
 def comp_capacitance(design, corner):
     """CS (F): two square MIMs at the corner's area capacitance, with their edges."""
     side = design.cap_side
     return 2 * (kit.mim_area_capacitance(corner) * side ** 2 + 4 * main_amp.MIM_EDGE * side)
 
 
-def predict(design, unit_length, units, corner, tables, cell=None):
+def predict(design, unit_length, units, corner, tables, cell=None, loop=None):
     """Hand figures of the closed preamplifier at a corner (SI units, gains as ratios).
 
     cell is the negative-R design with its characterisation at this corner, or None for the preamplifier
     without it. The cell lowers the noise gain by (alpha - 1)/alpha, which raises the loop's crossover.
+    loop holds the offset loop's static noise line (raw, V/rtHz) and the supply of aux_amp and clock_gen
+    at this corner, or is None without them. The bench's bias follows the corner's rppd sheet.
     """
     gain = feedback.PARALLEL * feedback.SERIES
-    amplifier = main_amp.predict(design, corner, tables)
+    sheet = kit.sheet_ratio(corner)
+    amplifier = dict(main_amp.predict(design, corner, tables, sheet))
+    if loop is not None:
+        amplifier["main"] = amplifier["total"]
+        amplifier["total"] = math.hypot(amplifier["total"], loop["line"])
     resistors = feedback.noise_density(units[corner["name"]].resistance(unit_length), gain, corner["temp"])
     gbw = amplifier["gm_side"] / (2 * math.pi * comp_capacitance(design, corner))
     noise_gain = 1 + gain
@@ -66,7 +99,9 @@ def predict(design, unit_length, units, corner, tables, cell=None):
         noise_gain *= (parts["alpha"] - 1) / parts["alpha"]
         figures.update(noise=math.sqrt(parts["total"]), alpha=parts["alpha"], cell=math.sqrt(parts["cell"]),
                        sources=math.sqrt(parts["sources"]), attenuated=math.sqrt(parts["amplifier"]))
-        figures["supply"] += neg_r.ptat(cell_design.supply, corner["temp"])
+        figures["supply"] += neg_r.ptat(cell_design.supply, corner["temp"]) * sheet
+    if loop is not None:
+        figures["supply"] += loop["supply"]
     crossover = gbw / noise_gain
     figures.update(
         gain_high=gain / math.sqrt(1 + (BAND[1] / crossover) ** 2),
@@ -107,7 +142,7 @@ def wiring_noise(estimate, hand, celsius):
 
 
 def groups():
-    return dict(INVERTER)
+    return dict(AUX_BIAS)
 
 
 def decks(sizes_table, root):
@@ -116,6 +151,10 @@ def decks(sizes_table, root):
     for name in BENCHES:
         text = netlist.xschem_netlist(Path(root) / f"xschem/tb_{name}.sch", subckt=False)
         found[name] = f"* preamp {name} confirmation\n" + netlist.fill(text, f"tb_{name}", sizes_table, bench=True)
+    # the loop bench solves the preamp only when it is given a source resistance
+    found["loop"], count = re.subn(r"^\.param rsrc=-1 ", ".param rsrc=0 ", found["loop"], flags=re.M)
+    if count != 1:
+        raise PreampError("the loop bench does not set rsrc=-1 exactly once")
     return found
 
 
@@ -137,7 +176,8 @@ def post_noise(folder):
         if line.lower().startswith(".ends"):
             inside = False
     (folder / "cells.spice").write_text("\n".join(cells) + "\n")
-    run = subprocess.run([sys.executable, str(ROOT / "benches/noise_post.py"), "--dut", "xdut", "--chopped", "xnr"],
+    run = subprocess.run([sys.executable, str(ROOT / "benches/noise_post.py"), "--dut", "xdut", "--chopped", "xnr",
+                          "--chopped-nets", *CHOPPED_NETS],
                          capture_output=True, text=True, timeout=300, cwd=ROOT,
                          env=dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_NETLIST=str(folder / "cells.spice")))
     (folder / "post.log").write_text(run.stdout + run.stderr)
@@ -243,7 +283,7 @@ def transfer(with_cell, without, hand):
     }
 
 
-def confirm(design, unit_length, units, spec, tables, sizes_table, root, folder, cell, jobs=2):
+def confirm(design, unit_length, units, spec, tables, sizes_table, root, folder, cell, loop, jobs=2):
     """Runs the benches at the typical and slow corners and compares; raises with every miss.
 
     cell is the negative-R design and its characterisation by corner. The noise bench runs once more
@@ -275,8 +315,8 @@ def confirm(design, unit_length, units, spec, tables, sizes_table, root, folder,
     rows, misses = [], []
     for corner in corners:
         name = corner["name"]
-        hand = predict(design, unit_length, units, corner, tables, (cell_design, characterised[name]))
-        alone = predict(design, unit_length, units, corner, tables)
+        hand = predict(design, unit_length, units, corner, tables, (cell_design, characterised[name]), loop[name])
+        alone = predict(design, unit_length, units, corner, tables, loop=loop[name])
         got = measured[name]
         parts = transfer(got["parts_with"], got["parts_without"], hand)
         bandwidth = BAND[1] - BAND[0]
@@ -313,7 +353,7 @@ def confirm(design, unit_length, units, spec, tables, sizes_table, root, folder,
     return rows, measured
 
 
-def report(design, unit_length, units, spec, tables, rows, command, cell, cell_rows, wiring):
+def report(design, unit_length, units, spec, tables, rows, command, cell, cell_rows, wiring, loop, share):
     cell_design, characterised = cell
     gain = feedback.PARALLEL * feedback.SERIES
     lines = [f"<!-- Generated by {command}; the figures come from its own ngspice runs. -->", "",
@@ -325,7 +365,8 @@ def report(design, unit_length, units, spec, tables, rows, command, cell, cell_r
              "| Corner | Unit | R | R and RF, input-referred | Raw main path | Main path after the cell | "
              "Cell and switches | Collector sources | Closed preamplifier |", "|---|---|---|---|---|---|---|---|---|"]
     for corner in (spec.typical, spec.slow):
-        hand = predict(design, unit_length, units, corner, tables, (cell_design, characterised[corner["name"]]))
+        hand = predict(design, unit_length, units, corner, tables, (cell_design, characterised[corner["name"]]),
+                       loop[corner["name"]])
         unit = units[corner["name"]].resistance(unit_length)
         lines.append(f"| {corner['name']} | {unit:.1f} Ohm | {unit / feedback.PARALLEL:.1f} Ohm | "
                      f"{hand['resistors'] * 1e9:.2f} nV | {hand['amplifier'] * 1e9:.2f} nV | "
@@ -337,7 +378,8 @@ def report(design, unit_length, units, spec, tables, rows, command, cell, cell_r
               "| Corner | main_amp pair wiring | Its noise after the cell | neg_r wiring | Closed preamplifier with the wiring |",
               "|---|---|---|---|---|"]
     for corner in (spec.typical, spec.slow):
-        hand = predict(design, unit_length, units, corner, tables, (cell_design, characterised[corner["name"]]))
+        hand = predict(design, unit_length, units, corner, tables, (cell_design, characterised[corner["name"]]),
+                       loop[corner["name"]])
         main, loop, main_ohm, loop_ohm = wiring_noise(wiring, hand, corner["temp"])
         lines.append(f"| {corner['name']} | {main_ohm:.1f} Ohm | {math.sqrt(main) * 1e9:.2f} nV | {loop_ohm:.1f} Ohm, "
                      f"{math.sqrt(loop) * 1e9:.2f} nV | {math.sqrt(hand['noise'] ** 2 + main + loop) * 1e9:.2f} nV |")
@@ -376,4 +418,34 @@ def report(design, unit_length, units, spec, tables, rows, command, cell, cell_r
               "| Corner | Figure | Hand or second run | Bench | Tolerance |", "|---|---|---|---|---|"]
     for corner, what, predicted, simulated, tolerance in rows:
         lines.append(f"| {corner} | {what} | {predicted:.4g} | {simulated:.4g} | {tolerance} |")
+    worst = share["corner"]
+    lines += ["", "## Supply shares", "",
+              f"The block must draw at most {SUPPLY_TARGET * 1e6:.0f} uA at its worst corner ({worst}, 3.3 V, where "
+              "the PTAT lines peak and the bench's sources follow best-case rppd). main_amp's share is predicted "
+              "from its branch currents, aux_amp and clock_gen take the plan's lines, and the negative-R cell gets "
+              "the rest, which risotron size turns into the cell's tail fingers at 27 C.", "",
+              "| Part | Share at " + worst + " |", "|---|---|",
+              f"| main_amp with the bench's two bias sources | {share['main_amp'] * 1e6:.1f} uA |",
+              f"| aux_amp, plan's line | {share['aux_amp'] * 1e6:.1f} uA |",
+              f"| clock_gen, plan's line | {share['clock_gen'] * 1e6:.1f} uA |",
+              f"| negative-R cell, what is left | {share['cell_worst'] * 1e6:.1f} uA, {share['cell'] * 1e6:.1f} uA at "
+              f"27 C |",
+              f"| negative-R cell as sized, {cell_design.fingers} fingers | "
+              f"{cell_design.supply * supply_scale_named(spec, worst) * 1e6:.1f} uA |", "",
+              "Predicted against the supply testbench at the corners that risotron size runs:", "",
+              "| Corner | main_amp | Cell | aux_amp and clock_gen | Total, hand | Supply testbench |",
+              "|---|---|---|---|---|---|"]
+    measured = {corner: simulated for corner, what, _, simulated, _ in rows if what == "supply current (uA)"}
+    for corner in (spec.typical, spec.slow):
+        sheet = kit.sheet_ratio(corner)
+        main = main_amp.currents(design, corner, sheet)["supply"]
+        cell_current = neg_r.ptat(cell_design.supply, corner["temp"]) * sheet
+        extra = loop[corner["name"]]["supply"]
+        lines.append(f"| {corner['name']} | {main * 1e6:.1f} uA | {cell_current * 1e6:.1f} uA | {extra * 1e6:.1f} uA | "
+                     f"{(main + cell_current + extra) * 1e6:.1f} uA | {measured.get(corner['name'], float('nan')):.1f} uA |")
     return "\n".join(lines) + "\n"
+
+
+def supply_scale_named(spec, name):
+    corners = {corner["name"]: corner for corner in spec.corners.values()}
+    return supply_scale(corners[name]) if name in corners else float("nan")

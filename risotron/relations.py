@@ -135,6 +135,26 @@ def pair_device_noise(collector_current, devices_per_side, base_resistance, cels
     return (2 * CHARGE * collector_current + 4 * BOLTZMANN * kelvin(celsius) * base_resistance * gm ** 2) / side ** 2
 
 
+def pair_offset_sigma(instances, celsius, area_mismatch):
+    """Sigma of an npn pair's Vbe difference (V) with instances a side, each with its own area mismatch.
+
+    The kit gives every instance the same relative area sigma whatever its size, so a side of n averages it
+    to area_mismatch / sqrt(n), and the two sides together to VT area_mismatch sqrt(2 / n).
+    """
+    _positive(instances=instances, area_mismatch=area_mismatch)
+    return thermal_voltage(celsius) * area_mismatch * math.sqrt(2 / instances)
+
+
+def pair_instances(null_range, celsius, area_mismatch, sigmas=3.0, most=16):
+    """The fewest instances a side, even for an ABBA row, whose offset at sigmas stays within null_range (V)."""
+    _positive(null_range=null_range)
+    for instances in range(2, most + 1, 2):
+        if sigmas * pair_offset_sigma(instances, celsius, area_mismatch) <= null_range:
+            return instances
+    raise ValueError(f"no pair of up to {most} instances a side keeps {sigmas:g} sigma within "
+                     f"{null_range * 1e3:.2f} mV")
+
+
 def noise_resistance(input_noise, collector_current, celsius):
     """The base_resistance of pair_device_noise that a lone device's input noise (V^2/Hz) implies."""
     _positive(input_noise=input_noise, collector_current=collector_current)

@@ -5,7 +5,7 @@ import tomllib
 from pathlib import Path
 
 LENGTH = re.compile(r"^(\d+(\.\d+)?)u$")
-COUNTS = ("ng", "nx")
+COUNTS = ("ng", "nx", "n")
 
 
 class SizeError(Exception):
@@ -62,6 +62,17 @@ def length(value):
     return text + "u"
 
 
+# Figures that the tool predicts for the benches, not sizes: time constants in s (written in us, "1044.2u")
+# and plain ratios
+PREDICTED = "loop"
+
+
+def predicted(value, key):
+    if not value > 0:
+        raise SizeError(f"{key} = {value!r} is not a positive prediction")
+    return f"{value * 1e6:.2f}u" if key != "null_gain" else f"{value:.5g}"
+
+
 def dump(cells, first_line):
     """The text of a sizes file: first_line, then one table a group of each cell, counts as integers.
 
@@ -72,7 +83,10 @@ def dump(cells, first_line):
         for group, entry in groups.items():
             lines.append(f"[{cell}.{group}]")
             for key, raw in entry.items():
-                lines.append(f"{key} = {int(raw)}" if key in COUNTS else f'{key} = "{length(raw)}"')
+                if cell == PREDICTED:
+                    lines.append(f'{key} = "{predicted(raw, key)}"')
+                else:
+                    lines.append(f"{key} = {int(raw)}" if key in COUNTS else f'{key} = "{length(raw)}"')
             lines.append("")
     return "\n".join(lines)
 

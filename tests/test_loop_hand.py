@@ -9,21 +9,22 @@ from risotron import miller, sizes, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
-PROBES = """let gm_q1a = @q.xdut.xq1a.qnpn13g2[gm]
-let gm_q1b = @q.xdut.xq1b.qnpn13g2[gm]
+PROBES = """{side}
 let gm_m6 = @n.xdut.xm6.nsg13_hv_pmos[gm]
 let cgg_m6 = @n.xdut.xm6.nsg13_hv_pmos[cgg]
 let gm_mp2 = @n.xdut.xmp2.nsg13_hv_pmos[gm]
 let cgg_mp1 = @n.xdut.xmp1.nsg13_hv_pmos[cgg]
 let cgg_mp2 = @n.xdut.xmp2.nsg13_hv_pmos[cgg]
-print gm_q1a gm_q1b gm_m6 cgg_m6 gm_mp2 cgg_mp1 cgg_mp2
+print gm_side gm_m6 cgg_m6 gm_mp2 cgg_mp1 cgg_mp2
 """
 
 
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     deck = (ROOT / "build/benches/loop.sp").read_text()
-    deck = deck.replace("print pm\n", "print pm\n" + PROBES)
+    instances = sizes.load(ROOT / "design/sizes.toml")["main_amp"]["pair"]["n"]
+    side = " + ".join(f"@q.xdut.xq1{letter}.qnpn13g2[gm]" for letter in "abcdefghijklmnop"[:instances])
+    deck = deck.replace("print pm\n", "print pm\n" + PROBES.replace("{side}", f"let gm_side = {side}"))
     corner = spice.corners(ROOT / "signoff/preamp.limits.toml")["tt"]
     return spice.run(deck, tmp_path_factory.mktemp("loop"), corner)
 
@@ -45,7 +46,7 @@ def estimate(bench):
     # mirror pole: the diode's gm over both gates at D2
     mirror = bench["gm_mp2"] / (2 * math.pi * (bench["cgg_mp1"] + bench["cgg_mp2"]))
 
-    return miller.loop(bench["gm_q1a"] + bench["gm_q1b"], bench["gm_m6"], cs, cl, c1, rz, mirror)
+    return miller.loop(bench["gm_side"], bench["gm_m6"], cs, cl, c1, rz, mirror)
 
 
 def test_hand_estimate_matches_the_bench(bench, estimate):

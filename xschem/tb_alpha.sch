@@ -66,7 +66,10 @@ C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
 .nodeset v(ra)=\{vdd/2\} v(rb)=\{vdd/2\} v(xnr.e1)=\{vdd/2-0.78\} v(xnr.e2)=\{vdd/2-0.78\} v(xnr.t)=\{vdd/2-0.8\} v(xnr.pg)=\{vdd-1.27\}
 
 * PTAT tail bias into a diode like main_amp's, which drives the cell's gate line NB in the preamp
-Bibp vdd nb I=5u*(temper+273.15)/300.15
+* Bias sources follow the corner's rppd sheet against the kit's typical (cornerRES.lib res_typ), as
+* the bias cell's currents will: IBP is PTAT, IBF flat
+.param rsh_typ=260
+Bibp vdd nb I=5u*(temper+273.15)/300.15*\{rsh_typ/rsh_rppd\}
 XMB nb nb 0 0 sg13_hv_nmos w=4u l=4u ng=2
 
 .control

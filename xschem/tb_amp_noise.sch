@@ -22,7 +22,7 @@ C {lab_pin.sym} -300 -170 0 0 {name=l11 lab=0}
 C {vsource.sym} -200 -200 0 0 {name=VREF value=\{vdd/2\}}
 C {lab_pin.sym} -200 -230 0 0 {name=l12 lab=ref}
 C {lab_pin.sym} -200 -170 0 0 {name=l13 lab=0}
-C {isource.sym} -100 -200 0 0 {name=IIBF value=\{ibias\}}
+C {isource.sym} -100 -200 0 0 {name=IIBF value=\{ibias*rsh_typ/rsh_rppd\}}
 C {lab_pin.sym} -100 -230 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} -100 -170 0 0 {name=l15 lab=ibf}
 C {vsource.sym} -500 -60 0 0 {name=VIN value="dc 0 ac 1"}
@@ -53,8 +53,10 @@ C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
 * 1 TOhm from every node to ground lets the extracted netlist find its operating point at -40 C
 .option rshunt=1e12
 
-* PTAT tail bias, as the bias cell will give it
-Bibp vdd ibp I=ibias*(temper+273.15)/300.15
+* Bias sources follow the corner's rppd sheet against the kit's typical (cornerRES.lib res_typ), as
+* the bias cell's currents will: IBP is PTAT, IBF flat
+.param rsh_typ=260
+Bibp vdd ibp I=ibias*(temper+273.15)/300.15*\{rsh_typ/rsh_rppd\}
 
 .control
 * npn self-heating off, as in the loop bench: about 0.1 K at this bias

@@ -28,7 +28,10 @@ VREF ref 0 \{vdd/2\}
 VIN inn ref 0
 VD inp inn dc 0 ac 1
 * flat bias into the PMOS bias line, as the bias cell will give it
-Iiba iba 0 1u
+* aux_amp's bias is PTAT and follows the corner's rppd sheet against the kit's typical (cornerRES.lib
+* res_typ), as MBA gives it in the preamp and the bias cell will
+.param rsh_typ=260
+Biba iba 0 I=1u*(temper+273.15)/300.15*\{rsh_typ/rsh_rppd\}
 LVY vy vyh 1e9
 VVY vyh 0 \{vdd/2\}
 
@@ -44,7 +47,8 @@ meas ac corner when stage=corner_level fall=1
 meas ac unity when integrator=1 fall=1
 let f3db_khz = corner/1e3
 let fug_hz = unity
-print gain_120k f3db_khz fug_hz
+let gain_flat = flat
+print gain_120k gain_flat f3db_khz fug_hz
 
 * input-referred noise of the stage and filter at the chopping frequency
 noise v(xdut.fp, xdut.fn) VD lin 1 120k 120k

@@ -71,7 +71,12 @@ VCLK clk 0 pulse(0 \{vdd\} 0 2n 2n \{duty/240k-2n\} \{1/240k\})
 VREFA refa 0 \{vdd/2\}
 VSP sp refa dc 0 ac 0.5
 VSN sn refa dc 0 ac -0.5
-Iiba iba 0 1u
+* aux_amp's bias is PTAT and follows the corner's rppd sheet against the kit's typical (cornerRES.lib
+* res_typ), as MBA gives it in the preamp and the bias cell will
+.param rsh_typ=260
+* The transient switches the bias off with aux_on, which the B source reads as a voltage
+VAUXON aux_on 0 1
+Biba iba 0 I=v(aux_on)*1u*(temper+273.15)/300.15*\{rsh_typ/rsh_rppd\}
 LVY vy vyh 1e9
 VVY vyh 0 \{vdd/2\}
 
@@ -88,7 +93,7 @@ meas ac f3db when filtered=corner_level fall=1
 alter VDDA dc=0
 alter VREFA dc=0
 alter VVY dc=0
-alter Iiba dc=0
+alter VAUXON dc=0
 
 * a little over four m1 periods, the first two left for start-up; the adaptive step keeps the edges
 * within a nanosecond, and a 2 ns step limit took three times as long after extraction for the same figures

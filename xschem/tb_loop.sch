@@ -22,7 +22,7 @@ C {lab_pin.sym} -300 -170 0 0 {name=l11 lab=0}
 C {vsource.sym} -200 -200 0 0 {name=VREF value=\{vdd/2*fol\}}
 C {lab_pin.sym} -200 -230 0 0 {name=l12 lab=ref}
 C {lab_pin.sym} -200 -170 0 0 {name=l13 lab=0}
-C {isource.sym} -100 -200 0 0 {name=IIBF value=\{5u*fol\}}
+C {isource.sym} -100 -200 0 0 {name=IIBF value=\{5u*fol*rsh_typ/rsh_rppd\}}
 C {lab_pin.sym} -100 -230 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} -100 -170 0 0 {name=l15 lab=ibf}
 C {vsource.sym} 200 0 1 0 {name=Vi value="dc 0 ac 0"}
@@ -43,10 +43,10 @@ C {lab_pin.sym} 500 110 0 0 {name=l25 lab=ref}
 C {res.sym} 600 80 0 0 {name=RFB value=50.5k m=1}
 C {lab_pin.sym} 600 50 0 0 {name=l26 lab=y}
 C {lab_pin.sym} 600 110 0 0 {name=l27 lab=ref}
-C {res.sym} -200 -60 0 0 {name=RSRC value=\{rsrc+1m\} m=1}
+C {res.sym} -200 -60 0 0 {name=RSRC value=\{max(rsrc,0)+1m\} m=1}
 C {lab_pin.sym} -200 -90 0 0 {name=l28 lab=ref}
 C {lab_pin.sym} -200 -30 0 0 {name=l29 lab=inp}
-T {RSRC is the source resistance that drives the follower's input (rsrc per leg, 0 by default)} -400 -130 0 0 0.2 0.2 {}
+T {RSRC is the source resistance that drives the follower's input (rsrc per leg)} -400 -130 0 0 0.2 0.2 {}
 T {RFB stands for RF + R of the feedback network (50 kOhm + 500 Ohm) as seen from OUT} 450 140 0 0 0.2 0.2 {}
 T {Preamp cell: gain and feedback ratio from probes at XP, XN and OUT, with a test current (Io) into OUT} -400 1000 0 0 0.3 0.3 {}
 T {The loop closes inside the cell, where no series probe can go. xschem/tb_split.sch checks the method with a Tian probe.} -400 1030 0 0 0.2 0.2 {}
@@ -60,10 +60,10 @@ C {lab_pin.sym} -80 1240 0 0 {name=l75 lab=ibp3}
 C {lab_pin.sym} -80 1260 0 0 {name=l76 lab=ibf3}
 C {lab_pin.sym} 0 1100 0 0 {name=l77 lab=vdd3}
 C {lab_pin.sym} 0 1300 0 0 {name=l78 lab=0}
-C {res.sym} -300 1140 1 0 {name=RSPP value=\{rsrc+1m\} m=1}
+C {res.sym} -300 1140 1 0 {name=RSPP value=\{max(rsrc,0)+1m\} m=1}
 C {lab_pin.sym} -330 1140 0 0 {name=l79 lab=sp3}
 C {lab_pin.sym} -270 1140 0 1 {name=l80 lab=pp}
-C {res.sym} -300 1180 1 0 {name=RSNP value=\{rsrc+1m\} m=1}
+C {res.sym} -300 1180 1 0 {name=RSNP value=\{max(rsrc,0)+1m\} m=1}
 C {lab_pin.sym} -330 1180 0 0 {name=l81 lab=ref3}
 C {lab_pin.sym} -270 1180 0 1 {name=l82 lab=pn}
 C {vsource.sym} -500 1200 0 0 {name=Vs value="dc 0 ac 0"}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 400 1310 0 0 {name=l88 lab=ref3}
 C {res.sym} 500 1280 0 0 {name=RLO value=100k m=1}
 C {lab_pin.sym} 500 1250 0 0 {name=l89 lab=po}
 C {lab_pin.sym} 500 1310 0 0 {name=l90 lab=ref3}
-C {isource.sym} -100 1000 0 0 {name=IIBF3 value=\{5u*pre\}}
+C {isource.sym} -100 1000 0 0 {name=IIBF3 value=\{5u*pre*rsh_typ/rsh_rppd\}}
 C {lab_pin.sym} -100 970 0 0 {name=l91 lab=vdd3}
 C {lab_pin.sym} -100 1030 0 0 {name=l92 lab=ibf3}
 C {vsource.sym} -300 1000 0 0 {name=VDD3 value=\{vdd*pre\}}
@@ -88,7 +88,11 @@ C {vsource.sym} -200 1000 0 0 {name=VREF3 value=\{vdd/2*pre\}}
 C {lab_pin.sym} -200 970 0 0 {name=l95 lab=ref3}
 C {lab_pin.sym} -200 1030 0 0 {name=l96 lab=0}
 C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
-.param rsrc=0 state=1 fol=1 pre=0
+* Each run solves only what its rows read: without rsrc the follower (phase_margin, vce), with rsrc
+* given the preamp (loop_margin). rsrc = -1 marks a run that sign-off gave no source resistance.
+.param rsrc=-1 state=1
+.param fol=\{rsrc < 0 ? 1 : 0\} pre=\{rsrc < 0 ? 0 : 1\}
+.csparam preamp_run=\{rsrc < 0 ? 0 : 1\}
 
 * The follower and the preamp cell share no node, and each is solved on its own: fol and pre
 * power one and leave the other at zero volts. Solved together, the preamp's operating point
@@ -104,9 +108,11 @@ C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
 * stay closed while the supply ramps, and the cell does not latch on the way to the operating point.
 BCLK3 clk3 0 V=\{state*vdd*pre\}
 
-* PTAT tail bias, as the bias cell will give it
-Bibp vdd ibp I=5u*fol*(temper+273.15)/300.15
-Bibp3 vdd3 ibp3 I=5u*pre*(temper+273.15)/300.15
+* Bias sources follow the corner's rppd sheet against the kit's typical (cornerRES.lib res_typ), as
+* the bias cell's currents will: IBP is PTAT, IBF flat
+.param rsh_typ=260
+Bibp vdd ibp I=5u*fol*(temper+273.15)/300.15*\{rsh_typ/rsh_rppd\}
+Bibp3 vdd3 ibp3 I=5u*pre*(temper+273.15)/300.15*\{rsh_typ/rsh_rppd\}
 
 * The follower has a second, latched DC solution with OUT at VDD, where the saturated
 * pair starves the mirror. These clamps keep inn out of it and are off at the operating point.
@@ -122,6 +128,9 @@ Vlo ref lo 0.3
 .nodeset v(po)=\{pre*vdd/2\} v(xpre.xp)=\{pre*vdd/2\} v(xpre.xn)=\{pre*vdd/2\} v(xpre.xamp.e)=\{pre*(vdd/2-0.7)\} v(xpre.xamp.c1)=\{pre*(vdd/2+0.1)\} v(xpre.xamp.c2)=\{pre*(vdd/2+0.1)\}
 .nodeset v(xpre.ra)=\{pre*vdd/2\} v(xpre.rb)=\{pre*vdd/2\} v(xpre.xnr.e1)=\{pre*(vdd/2-0.78)\} v(xpre.xnr.e2)=\{pre*(vdd/2-0.78)\} v(xpre.xnr.t)=\{pre*(vdd/2-0.8)\} v(xpre.xnr.pg)=\{pre*(vdd-1.27)\}
 .nodeset v(xpre.xamp.n1)=\{pre*(vdd-0.75)\} v(xpre.xamp.d2)=\{pre*(vdd-1.05)\} v(xpre.xamp.vcg)=\{pre*(vdd/2+1.15)\} v(xpre.xamp.nz)=\{pre*(vdd-0.75)\}
+* clock_gen's flip-flop and latches in the state that CLK holds: m1 and m2 follow it
+.nodeset v(xpre.xclk.ma)=\{pre*vdd\} v(xpre.xclk.mb)=\{pre*0\} v(xpre.xclk.mf)=\{pre*vdd\} v(xpre.xclk.sa)=\{pre*((1-state)*vdd)\} v(xpre.xclk.sb)=\{pre*(state*vdd)\} v(xpre.xclk.sf)=\{pre*((1-state)*vdd)\} v(xpre.xclk.d)=\{pre*((1-state)*vdd)\} v(xpre.xclk.x)=\{pre*(state*vdd)\} v(xpre.xclk.xb)=\{pre*((1-state)*vdd)\}
+.nodeset v(xpre.m1)=\{pre*(state*vdd)\} v(xpre.m1b)=\{pre*((1-state)*vdd)\} v(xpre.m2)=\{pre*(state*vdd)\} v(xpre.m2b)=\{pre*((1-state)*vdd)\} v(xpre.xclk.risea)=\{pre*(state*vdd)\} v(xpre.xclk.riseb)=\{pre*((1-state)*vdd)\} v(xpre.xclk.topa)=\{pre*(state*vdd)\} v(xpre.xclk.topb)=\{pre*((1-state)*vdd)\} v(xpre.xclk.s)=\{pre*(state*vdd)\} v(xpre.xclk.r)=\{pre*((1-state)*vdd)\} v(xpre.vy)=\{pre*vdd/2\}
 
 .control
 * Newton's method fails above 27 C with the kit's npn self-heating network in this loop,
@@ -129,6 +138,7 @@ Vlo ref lo 0.3
 * heats by about 0.1 K, so the bench turns self-heating off in every npn13G2.
 alterparam npn13g2 selft=0
 reset
+if preamp_run = 0
 op
 * follower, with the preamp cell unpowered: the series probe first, then the shunt probe
 alter vi acmag=1
@@ -151,11 +161,27 @@ let vce_q1 = op1.v(xdut.c1) - op1.v(xdut.e)
 let vce_q2 = op1.v(xdut.c2) - op1.v(xdut.e)
 print d2_c2 vce_q1 vce_q2
 
+else
 * preamp cell, with the follower unpowered: the amplifier's gain under its real loads from the
 * input run, the feedback ratio from the test-current run, where only OUT drives the network.
 * The negative-R cell's chopper is held in state a (CLK high), then in state b (CLK low).
-alterparam fol=0
-alterparam pre=1
+op
+alter vs acmag=1
+ac dec 20 100 100meg
+alter vs acmag=0
+alter io acmag=1
+ac dec 20 100 100meg
+let gain_open = ac1.v(po)/(ac1.v(xpre.xp) - ac1.v(xpre.xn))
+let ratio = -(ac2.v(xpre.xp) - ac2.v(xpre.xn))/ac2.v(po)
+let loop_closed = gain_open*ratio
+let loop_closed_db = db(loop_closed)
+let loop_closed_deg = 180/pi*cph(loop_closed)
+meas ac ugf_closed when loop_closed_db=0
+meas ac phase_closed find loop_closed_deg when loop_closed_db=0
+let pm_closed = 180 + phase_closed
+print pm_closed
+
+alterparam state=0
 reset
 alterparam npn13g2 selft=0
 reset
@@ -175,25 +201,6 @@ meas ac phase_closed find loop_closed_deg when loop_closed_db=0
 let pm_closed = 180 + phase_closed
 print pm_closed
 
-alterparam state=0
-reset
-alterparam npn13g2 selft=0
-reset
-op
-alter vs acmag=1
-ac dec 20 100 100meg
-alter vs acmag=0
-alter io acmag=1
-ac dec 20 100 100meg
-let gain_open = ac5.v(po)/(ac5.v(xpre.xp) - ac5.v(xpre.xn))
-let ratio = -(ac6.v(xpre.xp) - ac6.v(xpre.xn))/ac6.v(po)
-let loop_closed = gain_open*ratio
-let loop_closed_db = db(loop_closed)
-let loop_closed_deg = 180/pi*cph(loop_closed)
-meas ac ugf_closed when loop_closed_db=0
-meas ac phase_closed find loop_closed_deg when loop_closed_db=0
-let pm_closed = 180 + phase_closed
-print pm_closed
-
+end
 .endc
 "}

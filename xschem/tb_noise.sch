@@ -22,7 +22,7 @@ C {lab_pin.sym} -300 -170 0 0 {name=l11 lab=0}
 C {vsource.sym} -200 -200 0 0 {name=VREF value=\{vdd/2\}}
 C {lab_pin.sym} -200 -230 0 0 {name=l12 lab=ref}
 C {lab_pin.sym} -200 -170 0 0 {name=l13 lab=0}
-C {isource.sym} -100 -200 0 0 {name=IIBF value=5u}
+C {isource.sym} -100 -200 0 0 {name=IIBF value=\{5u*rsh_typ/rsh_rppd\}}
 C {lab_pin.sym} -100 -230 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} -100 -170 0 0 {name=l15 lab=ibf}
 C {capa.sym} 400 80 0 0 {name=CL value=10p m=1}
@@ -52,13 +52,18 @@ C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
 .nodeset v(out)=\{vdd/2\} v(xdut.xp)=\{vdd/2\} v(xdut.xn)=\{vdd/2\} v(xdut.xamp.e)=\{vdd/2-0.7\} v(xdut.xamp.c1)=\{vdd/2+0.1\} v(xdut.xamp.c2)=\{vdd/2+0.1\}
 .nodeset v(xdut.xamp.n1)=\{vdd-0.75\} v(xdut.xamp.d2)=\{vdd-1.05\} v(xdut.xamp.vcg)=\{vdd/2+1.15\} v(xdut.xamp.nz)=\{vdd-0.75\}
 .nodeset v(xdut.ra)=\{vdd/2\} v(xdut.rb)=\{vdd/2\} v(xdut.xnr.e1)=\{vdd/2-0.78\} v(xdut.xnr.e2)=\{vdd/2-0.78\} v(xdut.xnr.t)=\{vdd/2-0.8\} v(xdut.xnr.pg)=\{vdd-1.27\}
+* clock_gen's flip-flop and latches in the state that CLK holds: m1 and m2 follow it
+.nodeset v(xdut.xclk.ma)=\{vdd\} v(xdut.xclk.mb)=\{0\} v(xdut.xclk.mf)=\{vdd\} v(xdut.xclk.sa)=\{(1-state)*vdd\} v(xdut.xclk.sb)=\{state*vdd\} v(xdut.xclk.sf)=\{(1-state)*vdd\} v(xdut.xclk.d)=\{(1-state)*vdd\} v(xdut.xclk.x)=\{state*vdd\} v(xdut.xclk.xb)=\{(1-state)*vdd\}
+.nodeset v(xdut.m1)=\{state*vdd\} v(xdut.m1b)=\{(1-state)*vdd\} v(xdut.m2)=\{state*vdd\} v(xdut.m2b)=\{(1-state)*vdd\} v(xdut.xclk.risea)=\{state*vdd\} v(xdut.xclk.riseb)=\{(1-state)*vdd\} v(xdut.xclk.topa)=\{state*vdd\} v(xdut.xclk.topb)=\{(1-state)*vdd\} v(xdut.xclk.s)=\{state*vdd\} v(xdut.xclk.r)=\{(1-state)*vdd\} v(xdut.vy)=\{vdd/2\}
 
 * CLK is a behavioural source, which source stepping does not ramp. In state a the switches on CLK then
 * stay closed while the supply ramps, and the cell does not latch on the way to the operating point.
 BCLK clk 0 V=\{state*vdd\}
 
-* PTAT tail bias, as the bias cell will give it
-Bibp vdd ibp I=5u*(temper+273.15)/300.15
+* Bias sources follow the corner's rppd sheet against the kit's typical (cornerRES.lib res_typ), as
+* the bias cell's currents will: IBP is PTAT, IBF flat
+.param rsh_typ=260
+Bibp vdd ibp I=5u*(temper+273.15)/300.15*\{rsh_typ/rsh_rppd\}
 
 * absolute temperature as a node voltage, for kT in the noise efficiency factor
 Ekelvin kelvin 0 vol='temper+273.15'

@@ -49,7 +49,7 @@ C {lab_pin.sym} 400 910 0 0 {name=l65 lab=ref}
 C {res.sym} 500 880 0 0 {name=RLP value=100k m=1}
 C {lab_pin.sym} 500 850 0 0 {name=l66 lab=xa}
 C {lab_pin.sym} 500 910 0 0 {name=l67 lab=ref}
-C {isource.sym} -100 600 0 0 {name=IIBF2 value=5u}
+C {isource.sym} -100 600 0 0 {name=IIBF2 value=\{5u*rsh_typ/rsh_rppd\}}
 C {lab_pin.sym} -100 570 0 0 {name=l68 lab=vdd}
 C {lab_pin.sym} -100 630 0 0 {name=l69 lab=ibf2}
 C {neg_r.sym} 0 1400 0 0 {name=xnr}
@@ -75,8 +75,10 @@ C {code_shown.sym} -400 1000 0 0 {name=bench only_toplevel=false value="
 * at some corners.
 .option rshunt=1e12 klu gmin=1e-10
 
-* PTAT tail bias, as the bias cell will give it
-Bibp2 vdd ibp2 I=5u*(temper+273.15)/300.15
+* Bias sources follow the corner's rppd sheet against the kit's typical (cornerRES.lib res_typ), as
+* the bias cell's currents will: IBP is PTAT, IBF flat
+.param rsh_typ=260
+Bibp2 vdd ibp2 I=5u*(temper+273.15)/300.15*\{rsh_typ/rsh_rppd\}
 
 .nodeset v(ya)=\{vdd/2\} v(xa)=\{vdd/2\} v(xn)=\{vdd/2\} v(xp)=\{vdd/2\} v(xamp.e)=\{vdd/2-0.7\} v(xamp.c1)=\{vdd/2+0.1\} v(xamp.c2)=\{vdd/2+0.1\}
 .nodeset v(xamp.n1)=\{vdd-0.75\} v(xamp.d2)=\{vdd-1.05\} v(xamp.vcg)=\{vdd/2+1.15\} v(xamp.nz)=\{vdd-0.75\}
