@@ -36,7 +36,11 @@ For each state the script prints vn_1k (input-referred nV/sqrt(Hz) at 1 kHz) and
 Eq. 23 over 20 Hz to 20 kHz), both with the flicker noise of every chopped device moved to the odd
 harmonics of 120 kHz. A device is chopped if its instance path passes through a --chopped instance,
 or if one of its terminals is on a net named after that instance and an underscore (xnr_tail in an
-extracted netlist). Any file, line, device or generator it cannot account for stops it with exit 1.
+extracted netlist). For a stage between two choppers that is no subcircuit, a device is chopped if one
+of its terminals is on a --chopped-nets net INSTANCE.NET (xaux.da). In the schematic netlist that is a
+device placed directly in INSTANCE with NET among its nodes, and in the extracted netlist a device on
+INSTANCE_NET or on one of its pieces INSTANCE_NET__*. Every instance and net given must chop a device
+with noise. Any file, line, device or generator it cannot account for stops it with exit 1.
 """
 
 CHOPPING = 120e3
@@ -84,6 +88,20 @@ class Element:
 class Device:
     path: tuple               # instance names below the testbench's dut
     nodes: tuple | None
+
+
+@dataclass(frozen=True)
+class Net:
+    instance: str
+    name: str
+
+    @property
+    def label(self):
+        return f"{self.instance}.{self.name}"
+
+    @property
+    def flat(self):
+        return f"{self.instance}_{self.name}"
 
 
 @dataclass
@@ -400,18 +418,42 @@ def locate(device, cells, top, dut):
     raise PostError(f"generator {device} ends at the subcircuit instance {'.'.join([dut, *path])}")
 
 
-def chopped_by(device, chopped, dut):
-    for name in chopped:
-        if name in device.path:
-            return name
-    if not chopped:
-        return None
+def chopped_nets(texts):
+    nets = []
+    for text in texts:
+        instance, dot, name = text.lower().partition(".")
+        if not (dot and re.fullmatch(r"[^\s./=]+", instance) and re.fullmatch(r"[^\s./=]+", name)):
+            raise PostError(f"--chopped-nets {text!r} is not a net INSTANCE.NET")
+        if Net(instance, name) not in nets:
+            nets.append(Net(instance, name))
+    return nets
+
+
+def on_net(device, net):
+    if device.path[:-1] == (net.instance,) and net.name in device.nodes:
+        return True
+
+    # an extracted net's other pieces are NET__*, so xaux_ti is no piece of xaux_t
+    return any(node == net.flat or node.startswith(net.flat + "__") for node in device.nodes)
+
+
+def choppers(device, chopped, dut, nets=()):
+    """The first --chopped instance that chops the device, then every --chopped-nets net that does."""
+    found = [name for name in chopped if name in device.path][:1]
+    if not (chopped or nets):
+        return found
     if device.nodes is None:
+        if found:
+            return found
         raise PostError(f"cannot classify {'.'.join([dut, *device.path])}: its terminals are not known")
-    for name in chopped:
-        if any(node.startswith(name + "_") for node in device.nodes):
-            return name
-    return None
+    if not found:
+        found = [name for name in chopped if any(node.startswith(name + "_") for node in device.nodes)][:1]
+    return found + [net for net in nets if on_net(device, net)]
+
+
+def chopped_by(device, chopped, dut):
+    found = choppers(device, chopped, dut)
+    return found[0] if found else None
 
 
 # Noise
@@ -466,16 +508,15 @@ def spot_power(frequencies, power, frequency):
     return first * (second / first) ** (math.log(frequency / low) / math.log(high / low))
 
 
-def evaluate(path, cells, top, dut, chopped):
+def evaluate(path, cells, top, dut, chopped, nets=()):
     frequencies, gain, generators = spectrum(path)
     devices = {}
     static_1k = static_band = moved_1k = moved_band = removed = added = 0.0
 
     for generator in generators:
         if generator.device not in devices:
-            device = locate(generator.device, cells, top, dut)
-            devices[generator.device] = (device, chopped_by(device, chopped, dut))
-        instance = devices[generator.device][1]
+            devices[generator.device] = choppers(locate(generator.device, cells, top, dut), chopped, dut, nets)
+        found = devices[generator.device]
 
         # Each frequency is referred to the input by its own gain. ngspice's inoise_total refers each
         # interval by the gain at its upper end, which reads high where the gain falls inside the band.
@@ -484,7 +525,7 @@ def evaluate(path, cells, top, dut, chopped):
         static_1k += spot
         static_band += band
 
-        if instance is not None and generator.kind not in WHITE:
+        if found and generator.kind not in WHITE:
             if generator.kind not in FLICKER:
                 raise PostError(f"cannot tell whether {generator.kind!r} of chopped {generator.device} is flicker")
             factor = chopping_factor(frequencies, generator.power, f"{generator.device}_{generator.kind}")
@@ -495,12 +536,15 @@ def evaluate(path, cells, top, dut, chopped):
         moved_1k += spot
         moved_band += band
 
-    chopped_devices = {device: instance for device, instance in devices.values() if instance is not None}
+    used = {item for found in devices.values() for item in found}
     for instance in chopped:
-        if instance not in chopped_devices.values():
+        if instance not in used:
             raise PostError(f"{path.name}: no device with noise is chopped through {instance}")
+    for net in nets:
+        if net not in used:
+            raise PostError(f"{path.name}: no device with noise is on the chopped net {net.label}")
     return State(math.sqrt(moved_1k), math.sqrt(moved_band), math.sqrt(static_1k), math.sqrt(static_band),
-                 math.sqrt(removed), math.sqrt(added), len(chopped_devices))
+                 math.sqrt(removed), math.sqrt(added), sum(1 for found in devices.values() if found))
 
 
 def log_figure(text, name, path):
@@ -519,7 +563,8 @@ def noise_efficiency(vn_rms, idd_ua, kelvin):
     return vn_rms * math.sqrt(2 * idd_ua * 1e-6 / (math.pi * thermal / CHARGE * 4 * thermal * (BAND[1] - BAND[0])))
 
 
-def run(folder, netlist, dut, chopped, cell=None):
+def run(folder, netlist, dut, chopped, cell=None, nets=()):
+    nets = chopped_nets(nets)
     folder = Path(folder)
     log = folder / "run.log"
     try:
@@ -537,7 +582,7 @@ def run(folder, netlist, dut, chopped, cell=None):
 
     lines = []
     for state, path in zip(STATES, paths):
-        result = evaluate(path, cells, top, dut.lower(), [name.lower() for name in chopped])
+        result = evaluate(path, cells, top, dut.lower(), [name.lower() for name in chopped], nets)
         lines += [
             f"noise_post: state {state}, {result.chopped} chopped devices",
             f"vn_1k = {result.vn_1k * 1e9:.6g}",
@@ -557,6 +602,8 @@ def main(argv=None):
                                      description="Chopped noise of the preamp from its static .noise runs.")
     parser.add_argument("--dut", required=True, help="the testbench's instance of the preamp (xdut)")
     parser.add_argument("--chopped", nargs="+", action="extend", help="instances behind the choppers (xnr)")
+    parser.add_argument("--chopped-nets", nargs="+", action="extend", metavar="INSTANCE.NET",
+                        help="nets between the choppers of a stage that is no subcircuit (xaux.da)")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder, default $SIGNOFF_DIR")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
                         help="file with the .subckt definitions, default $SIGNOFF_NETLIST")
@@ -568,7 +615,7 @@ def main(argv=None):
             raise PostError("SIGNOFF_DIR is not set and --dir is not given")
         if not args.netlist:
             raise PostError("SIGNOFF_NETLIST is not set and --netlist is not given")
-        lines = run(args.dir, args.netlist, args.dut, args.chopped or [], args.cell)
+        lines = run(args.dir, args.netlist, args.dut, args.chopped or [], args.cell, args.chopped_nets or [])
     except PostError as error:
         print(f"noise_post: {error}", file=sys.stderr)
         return 1

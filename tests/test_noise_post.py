@@ -26,10 +26,12 @@ def figures(text):
     return found
 
 
-def post(capsys, folder, *chopped, netlist=None):
+def post(capsys, folder, *chopped, netlist=None, nets=()):
     arguments = ["--dut", "xdut", "--dir", str(folder), "--netlist", str(netlist or folder / "preamp.spice")]
     if chopped:
         arguments += ["--chopped", *chopped]
+    if nets:
+        arguments += ["--chopped-nets", *nets]
     code = noise_post.main(arguments)
     printed = capsys.readouterr()
     assert code == 0, printed.err
@@ -186,6 +188,85 @@ def test_chopped_devices_are_found(netlist, chopped, plain):
 
     assert [instance(generator) for generator in chopped] == ["xnr"] * len(chopped)
     assert [instance(generator) for generator in plain] == [None] * len(plain)
+
+
+AUX_NETS = ["xaux.gp", "xaux.gn", "xaux.t", "xaux.da", "xaux.db", "xaux.fp", "xaux.fn"]
+AUX_FLAT_CHOPPED = ["n.xdut.x1.nsg13_hv_pmos", "n.xdut.x2.nsg13_hv_pmos", "n.xdut.x5.nsg13_hv_nmos",
+                    "n.xdut.x6.nr1", "r.xdut.rw7"]
+AUX_FLAT_PLAIN = ["n.xdut.x0.nsg13_hv_nmos", "n.xdut.x3.nsg13_hv_pmos", "n.xdut.x4.nsg13_hv_pmos", "r.xdut.rw8"]
+AUX_TREE_CHOPPED = ["n.xdut.xaux.xmt.nsg13_hv_pmos", "n.xdut.xaux.xm1a.nsg13_hv_pmos",
+                    "n.xdut.xaux.xm1b.nsg13_hv_pmos", "n.xdut.xaux.xm3a.nsg13_hv_nmos",
+                    "n.xdut.xaux.xm7a.nsg13_hv_pmos", "n.xdut.xaux.xrla1.nr1"]
+AUX_TREE_PLAIN = ["n.xdut.xm1.nsg13_hv_nmos", "n.xdut.xaux.xmti.nsg13_hv_pmos", "n.xdut.xaux.xmia.nsg13_hv_pmos",
+                  "n.xdut.xaux.xmma.nsg13_hv_nmos", "n.xdut.xaux.xmod1.xm1.nsg13_hv_nmos",
+                  "n.xdut.xaux.xmod2.xm1.nsg13_hv_nmos"]
+
+
+@pytest.mark.parametrize("netlist, chopped, plain", [
+    ("aux_flat.spice", AUX_FLAT_CHOPPED, AUX_FLAT_PLAIN),
+    ("aux_hierarchical.spice", AUX_TREE_CHOPPED, AUX_TREE_PLAIN),
+])
+def test_devices_on_chopped_nets_are_found(netlist, chopped, plain):
+    """The transconductance stage's nets chop its devices, the integrator's (di, in, ti) do not. ti is
+    no piece of t, and Mod2's switches count only in the flat netlist, where they sit on xaux_fp."""
+    cells = noise_post.read_netlist(cases.FOLDER / netlist)
+    top = noise_post.top_cell(cells)
+    nets = noise_post.chopped_nets(AUX_NETS)
+
+    def found(generator):
+        return bool(noise_post.choppers(noise_post.locate(generator, cells, top, "xdut"), [], "xdut", nets))
+
+    assert [found(generator) for generator in chopped] == [True] * len(chopped)
+    assert [found(generator) for generator in plain] == [False] * len(plain)
+
+
+AUX_DEVICES = {
+    "aux_flat.spice": ("n.xdut.x1.nsg13_hv_pmos", "n.xdut.x3.nsg13_hv_pmos"),
+    "aux_hierarchical.spice": ("n.xdut.xaux.xm1a.nsg13_hv_pmos", "n.xdut.xaux.xmia.nsg13_hv_pmos"),
+}
+
+
+def aux_folder(tmp_path, netlist):
+    pair, integrator = AUX_DEVICES[netlist]
+    devices = [cases.device(pair, ("flicker", cases.flicker(5.0)), ("idid", cases.white(2.0))),
+               cases.device(integrator, ("flicker", cases.flicker(2.0)), ("idid", cases.white(3.0)))]
+    folder = cases.case_folder(tmp_path, devices, devices)
+    shutil.copy(cases.FOLDER / netlist, folder / "preamp.spice")
+    return folder
+
+
+@pytest.mark.parametrize("netlist", AUX_DEVICES)
+def test_chopped_nets_hand_case(tmp_path, capsys, netlist):
+    """aux_amp's pair device M1A has 5 nV of 1/f flicker and 2 nV white at 1 kHz, the integrator's MIA
+    (on di, in and ti) 2 nV of flicker and 3 nV white. Extracted, M1A reaches da only through the piece
+    xaux_da__2. Chopped by xaux.da, M1A keeps 25 (1/120) K(1) = 0.177616 nV^2 of its flicker, so
+    vn_1k = sqrt(4 + 9 + 4 + 0.177616) = 4.14459 nV against sqrt(42) = 6.48074 nV unmoved. Moving MIA's
+    flicker as well would give 3.63401 nV."""
+    found = post(capsys, aux_folder(tmp_path, netlist), nets=["XAUX.DA"])
+    assert found["vn_1k"] == pytest.approx([4.14459] * 2, rel=1e-5)
+    assert found["static_vn_1k"] == pytest.approx([6.48074] * 2, rel=1e-5)
+
+
+@pytest.mark.parametrize("nets, reason", [
+    (["xaux.da", "xaux.db"], "no device with noise is on the chopped net xaux.db"),
+    (["xaux.da", "xaux.d"], "no device with noise is on the chopped net xaux.d"),
+    (["xaux.da", "xmain.da"], "no device with noise is on the chopped net xmain.da"),
+    (["xaux_da"], "'xaux_da' is not a net INSTANCE.NET"),
+    (["xaux.xmod2.a"], "'xaux.xmod2.a' is not a net INSTANCE.NET"),
+    (["xaux."], "'xaux.' is not a net INSTANCE.NET"),
+    ([".da"], "'.da' is not a net INSTANCE.NET"),
+    (["xaux/da"], "'xaux/da' is not a net INSTANCE.NET"),
+])
+@pytest.mark.parametrize("netlist", AUX_DEVICES)
+def test_broken_chopped_nets_fail(tmp_path, capsys, netlist, nets, reason):
+    """On the hand case's raw files. xaux.db holds M1B, of which they hold no noise, xaux.d is no piece
+    of xaux.da, and xmain is no instance of the netlist."""
+    folder = aux_folder(tmp_path, netlist)
+    code = noise_post.main(["--dut", "xdut", "--dir", str(folder), "--netlist", str(folder / "preamp.spice"),
+                            "--chopped-nets", *nets])
+    printed = capsys.readouterr()
+    assert code == 1 and printed.out == ""
+    assert len(printed.err.strip().splitlines()) == 1 and reason in printed.err
 
 
 @pytest.mark.parametrize("netlist, generator, reason", [
