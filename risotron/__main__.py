@@ -58,9 +58,10 @@ def budget_report(design, spec_table, tables, rows, lambdas, command):
               "| Figure | Value |", "|---|---|",
               f"| Instances a side | {design.instances} |",
               f"| Pair offset sigma at {slow['name']} | {notes['offset_sigma'] * 1e3:.2f} mV |",
-              f"| Usable nulling range at {slow['name']}, {main_amp.NULL_USABLE:.0%} of the tail over the side's gm | "
+              f"| Nulling range at {slow['name']}, the tail's share that VY's swing steers over the side's gm | "
               f"{notes['null_range'] * 1e3:.2f} mV |",
-              f"| Nulling pair, full steering sqrt(2) Vov at most | {main_amp.NULL_STEER:g} V |"]
+              f"| VY's swing about REF that the range counts | {main_amp.VY_HEADROOM:g} V |",
+              f"| Nulling pair's Vgs at {slow['name']}, at most | {main_amp.NULL_VGS_MAX:g} V |"]
     lines += ["", "## Second stage and compensation", "",
               "| Figure | Value |", "|---|---|",
               f"| GBW that the gain row needs | {notes['gbw'] / 1e6:.2f} MHz |",

@@ -14,7 +14,7 @@ CELL = "aux_amp"
 # bias line, and its width keeps it inside the overdrive range that the kit's gamma was fitted on.
 FIXED = {
     "bias_diode": (4.0, 8.0, 1), "tail": (12.0, 8.0, 3), "source": (6.0, 8.0, 1), "load": (1.0, 20.0, 1),
-    "int_tail": (0.5, 50.0, 1), "int_pair": (4.0, 2.0, 1), "int_mirror": (2.0, 4.0, 1),
+    "int_tail": (0.3, 50.0, 1), "int_pair": (0.3, 20.0, 1), "int_mirror": (2.0, 4.0, 1),
 }
 PAIR_WIDTH = 20.0
 PAIR_FINGERS = 2

@@ -32,11 +32,12 @@ MIRROR_FINGERS = 4
 MIRROR_LENGTHS = [8, 10, 12, 14, 16, 18, 20, 22, 25, 28, 30]
 NULL_LENGTHS = [4, 8, 10, 12, 14, 16, 18, 20, 22, 25, 28, 30]
 NULL_WIDTHS = [1 + 0.5 * k for k in range(15)] + [float(width) for width in range(9, 61)]
-# The nulling pair is fully steered by sqrt(2) Vov; VY's swing about REF must cover that (review row 56)
-NULL_STEER = 0.3
-# The loop keeps the nulling pair this far from full steering, and the kit's npn13G2 has 10% area
-# mismatch an instance (one sigma) whatever its emitter count
-NULL_USABLE = 0.8
+# aux_amp's integrator swings VY to about REF + 0.4 V (review row 56), and VYP sits at REF, so the nulling
+# pair is steered by at most VY_HEADROOM. Its Vgs at the slow corner must leave the nulling tail MTY in
+# saturation at VDD = 3.0 V (review row 28). The kit's npn13G2 has 10% area mismatch an instance (one
+# sigma) whatever its emitter count.
+VY_HEADROOM = 0.35
+NULL_VGS_MAX = 1.15
 AREA_MISMATCH = 0.10
 OFFSET_SIGMAS = 3.0
 NULL_FINGERS = 2
@@ -81,7 +82,7 @@ MIRROR = ("xdut.xmp1", "xdut.xmp2")
 NULL = ("xdut.xmn1", "xdut.xmn2")
 TOLERANCE = 0.10
 
-CHARACTERISED = {"pmos": [STAGE2_LENGTH, 4] + MIRROR_LENGTHS, "nmos": [4] + NULL_LENGTHS}
+CHARACTERISED = {"pmos": [STAGE2_LENGTH, 4] + MIRROR_LENGTHS, "nmos": sorted({4, *NULL_LENGTHS})}
 NPN_CURRENTS = [1e-6 + 0.5e-6 * k for k in range(35)]
 # nulling pair source: VY near VDD/2 less its Vgs
 NULL_SOURCE = 0.75
@@ -173,10 +174,11 @@ def _cap_side(capacitance, density):
     return round(side * 2) / 2
 
 
-def _least_area(table, lengths, widths, current, gm_input, line, vgs_max=None, steer_max=None):
+def _least_area(table, lengths, widths, current, gm_input, line, vgs_max=None, least_gm=False):
     """(W, L) of least gate area whose two devices meet line, or None; a device outside the fits is skipped.
 
-    steer_max bounds sqrt(2) Vov, the differential gate voltage that steers the pair's tail fully.
+    With least_gm the pair of least transconductance that meets line and vgs_max is taken instead, for
+    the nulling pair, whose gm sets the offset loop's gain.
     """
     best = None
     for length in lengths:
@@ -187,12 +189,12 @@ def _least_area(table, lengths, widths, current, gm_input, line, vgs_max=None, s
                 continue
             if vgs_max is not None and device["vgs"] > vgs_max:
                 continue
-            if steer_max is not None and math.sqrt(2) * device["vov"] > steer_max:
-                continue
             if math.sqrt(2 * (device["flicker"] + device["thermal"])) <= line:
-                if best is None or width * length < best[0]:
-                    best = (width * length, (width, float(length)))
-                break
+                key = (device["gm"], width * length) if least_gm else (width * length,)
+                if best is None or key < best[0]:
+                    best = (key, (width, float(length)))
+                if not least_gm:
+                    break
     return best and best[1]
 
 
@@ -203,20 +205,28 @@ def size(spec, tables):
     probe = Design(0, (0, 0), (0, 0), 0, 0, 0, 0)
     notes = {}
 
-    # Tail: fewest fingers that keep the pair on its line, then the fewest instances a side whose offset
-    # stays within the nulling range at three sigma; the tail is sized again for that count
+    # Tail: fewest fingers that keep the pair on its line. The nulling pair is the one of least gm on its
+    # line whose Vgs leaves MTY its headroom; then the fewest instances a side whose offset stays within the
+    # range that VY's headroom steers, at three sigma, and the tail and pair again for that count.
     npn = tables["npn", slow["name"]]
+    nmos = tables["nmos", slow["name"]]
     instances = 2
     for _ in range(4):
         tail = _least_tail(probe, instances, npn, slow)
         flow = currents(replace(probe, tail=tail, instances=instances), slow)
         gm_side = instances * npn.gm(flow["collector"])
-        null_range = NULL_USABLE * flow["null"] / gm_side
+        null_pair = _least_area(nmos, NULL_LENGTHS, NULL_WIDTHS, flow["null"] / 2, gm_side, LINES["null_pair"],
+                                NULL_VGS_MAX, least_gm=True)
+        if null_pair is None:
+            raise ConfirmError(f"no nulling pair within the characterised sizes meets {LINES['null_pair'] * 1e9:.1f} "
+                               f"nV with Vgs at most {NULL_VGS_MAX} V")
+        vov = nmos.operating_point(*null_pair, flow["null"] / 2)["vov"]
+        null_range = relations.steered_fraction(VY_HEADROOM, vov) * flow["null"] / gm_side
         try:
             needed = relations.pair_instances(null_range, celsius, AREA_MISMATCH, OFFSET_SIGMAS)
         except ValueError as error:
             raise ConfirmError(f"the nulling range of {null_range * 1e3:.2f} mV at {slow['name']}: {error}") from None
-        if needed == instances:
+        if needed <= instances:
             break
         instances = needed
     else:
@@ -232,11 +242,6 @@ def size(spec, tables):
     if mirror is None:
         raise ConfirmError(f"no mirror within the characterised sizes meets {LINES['mirror'] * 1e9:.1f} nV "
                            f"with Vsg at most {VSG_MAX} V")
-    null_pair = _least_area(tables["nmos", slow["name"]], NULL_LENGTHS, NULL_WIDTHS, flow["null"] / 2, gm_side,
-                            LINES["null_pair"], steer_max=NULL_STEER)
-    if null_pair is None:
-        raise ConfirmError(f"no nulling pair within the characterised sizes meets {LINES['null_pair'] * 1e9:.1f} nV "
-                           f"and steers fully within {NULL_STEER} V")
 
     # Bandwidth from the gain row's lower margin
     gain_row = spec.rows["gain"]

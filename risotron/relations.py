@@ -145,6 +145,18 @@ def pair_offset_sigma(instances, celsius, area_mismatch):
     return thermal_voltage(celsius) * area_mismatch * math.sqrt(2 / instances)
 
 
+def steered_fraction(differential, vov):
+    """Share of a square-law pair's tail that a differential gate voltage steers, (I1 - I2) / I.
+
+    vov is each device's overdrive at balance; the tail is fully steered at sqrt(2) vov.
+    """
+    _positive(vov=vov)
+    x = abs(differential) / vov
+    if x >= math.sqrt(2):
+        return 1.0
+    return x * math.sqrt(1 - x * x / 4)
+
+
 def pair_instances(null_range, celsius, area_mismatch, sigmas=3.0, most=16):
     """The fewest instances a side, even for an ABBA row, whose offset at sigmas stays within null_range (V)."""
     _positive(null_range=null_range)

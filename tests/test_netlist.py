@@ -94,7 +94,8 @@ def test_main_amp_netlist_has_every_size(tmp_path):
     text = output.read_text()
     assert ".subckt main_amp INP INN OUT VYP VYN IBP IBF VDD VSS" in text
     assert not netlist.NAMED.search(text)
-    assert text.count("npn13G2") == 6
+    instances = sizes.load(ROOT / "design" / "sizes.toml")["main_amp"]["pair"]["n"]
+    assert text.count("npn13G2") == 2 * instances + 2
 
 
 def test_each_subckt_takes_its_own_table():

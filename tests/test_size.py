@@ -48,7 +48,7 @@ def test_a_run_that_prints_no_figures_is_an_error(tmp_path):
 def test_a_bench_without_its_bias_parameter_is_refused(monkeypatch):
     monkeypatch.setattr(main_amp.netlist, "xschem_netlist", lambda *args, **kwargs: "xdut a b main_amp\n.control\n.endc\n.end\n")
     with pytest.raises(main_amp.ConfirmError, match="ibias"):
-        main_amp.bench({}, ROOT)
+        main_amp.bench({}, ROOT, 2)
 
 
 # Fake device tables: the choices depend only on the numbers these return
