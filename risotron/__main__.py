@@ -2,7 +2,9 @@
 generator, confirms them against ngspice and writes the sizes."""
 
 import argparse
+import importlib.util
 import math
+import shutil
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -75,6 +77,20 @@ def budget_report(design, spec_table, tables, rows, lambdas, command):
     return "\n".join(lines) + "\n"
 
 
+def staged_schematics(folder, instances):
+    """A copy of xschem/ whose main_amp.sch has the trial design's pair, for the confirmations to netlist."""
+    target = Path(folder) / "xschem"
+    target.mkdir(parents=True, exist_ok=True)
+    for source in (ROOT / "xschem").iterdir():
+        if source.suffix in (".sch", ".sym"):
+            shutil.copyfile(source, target / source.name)
+    found = importlib.util.spec_from_file_location("cells_sch", ROOT / "xschem/cells_sch.py")
+    module = importlib.util.module_from_spec(found)
+    found.loader.exec_module(module)
+    (target / "main_amp.sch").write_text(module.main_amp(instances))
+    return Path(folder)
+
+
 def size_command(args):
     limits = Path(args.limits)
     try:
@@ -90,6 +106,7 @@ def size_command(args):
         tables = devices.characterise(spec_table, names, work / "devices", main_amp.CHARACTERISED,
                                       main_amp.NPN_CURRENTS, main_amp.NULL_SOURCE, jobs=args.jobs)
         design = main_amp.size(spec_table, tables)
+        staged = staged_schematics(work / "schematics", design.instances)
         units = {name: feedback.characterise(corner, work / "units" / name)
                  for name, corner in spec_table.corners.items()}
         unit_length = feedback.size(spec_table, units)
@@ -114,10 +131,10 @@ def size_command(args):
         # auxiliary path, then the clock generator, whose testbench reads the spike filter
         trial = sizes.rendered(cells)
         recovery = spec_table.rows["recovery"]["max"] * 1e-3
-        aux = aux_amp.size(trial, ROOT, work / "aux", spec_table, tables, design, recovery, jobs=args.jobs)
+        aux = aux_amp.size(trial, staged, work / "aux", spec_table, tables, design, recovery, jobs=args.jobs)
         cells[aux_amp.CELL] = aux_amp.groups(aux["pair_length"], aux["filter_side"], aux["integrator_side"])
         trial = sizes.rendered(cells)
-        cap_side, clock_steps = clock.size(trial, ROOT, work / "clock", spec_table.typical)
+        cap_side, clock_steps = clock.size(trial, staged, work / "clock", spec_table.typical)
         cells[clock.CELL] = clock.groups(cap_side)
         chopping.check_rows(Path(args.config), aux, cell, characterised[spec_table.typical["name"]], unit_length,
                             units[spec_table.typical["name"]], spec_table.typical)
@@ -126,18 +143,18 @@ def size_command(args):
         table = tomllib.loads(text)
         rows, lambdas = [], {}
         for scale in (1.0, 0.5):
-            found, found_lambdas = main_amp.confirm(design, spec_table, tables, table, ROOT, work / "confirm", scale)
+            found, found_lambdas = main_amp.confirm(design, spec_table, tables, table, staged, work / "confirm", scale)
             rows += found
             lambdas.update(found_lambdas)
         report = budget_report(design, spec_table, tables, rows, lambdas, command)
         spec_corners = (spec_table.typical, spec_table.slow, spec_table.fast)
-        cell_rows = neg_r.confirm(cell, unit_length, characterised, spec_corners, table, ROOT, work / "neg_r_confirm")
-        aux_rows = aux_amp.confirm(table, ROOT, work / "aux_confirm", spec_corners, aux, jobs=args.jobs)
+        cell_rows = neg_r.confirm(cell, unit_length, characterised, spec_corners, table, staged, work / "neg_r_confirm")
+        aux_rows = aux_amp.confirm(table, staged, work / "aux_confirm", spec_corners, aux, jobs=args.jobs)
         typical = spec_table.typical
         delay_units = {typical["name"]: feedback.characterise(typical, work / "delay_unit", clock.UNIT[0],
                                                               (clock.UNIT[1] / 2, clock.UNIT[1]))}
         resistors = chopping.feedback_resistors(unit_length, units[spec_table.typical["name"]])
-        clock_rows = clock.confirm(cap_side, table, ROOT, work / "clock_confirm", spec_corners, delay_units, *resistors,
+        clock_rows = clock.confirm(cap_side, table, staged, work / "clock_confirm", spec_corners, delay_units, *resistors,
                                    neg_r.switch_charge(cell, characterised[spec_table.typical["name"]]), jobs=args.jobs)
 
         # the offset loop at each corner, for the closed preamplifier and the step bench's aux_tau row
@@ -152,7 +169,7 @@ def size_command(args):
                                         "supply": aux_amp.supply(corner) + clock_rows["table"][corner["name"], 0.5][
                                             "idd"] * 1e-6}
                        for corner in spec_corners}
-        closed, _ = preamp.confirm(design, unit_length, units, spec_table, tables, table, ROOT, work / "preamp",
+        closed, _ = preamp.confirm(design, unit_length, units, spec_table, tables, table, staged, work / "preamp",
                                    (cell, characterised), closed_loop, jobs=args.jobs)
         chopping_report = chopping.report(aux, aux_rows, cap_side, clock_steps, clock_rows, command, loop)
         work.mkdir(parents=True, exist_ok=True)

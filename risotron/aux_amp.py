@@ -284,8 +284,8 @@ def gain_floor(plan):
 
 def supply(corner):
     """aux_amp's supply current at a corner (A): the bias line and its mirrors, PTAT and following the sheet."""
-    ratio = {name: w / l * fingers / (FIXED["bias_diode"][0] / FIXED["bias_diode"][1] * FIXED["bias_diode"][2])
-             for name, (w, l, fingers) in FIXED.items()}
+    diode = FIXED["bias_diode"][0] / FIXED["bias_diode"][1]
+    ratio = {name: w / l / diode for name, (w, l, _) in FIXED.items()}
     total = 1 + ratio["tail"] + 2 * ratio["source"] + ratio["int_tail"]
     return total * BIAS * relations.kelvin(corner["temp"]) / main_amp.PTAT_REFERENCE * kit.sheet_ratio(corner)
 

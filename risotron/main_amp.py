@@ -377,7 +377,7 @@ def confirm(design, spec, tables, sizes_table, root, folder, scale=1.0):
     rows, misses, lambdas = [], [], {}
     deck = bench(sizes_table, root, design.instances, scale)
     for corner in (spec.typical, spec.slow):
-        expected = predict(design, corner, tables, scale)
+        expected = predict(design, corner, tables, scale * kit.sheet_ratio(corner))
         figures, measured = simulate(deck, Path(folder) / f"{corner['name']}_{scale:g}", corner)
         flow = expected["currents"]
         pairs = [
