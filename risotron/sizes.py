@@ -5,7 +5,7 @@ import tomllib
 from pathlib import Path
 
 LENGTH = re.compile(r"^(\d+(\.\d+)?)u$")
-COUNTS = ("ng", "nx")
+COUNTS = ("ng", "nx", "n")
 
 
 class SizeError(Exception):

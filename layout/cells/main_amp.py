@@ -6,8 +6,9 @@ import sys
 import klayout.db as db
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.dirname(HERE))
-sys.path.insert(0, os.path.dirname(os.path.dirname(HERE)))
+sys.path.insert(0, ROOT)
 from primitives import cmim, mos, npn_geometry, route, rppd  # noqa: E402
 from primitives.npn import check_geometry, guard_ring, pcell  # noqa: E402
 from primitives.npn import terminals as npn_terminals  # noqa: E402
@@ -16,25 +17,48 @@ from primitives.route import box, put, snap, stack  # noqa: E402
 from risotron import sizes as sizefile  # noqa: E402
 
 CELL = "main_amp"
-SIZES = os.path.join(os.path.dirname(os.path.dirname(HERE)), "design", "sizes.toml")
+SIZES = globals().get("sizes") or os.path.join(ROOT, "design", "sizes.toml")
 
 NMOS = {"MBP": "bias_diode", "MBF": "bias_diode", "MT": "tail", "MTY": "null_tail", "MNB": "pbias_sink",
         "M7": "stage2_load", "MN1": "null_pair", "MN2": "null_pair", "MC1": "cascode", "MC2": "cascode",
         "MD1": "cascode_diode", "MD2": "cascode_shift"}
 PMOS = {"MP1": "mirror", "MP2": "mirror", "MPB": "pbias_diode", "MPC": "cascode_source", "M6": "stage2"}
-ROW = ["QD1", "Q1A", "Q2A", "Q2B", "Q1B", "QD2"]
 
-# Longest mirror finger (nm) in a row tied on one side and in a row tied on both sides. LU.a keeps
-# every point of P+ Activ in NWell within 20 um of an ntap, and a row's own tie lies 0.9 um below
-# its fingers.
+# Longest finger (nm) in a row tied on one side and in a row tied on both sides. LU.a and LU.b keep
+# every point of P+ Activ in NWell within 20 um of an ntap and every point of N+ Activ within 20 um
+# of a substrate tie, and a row's own tie lies 0.9 um below its fingers.
 FINGER_ONE_TIE = 19_000
 FINGER_TWO_TIES = 37_000
+
+
+def fingers(w, ng):
+    """Fingers to draw a device with: ng, or the least multiple of ng that keeps each finger within
+    FINGER_ONE_TIE. LVS compares the total width, so the extra fingers still match the schematic."""
+    total = round(w * 1000)
+    if total / ng <= FINGER_ONE_TIE:
+        return ng
+    for count in range(2 * ng, 100 * ng, ng):
+        if total / count <= FINGER_ONE_TIE and total % (count * 10) == 0:
+            return count
+    raise ValueError(f"no finger count splits {w} um into fingers of at most {FINGER_ONE_TIE / 1000} um")
 
 
 def join_span(cell, metal, a, b):
     """Metal between two bars of the same height, across the gap along x."""
     left, right = (a, b) if a.left < b.left else (b, a)
     route.rect(cell, metal, box(left.right - 0.01, max(a.bottom, b.bottom), right.left + 0.01, min(a.top, b.top)))
+
+
+def join_gates(cell, a, b):
+    """Metal1 between the gate bars of two neighbours, with a step in the gap where their fingers differ."""
+    if abs(a.bottom - b.bottom) < 0.001:
+        join_span(cell, "Metal1", a, b)
+        return
+    left, right = (a, b) if a.left < b.left else (b, a)
+    middle = snap((left.right + right.left) / 2)
+    y_left, y_right = snap(left.center().y), snap(right.center().y)
+    route.wire(cell, "Metal1", [(left.right, y_left), (middle, y_left), (middle, y_right), (right.left, y_right)],
+               round(left.height(), 2))
 
 
 def tie_source(cell, terms):
@@ -48,6 +72,20 @@ def diode(cell, terms):
     x = g.left
     route.rect(cell, "Metal1", box(x, min(g.bottom, d.bottom), x + 0.3, max(g.top, d.top)))
     stack(cell, "Metal1", "Metal2", x, d.bottom, x + 0.3, d.top)
+
+
+def swap_tracks(cell, x, inner, outer):
+    """Two nets change tracks at x. The one on the inner track left of x climbs to the outer track on
+    Metal1, the one on the outer track goes down to the inner one on Metal3."""
+    step, half = npn_geometry.AMP_SWAP, npn_geometry.AMP_LANDING / 2
+    y_in, y_out = snap(sum(inner) / 2), snap(sum(outer) / 2)
+    for (lower, upper), ends in ((("Metal1", "Metal2"), ((-step, inner), (step, outer))),
+                                 (("Metal2", "Metal3"), ((-step, outer), (step, inner)))):
+        for dx, (lo, hi) in ends:
+            stack(cell, lower, upper, x + dx - half, lo, x + dx + half, hi)
+    width = npn_geometry.AMP_TRACK
+    route.wire(cell, "Metal1", [(x - step, y_in), (x, y_in), (x, y_out), (x + step, y_out)], width)
+    route.wire(cell, "Metal3", [(x - step, y_out), (x, y_out), (x, y_in), (x + step, y_in)], width)
 
 
 def mirror_rows(finger):
@@ -79,12 +117,12 @@ def build(layout, sizes):
     def device(name):
         kind = "nmos" if name in NMOS else "pmos"
         group = sizes[(NMOS if kind == "nmos" else PMOS)[name]]
-        key = (kind, group["w"], group["l"], group["ng"])
+        key = (kind, group["w"], group["l"], fingers(group["w"], group["ng"]))
         if key not in cache:
             if kind == "nmos":
-                cache[key] = mos.hv_nmos(layout, group["w"], group["l"], group["ng"], tap="ptap")
+                cache[key] = mos.hv_nmos(layout, *key[1:], tap="ptap")
             else:
-                cache[key] = mos.hv_pmos(layout, group["w"], group["l"], group["ng"])
+                cache[key] = mos.hv_pmos(layout, *key[1:])
         return cache[key]
 
     def width(name):
@@ -124,7 +162,8 @@ def build(layout, sizes):
     # Floorplan across, as offsets from the centre line
     # The tail, the npn row, the cascode row and the mirror are centred on the line. The cascode
     # bias and the output stage sit right of the npn and cascode rows, above the tail.
-    offsets = [(k - (len(ROW) - 1) / 2) * pitch for k in range(len(ROW))]
+    names = npn_geometry.amp_row(sizes["pair"]["n"])
+    offsets = [(k - (len(names) - 1) / 2) * pitch for k in range(len(names))]
     ring_left, ring_right = offsets[0] + shape.left - reach, offsets[-1] + shape.right + reach
     tail = width("MT")
     cascode, null = width("MC1"), width("MN1")
@@ -135,11 +174,11 @@ def build(layout, sizes):
     null_source = row_d_right - 0.64
     if ring_right + 1.0 <= null_source <= ring_right + 3.2:
         x_ey = null_source
-    if x_ey + 1.5 > tail / 2 - 0.6:
-        raise ValueError("the tail is too narrow to carry EY past the npn row")
 
+    # MD2 stands right of the tail and of the emitter drops, at the right end of the emitter rail
+    md2_left = max(tail / 2, offsets[-2] + npn_geometry.AMP_EMITTER_DROP / 2) + 1.0
     group_left = max(ring_right + 3.0, row_d_right + 1.5, x_ey + 1.5)
-    x_mpc = max(group_left, tail / 2 + 2.0 + width("MD2") + width("MD1") / 2 - width("MPC") / 2)
+    x_mpc = max(group_left, md2_left + 1.0 + width("MD2") + width("MD1") / 2 - width("MPC") / 2)
     x_vcg = x_mpc + width("MPC") / 2
     x_md1 = x_vcg - width("MD1") / 2
     x_md2 = x_md1 - 1.0 - width("MD2")
@@ -209,7 +248,7 @@ def build(layout, sizes):
     dev["MD2"] = put(top, device("MD2"), centre + x_md2, y_b)
     dev["MD1"] = put(top, device("MD1"), centre + x_md1, y_b)
 
-    # Row C: the npn row, ABBA with a dummy at each end
+    # Row C: the npn row, ABBA repeated, with a dummy at each end
     xs = [snap(centre + offset) for offset in offsets]
     for x in xs:
         top.insert(db.DCellInstArray(npn.cell_index(), db.DTrans(x, yn)))
@@ -294,34 +333,45 @@ def build(layout, sizes):
     route.rect(top, "Metal1", box(ring_inner.right - 0.01, yn - 0.3, x + 0.2, yn + 0.3))
     route.rect(top, "Metal1", box(x - 0.2, yn - 0.3, x + 0.2, rail_d.top))
 
-    # Pair: collector and base tracks inside the ring, Q1 on the outer tracks, Q2 on the inner ones
+    # Pair: collector and base tracks inside the ring, the pairs of tracks swapped at the centre
     c_top, b_bottom = yn + pins["C"].top, yn + pins["B"].bottom
-    track = {net: npn_geometry.amp_track(net, c_top, b_bottom) for net in ("C2", "C1", "INN", "INP")}
-    riser = npn_geometry.AMP_RISER / 2
+    pair = range(1, len(names) - 1)
+
+    def half(k):
+        return npn_geometry.amp_half(xs[k] - centre)
+
+    def track(net, side):
+        return npn_geometry.amp_track(net, side, c_top, b_bottom)
+
+    riser, landing = npn_geometry.AMP_RISER / 2, npn_geometry.AMP_LANDING / 2
+    tap = npn_geometry.AMP_TAP / 2
+    swap = npn_geometry.AMP_SWAP
     c2_taps = (snap(term("MN2", "D").right - 0.3), snap(term("MC2", "S").left + 0.45))
     c1_taps = (snap(term("MN1", "D").left + 0.3), snap(term("MC1", "S").right - 0.45))
-    span = (min(c2_taps + (xs[1],)) - 0.3, max(c1_taps + (xs[4],)) + 0.3)
-    for net in ("C1", "C2"):
-        lo, hi = track[net]
-        route.rect(top, "Metal2", box(span[0], lo, span[1], hi))
-    for net in ("INP", "INN"):
-        lo, hi = track[net]
-        route.rect(top, "Metal2", box(0, lo, xs[4] + 0.5, hi))
-    for k in (1, 2, 3, 4):
-        collector, base = ("C1", "INP") if ROW[k].startswith("Q1") else ("C2", "INN")
+    reach_c = max(centre - min(c2_taps) + tap, max(c1_taps) - centre + tap, xs[-2] - centre + landing)
+    reach_b = xs[-2] - centre + landing
+    for nets, left_end, right_end in ((("C1", "C2"), centre - reach_c, centre + reach_c),
+                                      (("INN", "INP"), 0, centre + reach_b)):
+        for net in nets:
+            lo, hi = track(net, "left")
+            route.rect(top, "Metal2", box(left_end, lo, centre - swap + landing, hi))
+            lo, hi = track(net, "right")
+            route.rect(top, "Metal2", box(centre + swap - landing, lo, right_end, hi))
+        swap_tracks(top, centre, track(nets[0], "left"), track(nets[1], "left"))
+    for k in pair:
+        collector, base = ("C1", "INP") if names[k].startswith("Q1") else ("C2", "INN")
         x = xs[k]
-        lo, hi = track[collector]
+        lo, hi = track(collector, half(k))
         route.rect(top, "Metal1", box(x - riser, yn + pins["C"].bottom, x + riser, hi))
-        stack(top, "Metal1", "Metal2", x - riser, lo, x + riser, hi)
-        lo, hi = track[base]
+        stack(top, "Metal1", "Metal2", x - landing, lo, x + landing, hi)
+        lo, hi = track(base, half(k))
         route.rect(top, "Metal1", box(x - riser, lo, x + riser, yn + pins["B"].top))
-        stack(top, "Metal1", "Metal2", x - riser, lo, x + riser, hi)
+        stack(top, "Metal1", "Metal2", x - landing, lo, x + landing, hi)
 
-    # Collectors up to the cascodes and the nulling pair
+    # Collectors up to the cascodes and the nulling pair, from the outer tracks
     for net, taps, targets in (("C2", c2_taps, (("MN2", "D"), ("MC2", "S"))), ("C1", c1_taps, (("MN1", "D"), ("MC1", "S")))):
-        lo, hi = track[net]
-        tap = npn_geometry.AMP_TAP / 2
         for x, (name, pin) in zip(taps, targets):
+            lo, hi = track(net, npn_geometry.amp_half(x - centre))
             bar = term(name, pin)
             stack(top, "Metal2", "Metal3", x - tap, lo, x + tap, hi)
             if pin == "D":
@@ -330,23 +380,25 @@ def build(layout, sizes):
                 stack(top, "Metal1", "Metal3", x - tap, bar.bottom, x + tap, bar.top)
             route.wire(top, "Metal3", [(x, snap((lo + hi) / 2)), (x, snap(bar.center().y))], npn_geometry.AMP_COLLECTOR_DROP)
 
-    # E: emitter bus, down to the tail's drain, and across to the cascode shift diode's source
+    # E: emitter bus, a drop from every emitter to the rail over the tail's drain, the rail on to the
+    # cascode shift diode's source
     tail_drain = term("MT", "D")
     ye = snap(yn + pins["E"].center().y)
     y_tail = snap(tail_drain.center().y)
     bus, drop = npn_geometry.AMP_EMITTER_BUS / 2, npn_geometry.AMP_EMITTER_DROP / 2
-    route.rect(top, "Metal2", box(xs[1] + pins["E"].left, ye - bus, xs[4] + pins["E"].right, ye + bus))
-    for k in (1, 2, 3, 4):
+    plate = npn_geometry.AMP_EMITTER_VIA / 2
+    route.rect(top, "Metal2", box(xs[1] + pins["E"].left, ye - bus, xs[-2] + pins["E"].right, ye + bus))
+    for k in pair:
         x = xs[k]
-        stack(top, "Metal2", "Metal3", x - drop, ye - drop, x + drop, ye + drop)
-        stack(top, "Metal2", "Metal3", x - drop, tail_drain.bottom, x + drop, tail_drain.top)
+        stack(top, "Metal2", "Metal3", x - plate, ye - plate, x + plate, ye + plate)
         route.wire(top, "Metal3", [(x, ye), (x, y_tail)], npn_geometry.AMP_EMITTER_DROP)
+        if tail_drain.left + drop <= x <= tail_drain.right - drop:
+            stack(top, "Metal2", "Metal3", x - drop, tail_drain.bottom, x + drop, tail_drain.top)
     source = term("MD2", "S")
     x = snap(source.left + 0.25)
-    x_tail = snap(tail_drain.right - 0.3)
     stack(top, "Metal1", "Metal3", x - 0.25, source.bottom, x + 0.25, source.top)
-    stack(top, "Metal2", "Metal3", x_tail - 0.25, tail_drain.bottom, x_tail + 0.25, tail_drain.top)
-    route.wire(top, "Metal3", [(x, snap(source.center().y)), (x, y_tail), (x_tail, y_tail)], 0.5)
+    rail = [(x, snap(source.center().y)), (x, y_tail), (xs[1], y_tail)]
+    route.wire(top, "Metal3", rail, npn_geometry.AMP_EMITTER_RAIL)
 
     # VM: cascode diode's source to the shift diode's gate
     source, gate = term("MD1", "S"), term("MD2", "G")
@@ -356,12 +408,12 @@ def build(layout, sizes):
     route.rect(top, "Metal1", box(gate.right - 0.01, gate.bottom, x + 0.2, gate.top))
 
     # Bias gate lines
-    join_span(top, "Metal1", term("MT", "G"), term("MBP", "G"))
+    join_gates(top, term("MT", "G"), term("MBP", "G"))
     ibf = term("M7", "G")
     route.rect(top, "Metal1", box(ibf.left, ibf.bottom, total_width, ibf.top))
     route.rect(top, "Metal1", box(term("MC2", "G").left, term("MC2", "G").bottom, term("MC1", "G").right, term("MC2", "G").top))
     join_span(top, "Metal1", term("MP2", "G"), term("MP1", "G"))
-    join_span(top, "Metal1", term("MPC", "G"), term("MPB", "G"))
+    join_gates(top, term("MPC", "G"), term("MPB", "G"))
 
     # Nulling gates out to the edges, VYP on Metal4 over the output stage
     gate = term("MN2", "G")
@@ -371,16 +423,14 @@ def build(layout, sizes):
     y_vyp = snap(gate.center().y)
     route.rect(top, "Metal4", box(gate.right - 0.5, y_vyp - 0.2, total_width, y_vyp + 0.2))
 
-    # EY on Metal4 across row D, down to the null tail
+    # EY on Metal4 across row D and down to the null tail, across the emitter rail
     y_ey = snap(term("MN2", "S").center().y)
     left, right, drain = term("MN2", "S"), term("MN1", "S"), term("MTY", "D")
     stack(top, "Metal1", "Metal4", left.left, left.bottom, left.left + 0.6, left.top)
     stack(top, "Metal1", "Metal4", right.right - 0.6, right.bottom, right.right, right.top)
     x = snap(centre + x_ey)
-    stack(top, "Metal2", "Metal3", x - 0.25, drain.bottom, x + 0.25, drain.top)
-    if abs(x - (right.right - 0.3)) > 0.01:
-        stack(top, "Metal3", "Metal4", x - 0.25, y_ey - 0.2, x + 0.25, y_ey + 0.2)
-    route.wire(top, "Metal3", [(x, snap(drain.center().y)), (x, y_ey)], 0.5)
+    stack(top, "Metal2", "Metal4", x - 0.25, drain.bottom, x + 0.25, drain.top)
+    route.wire(top, "Metal4", [(x, snap(drain.center().y)), (x, y_ey)], 0.5)
     route.wire(top, "Metal4", [(left.left + 0.3, y_ey), (max(x, snap(right.right - 0.3)), y_ey)], 0.4)
 
     # D2 and N1 between the cascodes and the mirror
@@ -470,7 +520,7 @@ def build(layout, sizes):
 
     # Ports
     for net in ("INP", "INN"):
-        lo, hi = track[net]
+        lo, hi = track(net, "left")
         route.port(top, "Metal2", box(0, lo, 0.6, hi), net)
     route.port(top, "Metal1", box(0, rail_a.top + 1.0, 0.6, rail_a.top + 3.0), "VSS")
     gate = term("MN2", "G")

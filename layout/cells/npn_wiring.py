@@ -104,26 +104,46 @@ def centre(corners):
     return (corners[1] + corners[3]) / 2
 
 
-def main_amp_paths():
-    """main_amp: each terminal to the same terminal of the next npn on its track or bus."""
+def main_amp_paths(n):
+    """main_amp: each terminal to the same terminal of the next npn of its side along the row.
+
+    The last device of a side takes the one before it. A wire between the two halves of the row
+    goes through the track swap at the centre.
+    """
     pitch = geometry.PITCH
     c_top, b_bottom = geometry.PCELL_COLLECTOR[3], geometry.PCELL_BASE[1]
-    riser = geometry.AMP_RISER
-    spans = {"Q1": 3 * pitch, "Q2": pitch}  # Q1A and Q1B stand three places apart, Q2A and Q2B side by side
+    row = geometry.amp_row(n)
+    places = {name: (k - (len(row) - 1) / 2) * pitch for k, name in enumerate(row)}
+    pair = row[1:-1]
+    step = geometry.AMP_TRACK + geometry.AMP_TRACK_SPACE
     result = {}
-    for device, partner in (("Q1A", "Q1B"), ("Q1B", "Q1A"), ("Q2A", "Q2B"), ("Q2B", "Q2A")):
+    for device in pair:
         side = device[:2]
+        mates = [name for name in pair if name.startswith(side)]
+        index = mates.index(device)
+        partner = mates[index + 1] if index + 1 < len(mates) else mates[index - 1]
         paths = {}
         for terminal, net, bar in (("B", "INP" if side == "Q1" else "INN", geometry.PCELL_BASE),
                                    ("C", "C1" if side == "Q1" else "C2", geometry.PCELL_COLLECTOR)):
-            low, high = geometry.amp_track(net, c_top, b_bottom)
             path = Path(f"{partner} {terminal} ({net})")
-            for _ in range(2):
-                path.wire("Metal1", centre(bar) - (low + high) / 2, riser)
-                path.stack("Metal1", "Metal2", riser, high - low)
-            path.wire("Metal2", spans[side], geometry.AMP_TRACK)
+            for name in (device, partner):
+                low, high = geometry.amp_track(net, geometry.amp_half(places[name]), c_top, b_bottom)
+                path.wire("Metal1", centre(bar) - (low + high) / 2, geometry.AMP_RISER)
+                path.stack("Metal1", "Metal2", geometry.AMP_LANDING, high - low)
+            first, last = sorted((places[device], places[partner]))
+            if first < 0 < last:
+                swap = geometry.AMP_SWAP
+                path.wire("Metal2", (-swap - first) + (last - swap), geometry.AMP_TRACK)
+                metal = geometry.AMP_SWAP_METAL[net]
+                ends = ("Metal1", "Metal2") if metal == "Metal1" else ("Metal2", "Metal3")
+                for _ in range(2):
+                    path.stack(*ends, geometry.AMP_LANDING, geometry.AMP_TRACK)
+                path.wire(metal, 2 * swap + step, geometry.AMP_TRACK)
+            else:
+                path.wire("Metal2", last - first, geometry.AMP_TRACK)
             paths[terminal] = path
-        neighbour = "Q2A" if device in ("Q1A", "Q2B") else "Q2B" if device == "Q1B" else "Q1A"
+        k = row.index(device)
+        neighbour = row[k + 1] if row[k + 1] in pair else row[k - 1]
         path = Path(f"{neighbour} E (bus)")
         plate = geometry.PCELL_EMITTER_PLATE
         path.wire("Metal2", pitch - (plate[2] - plate[0]), geometry.AMP_EMITTER_BUS)
@@ -178,13 +198,17 @@ def neg_r_paths(sizes):
 
 
 def estimate(path=SIZES):
-    """{device: {terminal: Path}} for main_amp's Q1A, Q1B, Q2A, Q2B and neg_r's Q1, Q2."""
+    """{device: {terminal: Path}} for every npn of main_amp's pair and neg_r's Q1, Q2."""
     amp = sizefile.cell_numbers(path, "main_amp")
     pair = sizefile.cell_numbers(path, "neg_r")
     for cell, sizes in (("main_amp", amp), ("neg_r", pair)):
         if sizes["pair"]["nx"] != geometry.PCELL_NX:
             raise WiringError(f"{cell}: the estimate knows the npn13G2 PCell with Nx = {geometry.PCELL_NX} only")
-    result = {f"main_amp {device}": paths for device, paths in main_amp_paths().items()}
+    try:
+        row = main_amp_paths(amp["pair"].get("n"))
+    except ValueError as error:
+        raise WiringError(f"main_amp: {error}") from None
+    result = {f"main_amp {device}": paths for device, paths in row.items()}
     result.update({f"neg_r {device}": paths for device, paths in neg_r_paths(pair).items()})
     return result
 

@@ -42,7 +42,9 @@ halves of main_amp's CS, for example). In the schematic the top plate comes firs
 
 npn.py places the kit's npn13G2 PCell and draws our guard ring around a row of them (contacted p+ Activ
 under Metal1, 0.6 um wide). npn_geometry.py holds, without klayout, the PCell's terminal boxes for Nx = 1
-and the widths and offsets of the tracks, straps and drops that main_amp and neg_r draw around the row.
+and the widths and offsets of the tracks, straps and drops that main_amp and neg_r draw around the row. It
+also gives main_amp's row order for `[main_amp.pair] n` and the track each base and collector takes on
+either half of that row.
 The cell scripts stop if the PCell differs from those boxes, because layout/cells/npn_wiring.py estimates
 the wiring resistance from the same numbers.
 

@@ -133,7 +133,19 @@ then the tail with MBP, MD2 and MD1, the npn row in its guard ring, and the casc
 rows of its own on top, with MP2 and MP1 mirrored about the centre line. MPC, MPB, RZ and M6 lie to the
 right of the npn and cascode rows. Each mirror device is drawn as stacked rows of parallel fingers, so that
 every point of its P+ Activ lies within 20 um of an NWell tie (kit rule LU.a), and LVS merges them back into
-one device. The cell is 153.3 um by 137.6 um (21,100 um2), and its wiring adds 845 fF after extraction.
+one device. Any other device with fingers longer than 19 um is drawn with more and shorter fingers, which
+keeps it within LU.a or LU.b (N+ Activ within 20 um of a substrate tie) of its one tie. With eight devices
+a side the cell is 169.9 um by 137.6 um (23,400 um2), and its wiring adds 905 fF after extraction.
+
+The npn row follows `[main_amp.pair] n`. It holds QD1, then Q1 and Q2 devices in the order ABBA repeated
+n/2 times, then QD2, so that both sides have their centroid on the centre line. The collector tracks above
+the row and the base tracks below it come in pairs, and each net has the inner track on one half of the row
+and the outer track on the other. The two nets of a pair change places at the centre, one over Metal1 and
+the other over Metal3. Every device therefore has one short riser and one long one. Both sides have as many
+of each, the same track lengths and as many crossings and via cuts, and each side changes tracks once over
+Metal1 and once over Metal3. Every emitter has its own Metal3 drop to a rail over the tail's drain, and the
+rail carries E on to MD2. EY climbs from MTY to the nulling pair on Metal4, across that rail. A longer row
+widens the cell to the right first, and the ports on the left edge keep their heights.
 
 | Port | Edge | Layer |
 |---|---|---|

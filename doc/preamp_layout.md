@@ -182,12 +182,16 @@ neg_r's trunks count in parallel. `python3 layout/cells/npn_wiring.py` prints th
 
 | Device | Terminal | To | Squares | Vias | Ohm |
 |---|---|---|---|---|---|
-| main_amp Q1A, Q1B | B | the other Q1's base (INP) | Metal1 7.8, Metal2 67.0 | 1 Via1, 1 Via1 | 24.75 |
-| main_amp Q1A, Q1B | E | the next Q2's emitter (bus) | Metal2 8.1 | none | 0.71 |
-| main_amp Q1A, Q1B | C | the other Q1's collector (C1) | Metal1 7.8, Metal2 67.0 | 1 Via1, 1 Via1 | 24.75 |
-| main_amp Q2A, Q2B | B | the other Q2's base (INN) | Metal1 3.8, Metal2 22.3 | 1 Via1, 1 Via1 | 20.38 |
-| main_amp Q2A, Q2B | E | the next npn's emitter (bus) | Metal2 8.1 | none | 0.71 |
-| main_amp Q2A, Q2B | C | the other Q2's collector (C2) | Metal1 3.8, Metal2 22.3 | 1 Via1, 1 Via1 | 20.38 |
+| main_amp Q1A | B | Q1B's base (INP) | Metal1 7.8, Metal2 67.0 | 2 Via1, 2 Via1 | 15.75 |
+| main_amp Q1A | E | Q2A's emitter (bus) | Metal2 8.1 | none | 0.71 |
+| main_amp Q1A | C | Q1B's collector (C1) | Metal1 3.8, Metal2 67.0 | 2 Via1, 2 Via1 | 15.31 |
+| main_amp Q2A | B | Q2B's base (INN) | Metal1 3.8, Metal2 22.3 | 2 Via1, 2 Via1 | 11.38 |
+| main_amp Q2A | E | Q2B's emitter (bus) | Metal2 8.1 | none | 0.71 |
+| main_amp Q2A | C | Q2B's collector (C2) | Metal1 7.8, Metal2 22.3 | 2 Via1, 2 Via1 | 11.82 |
+| main_amp Q1D | B | Q1E's base (INP), through the swap | Metal1 5.8, Metal2 18.3, Metal3 6.0 | 2 Via1, 2 Via1, 2 Via2, 2 Via2 | 20.78 |
+| main_amp Q1D | C | Q1E's collector (C1), through the swap | Metal1 11.8, Metal2 18.3 | 2 Via1, 2 Via1, 2 Via1, 2 Via1 | 20.91 |
+| main_amp Q2D | B | Q2E's base (INN), through the swap | Metal1 11.8, Metal2 63.0 | 2 Via1, 2 Via1, 2 Via1, 2 Via1 | 24.84 |
+| main_amp Q2D | C | Q2E's collector (C2), through the swap | Metal1 5.8, Metal2 63.0, Metal3 6.0 | 2 Via1, 2 Via1, 2 Via2, 2 Via2 | 24.71 |
 | neg_r Q1 | B | Q2's collector (B) | Metal1 3.7, Metal2 12.6, Metal3 and Metal4 2.8 | 6 Via1, 6 Via2, 6 Via2, 6 Via1 | 7.64 |
 | neg_r Q1 | E | RE1's upper head | Metal4 5.2 | 12 Via2, 12 Via3, 15 Via1, 15 Via2, 15 Via3 | 3.75 |
 | neg_r Q1 | C | Q2's base (A) | Metal1 4.6, Metal2 12.6, Metal3 and Metal4 3.7 | 6 Via1, 6 Via2, 6 Via2, 6 Via1 | 7.78 |
@@ -195,9 +199,14 @@ neg_r's trunks count in parallel. `python3 layout/cells/npn_wiring.py` prints th
 | neg_r Q2 | E | RE2's upper head | as Q1's E | | 3.75 |
 | neg_r Q2 | C | Q1's base (B) | as Q1's B | | 7.64 |
 
-In main_amp the single Via1 under each riser (9 Ohm) sets most of the base and collector wiring. In neg_r
-A's wire is 0.14 Ohm above B's, which is the 0.9 um of riser and trunk noted above.
-`tests/test_npn_wiring.py` builds neg_r and checks the emitter's Metal4 squares against the drawn drop.
+The main_amp rows are those of eight devices a side. Every other wire of the pair that stays on one half of
+the row has the figures of Q1A's (to a device three places on) or of Q2A's (to the neighbour), with base and
+collector exchanged where the long riser is the other one, and every emitter has 0.71 Ohm. Q1D and Q2D are
+the last devices left of the centre, and their wires cross to the other half through the track swap. The
+two Via1 cuts under each riser (4.5 Ohm) set most of the base and collector wiring. In neg_r A's wire is
+0.14 Ohm above B's, which is the 0.9 um of riser and trunk noted above. `tests/test_npn_wiring.py` builds
+neg_r and checks the emitter's Metal4 squares against the drawn drop, and builds main_amp and checks that
+every riser lands on the track the estimate puts it on.
 
 ### Extracted wiring capacitance
 
