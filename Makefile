@@ -9,7 +9,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PRIMITIVES := prim_nmos prim_pmos prim_rppd prim_cmim
 CELLS := $(PRIMITIVES) main_amp feedback neg_r chopper clock_gen aux_amp preamp
 SCHEMATICS := main_amp feedback neg_r chopper clock_gen aux_amp preamp
-BENCHES := loop amp_noise ac noise supply split alpha clock aux
+BENCHES := loop amp_noise ac noise supply split alpha clock aux step offset
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)

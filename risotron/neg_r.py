@@ -10,7 +10,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import feedback, netlist, relations, spice
+from . import feedback, kit, netlist, relations, spice
 
 CELL = "neg_r"
 CHOPPER = "chopper"
@@ -61,7 +61,7 @@ def ptat(current, celsius):
 class Corner:
     """One corner's characterisation: the pair's share of abs(RN) = a / I + b and its loop noise resistance
     c / I + d, the switch's Ron W and channel charge per um of width (C), and one collector-source finger's
-    noise current (A^2/Hz)."""
+    noise current (A^2/Hz). sheet is the typical rppd sheet over the corner's, which the bias currents follow."""
     name: str
     celsius: float
     pair_slope: float
@@ -73,6 +73,7 @@ class Corner:
     source_noise: float
     degeneration: feedback.Unit
     unit: feedback.Unit
+    sheet: float = 1.0
 
     def pair(self, side_current):
         """2/gm of the pair at a collector current, with its parasitic resistances (Ohm)."""
@@ -189,7 +190,7 @@ def characterise(corner, folder):
     return Corner(corner["name"], celsius, slope, offset, noise_slope, noise_high - noise_slope / current_high,
                   devices["switch_ohm_um"], devices["switch_charge_um"], devices["source_noise"],
                   feedback.characterise(corner, folder / "degeneration", DEGENERATION_WIDTH, (1.0, 4.0)),
-                  feedback.characterise(corner, folder / "unit"))
+                  feedback.characterise(corner, folder / "unit"), kit.sheet_ratio(corner))
 
 
 @dataclass(frozen=True)
@@ -227,8 +228,8 @@ class Design:
 
 
 def figures(design, unit_length, corner, rsrc=0.0, bias=1.0):
-    """Hand figures of the cell at one characterised corner, with the bias current scaled by bias."""
-    current = ptat(design.side_current * bias, corner.celsius)
+    """Hand figures of the cell at one characterised corner, with the bias current scaled by bias and the sheet."""
+    current = ptat(design.side_current * bias * corner.sheet, corner.celsius)
     rs = 2 * corner.degeneration.resistance(design.degeneration_length)
     pair = corner.pair(current)
     rn = relations.negative_resistance(rs, 2 / pair)

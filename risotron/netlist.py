@@ -12,6 +12,7 @@ from pathlib import Path
 from . import sizes as sizefile
 
 NAMED = re.compile(r"(\b\w+=)([A-Za-z_]\w*)\.([A-Za-z_]\w*)\b")
+FIGURE = re.compile(r"(\b\w+=)([A-Za-z_]\w*)\.([A-Za-z_]\w*)\.([A-Za-z_]\w*)\b")
 
 
 def xschem_netlist(schematic, subckt=True):
@@ -37,6 +38,7 @@ def fill(text, cell, sizes, bench=False):
     """Replace every key=group.size by its literal size; a size that is missing or garbled is an error.
 
     Inside .subckt NAME the sizes come from the table NAME of sizes.toml, elsewhere from the table cell.
+    A figure of the tool's, key=table.group.name, comes from that table wherever it stands.
     A bench deck must end in .end, a cell must hold its .subckt.
     """
     if not bench and not any(line.lower().startswith(".subckt " + cell.lower()) for line in text.splitlines()):
@@ -45,6 +47,9 @@ def fill(text, cell, sizes, bench=False):
 
     def literal(match):
         return match.group(1) + sizefile.value(sizes, table, match.group(2), match.group(3))
+
+    def figure(match):
+        return match.group(1) + sizefile.figure(sizes, *match.group(2, 3, 4))
 
     lines = []
     for line in text.splitlines():
@@ -55,7 +60,7 @@ def fill(text, cell, sizes, bench=False):
             table = words[1]
         elif words[:1] and words[0].lower() == ".ends":
             table = cell
-        lines.append(NAMED.sub(literal, line))
+        lines.append(NAMED.sub(literal, FIGURE.sub(figure, line)))
     if bench and (not lines or lines[-1].strip().lower() != ".end"):
         raise sizefile.SizeError("the bench deck does not end in .end")
     return "\n".join(lines) + "\n"

@@ -23,7 +23,9 @@ CELL = "preamp"
 BENCHES = ("ac", "noise", "supply", "loop", "split")
 # MBA mirrors aux_amp's 1 uA bias off main_amp's IBP diode (two 2 um by 4 um fingers at 5 uA)
 AUX_BIAS = {"aux_bias": {"w": 0.8, "l": 4.0, "ng": 1}}
-# aux_amp's stage between Mod1 and Mod2, whose flicker noise the chopping moves to 120 kHz
+# aux_amp's stage between Mod1 and Mod2, whose flicker noise the chopping moves to 120 kHz. The offset loop
+# is drawn open at VYN for now (doc/preamp.md), so aux_amp's noise does not reach OUT.
+OFFSET_LOOP_CLOSED = False
 CHOPPED_NETS = ("xaux.gp", "xaux.gn", "xaux.t", "xaux.da", "xaux.db", "xaux.fp", "xaux.fn")
 BAND = (20.0, 20e3)
 TOLERANCE = {"noise": 0.10, "supply": 0.10, "gain": 0.03, "crossover": 0.25, "nef": 0.01}
@@ -177,7 +179,7 @@ def post_noise(folder):
             inside = False
     (folder / "cells.spice").write_text("\n".join(cells) + "\n")
     run = subprocess.run([sys.executable, str(ROOT / "benches/noise_post.py"), "--dut", "xdut", "--chopped", "xnr",
-                          "--chopped-nets", *CHOPPED_NETS],
+                          *(("--chopped-nets", *CHOPPED_NETS) if OFFSET_LOOP_CLOSED else ())],
                          capture_output=True, text=True, timeout=300, cwd=ROOT,
                          env=dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_NETLIST=str(folder / "cells.spice")))
     (folder / "post.log").write_text(run.stdout + run.stderr)
@@ -380,9 +382,10 @@ def report(design, unit_length, units, spec, tables, rows, command, cell, cell_r
     for corner in (spec.typical, spec.slow):
         hand = predict(design, unit_length, units, corner, tables, (cell_design, characterised[corner["name"]]),
                        loop[corner["name"]])
-        main, loop, main_ohm, loop_ohm = wiring_noise(wiring, hand, corner["temp"])
-        lines.append(f"| {corner['name']} | {main_ohm:.1f} Ohm | {math.sqrt(main) * 1e9:.2f} nV | {loop_ohm:.1f} Ohm, "
-                     f"{math.sqrt(loop) * 1e9:.2f} nV | {math.sqrt(hand['noise'] ** 2 + main + loop) * 1e9:.2f} nV |")
+        main, cell_wiring, main_ohm, cell_ohm = wiring_noise(wiring, hand, corner["temp"])
+        lines.append(f"| {corner['name']} | {main_ohm:.1f} Ohm | {math.sqrt(main) * 1e9:.2f} nV | {cell_ohm:.1f} Ohm, "
+                     f"{math.sqrt(cell_wiring) * 1e9:.2f} nV | "
+                     f"{math.sqrt(hand['noise'] ** 2 + main + cell_wiring) * 1e9:.2f} nV |")
     lines += ["", f"RF/R is {gain} by construction. The unit resistance comes from an operating point of two "
               "unit lengths at each corner. Every figure is at rsrc = 0, and the cell counts white noise only, "
               "because its chopper moves its flicker noise to 120 kHz.", "",
@@ -392,7 +395,7 @@ def report(design, unit_length, units, spec, tables, rows, command, cell, cell_r
               f"all with its PMOS bias leg. Each emitter resistor is rppd {neg_r.DEGENERATION_WIDTH:g} um by "
               f"{cell_design.degeneration_length:g} um, and each chopper switch {cell_design.switch_fingers} "
               f"fingers of {neg_r.SWITCH_FINGER[0]:g} um by {neg_r.SWITCH_FINGER[1]:g} um. These give the least "
-              f"noise at {spec.slow['name']} within the cell's current share of {neg_r.CURRENT_SHARE * 1e6:.0f} uA "
+              f"noise at {spec.slow['name']} within the cell's current share of {share['cell'] * 1e6:.1f} uA at 27 C "
               f"while alpha stays at {neg_r.ALPHA_LIMIT + neg_r.ALPHA_MARGIN:.2f} or more at every corner with "
               f"rsrc = {neg_r.SOURCE_RESISTANCE:g} Ohm and the bias current {neg_r.BIAS_TOLERANCE:.0%} high.", "",
               "| Corner | RS | 2/gm of the pair | 2 Ron | abs(RN) - 2 Ron | alpha, rsrc 0 | alpha, rsrc 175 | "
@@ -431,7 +434,7 @@ def report(design, unit_length, units, spec, tables, rows, command, cell, cell_r
               f"| negative-R cell, what is left | {share['cell_worst'] * 1e6:.1f} uA, {share['cell'] * 1e6:.1f} uA at "
               f"27 C |",
               f"| negative-R cell as sized, {cell_design.fingers} fingers | "
-              f"{cell_design.supply * supply_scale_named(spec, worst) * 1e6:.1f} uA |", "",
+              f"{cell_design.supply * share['cell_worst'] / share['cell'] * 1e6:.1f} uA |", "",
               "Predicted against the supply testbench at the corners that risotron size runs:", "",
               "| Corner | main_amp | Cell | aux_amp and clock_gen | Total, hand | Supply testbench |",
               "|---|---|---|---|---|---|"]
@@ -444,8 +447,3 @@ def report(design, unit_length, units, spec, tables, rows, command, cell, cell_r
         lines.append(f"| {corner['name']} | {main * 1e6:.1f} uA | {cell_current * 1e6:.1f} uA | {extra * 1e6:.1f} uA | "
                      f"{(main + cell_current + extra) * 1e6:.1f} uA | {measured.get(corner['name'], float('nan')):.1f} uA |")
     return "\n".join(lines) + "\n"
-
-
-def supply_scale_named(spec, name):
-    corners = {corner["name"]: corner for corner in spec.corners.values()}
-    return supply_scale(corners[name]) if name in corners else float("nan")

@@ -5,6 +5,7 @@ import tomllib
 from pathlib import Path
 
 LENGTH = re.compile(r"^(\d+(\.\d+)?)u$")
+PLAIN = re.compile(r"^\d+(\.\d+)?$")
 COUNTS = ("ng", "nx", "n")
 
 
@@ -37,6 +38,17 @@ def value(sizes, cell, group, key):
     match = LENGTH.match(raw) if isinstance(raw, str) else None
     if not match or float(match.group(1)) <= 0:
         raise SizeError(f"{cell}: {group}.{key} = {raw!r} is not a length such as \"4u\"")
+    return raw
+
+
+def figure(sizes, table, group, key):
+    """A plain positive number of the tool's, such as the nulling gain "0.006", as the literal a deck takes."""
+    try:
+        raw = sizes[table][group][key]
+    except (KeyError, TypeError):
+        raise SizeError(f"{table}: no figure {group}.{key}") from None
+    if not isinstance(raw, str) or not PLAIN.match(raw) or float(raw) <= 0:
+        raise SizeError(f"{table}: {group}.{key} = {raw!r} is not a positive plain number such as \"0.006\"")
     return raw
 
 

@@ -117,3 +117,35 @@ def test_cell_numbers_reads_every_group_and_stops_on_a_missing_cell(tmp_path):
     assert sizes.cell_numbers(path, "feedback") == {"unit": {"w": 1.0, "l": 3.6}}
     with pytest.raises(sizes.SizeError, match="no sizes of main_amp"):
         sizes.cell_numbers(path, "main_amp")
+
+
+def test_a_figure_comes_from_its_own_table_anywhere():
+    text = CELL + "* bench\n.param null_gain=loop.aux_tau.null_gain\nxtop a b 0 amp\n.end\n"
+    sized = {**table(), "loop": {"aux_tau": {"null_gain": "0.006"}}}
+    text = netlist.fill(text, "tb", sized, bench=True)
+    assert ".param null_gain=0.006\n" in text
+    assert "w=34u l=4u ng=17" in text
+
+
+@pytest.mark.parametrize("raw, message", [
+    ("0.006u", "not a positive plain number"),
+    ("-0.006", "not a positive plain number"),
+    ("0", "not a positive plain number"),
+    (0.006, "not a positive plain number"),
+    ("six", "not a positive plain number"),
+    (None, "no figure aux_tau.null_gain"),
+])
+def test_garbled_or_missing_figure_stops(raw, message):
+    sized = {"loop": {"aux_tau": {} if raw is None else {"null_gain": raw}}}
+    with pytest.raises(sizes.SizeError, match=message):
+        netlist.fill("* bench\n.param null_gain=loop.aux_tau.null_gain\n.end\n", "tb", sized, bench=True)
+
+
+def test_step_bench_takes_the_nulling_gain_from_sizes(tmp_path):
+    output = tmp_path / "step.sp"
+    sized = sizes.load(ROOT / "design" / "sizes.toml")
+    assert netlist.main([str(ROOT / "xschem" / "tb_step.sch"), str(ROOT / "design" / "sizes.toml"), str(output),
+                         "--bench"]) == 0
+    text = output.read_text()
+    assert f".param null_gain={sized['loop']['aux_tau']['null_gain']}\n" in text
+    assert not netlist.FIGURE.search(text) and not netlist.NAMED.search(text)

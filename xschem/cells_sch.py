@@ -288,11 +288,12 @@ def preamp():
     sheet = Sheet("preamp: main_amp closed by the rppd feedback array, the negative-R cell behind its chopper, and the "
                   "offset loop: clock_gen and aux_amp. OUT - REF = (RF/R) (INP - INN)",
                   "IBP (PTAT) and IBF take the bias currents from the bench until the bias cell is placed. MBA draws "
-                  "aux_amp's bias from the PTAT line. VYP sits at REF and aux_amp's VY drives VYN: VY falls as XP - XN rises, and MN2 then pulls less from C2, so the loop is negative.",
+                  "aux_amp's bias from the PTAT line. The offset loop is open: VYP and VYN sit at REF, and VY is "
+                  "left unloaded, because closed it carries the integrator's noise to the input (doc/preamp.md).",
                   ("INP", "INN", "OUT", "REF", "CLK", "VDD", "VSS", "IBP", "IBF"))
     sheet.cell("feedback", "xfb", -200, 0, {"INP": "INP", "INN": "INN", "XP": "XP", "XN": "XN", "OUT": "OUT",
                                             "REF": "REF", "VSS": "VSS"})
-    sheet.cell("main_amp", "xamp", 200, 0, {"INP": "XP", "INN": "XN", "OUT": "OUT", "VYP": "REF", "VYN": "VY",
+    sheet.cell("main_amp", "xamp", 200, 0, {"INP": "XP", "INN": "XN", "OUT": "OUT", "VYP": "REF", "VYN": "REF",
                                             "IBP": "IBP", "IBF": "IBF", "VDD": "VDD", "VSS": "VSS"})
     sheet.cell("neg_r", "xnr", -200, 400, {"A": "RA", "B": "RB", "NB": "IBP", "VDD": "VDD", "VSS": "VSS"})
     sheet.cell("chopper", "xchn", 200, 400, {"A": "RA", "B": "RB", "P": "XP", "N": "XN", "CK": "M1", "CKB": "M1B",

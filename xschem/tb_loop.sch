@@ -99,10 +99,11 @@ C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
 * needs gmin stepping, under which the follower finds none at ss_cold_low in the compensation
 * fault's extraction; alone, each is found (review row 32).
 * 1 TOhm from every node to ground lets the extracted netlist find its operating point at -40 C.
-* KLU takes the extracted preamp's operating point, gmin stepping included, about three times faster.
 * Gmin is 100 times the default, because the off chopper switches' inner nodes left the matrix singular
-* at some corners.
-.option rshunt=1e12 klu gmin=1e-10
+* at some corners. ngspice's default sparse solver, as in the ac testbench: with clock_gen in the cell,
+* KLU found no operating point at ss_hot_low on the schematic, with CLK low at the default reltol and
+* with CLK high at reltol 1e-4.
+.option rshunt=1e12 gmin=1e-10
 
 * CLK is a behavioural source, which source stepping does not ramp. In state a the switches on CLK then
 * stay closed while the supply ramps, and the cell does not latch on the way to the operating point.

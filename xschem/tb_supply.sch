@@ -48,9 +48,11 @@ C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
 * Gmin is 100 times the default, because the off chopper switches' inner nodes left the matrix singular
 * at some corners.
 .option rshunt=1e12 klu gmin=1e-10
-* The negative-R cell regenerates while its chopper's switches are both off for an instant, and the
-* trapezoidal rule then stalled on a time step of 1e-20 s at ss_cold_low; Gear integration goes through.
-.option method=gear trtol=1
+* Integration: without clock_gen the trapezoidal rule stalled on a 1e-20 s time step at ss_cold_low while
+* the negative-R cell regenerated with both chopper switches off, and Gear went through. With clock_gen in
+* the cell, Gear with trtol=1 stopped on a time step too small at ss_hot_low, ss_cold_low and
+* ff_cold_high_wcs, and the trapezoidal rule with trtol=1 ran at all ten corners on the schematic.
+.option method=trap trtol=1
 
 * Starting guesses for the operating point, which the cross-coupled cell makes hard to find
 .nodeset v(out)=\{vdd/2\} v(xdut.xp)=\{vdd/2\} v(xdut.xn)=\{vdd/2\} v(xdut.xamp.e)=\{vdd/2-0.7\} v(xdut.xamp.c1)=\{vdd/2+0.1\} v(xdut.xamp.c2)=\{vdd/2+0.1\}

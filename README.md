@@ -57,7 +57,7 @@ optimiser package is used yet.
 | design/ | sizes.toml, main_amp_budget.md, preamp_budget.md and chopping_budget.md, written by `risotron size`; the netlister and the layout generators read sizes.toml |
 | xschem/ | schematics, symbols and testbenches; feedback.sch is typed out by feedback_sch.py, neg_r, chopper, clock_gen and aux_amp by cells_sch.py |
 | layout/ | primitives, cell generators and the own layout checks |
-| benches/ | the noise testbench's post script |
+| benches/ | the post scripts of the noise and step testbenches |
 | signoff/ | preamp.toml, the locked limits copy and the pending list |
 | doc/ | design notes and the review table |
 | tests/ | pytest, with cases/, fixtures/ and faults/ |

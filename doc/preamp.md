@@ -50,6 +50,7 @@ to the R units adds to R directly, so it is kept wide and short (under 0.5 Ohm, 
 | xschem/tb_loop.sch | AC of the follower, then of the preamp with CLK high and then low; each circuit is solved with the other unpowered | pm (main_amp follower), pm_closed (preamp, each state) |
 | xschem/tb_alpha.sch | AC of neg_r through its chopper across the feedback array | alpha, abs(RN) - 2 Ron and Vce of the cell's pair, each state (doc/neg_r.md) |
 | xschem/tb_split.sch | AC, run by `risotron size` only | pm_split |
+| xschem/tb_step.sch | two chopped transients of 18 periods, VY from REF + s and from REF - s, with benches/step_post.py | aux_tau (ms), and aux_tau_ratio against the tool's prediction |
 
 Every preamp testbench loads OUT with 10 pF and 100 kOhm to REF, feeds IBP with a PTAT 5 uA and IBF with
 5 uA, both from VDD, and puts rsrc (0 by default) in each input leg. The source resistors and the load are
@@ -71,6 +72,18 @@ preamp by gmin stepping). The noise testbench keeps the default solver,
 because ngspice runs no noise analysis with KLU. The ac testbench went back to the default solver, which found the
 operating point at ff_cold_high in a clean clone's extraction where KLU found none (review row 32). The supply testbench integrates with Gear, because the trapezoidal rule
 stalled at one corner on the cell's regeneration before the hold capacitor was added (doc/neg_r.md).
+
+The step testbench starts the integrator at VY = REF + s and then, after alterparam and reset, at
+REF - s. s = 1 mV / null_gain puts 1 mV at the input through the nulling pair. The netlister takes
+null_gain from [loop.aux_tau] of design/sizes.toml, where a figure of the tool's is written
+key=table.group.name in the deck. Each run averages VY over chopping periods 2 and 17. For a first-order
+loop the difference D of the two runs decays as 2 s exp(-t/tau) wherever the null lies, so
+tau = 15 T / ln(D1/D2). The deck checks that each run starts from its own VY, and it prints no aux_tau
+unless D is positive in both periods. An inverted loop makes D grow and prints a negative tau, which the
+row refuses. benches/step_post.py divides aux_tau by the tool's prediction for the corner from the same
+table. The deck needs trtol 1. At the default trtol the time step stalled at a CLK edge at ff_cold_high,
+and tau came out 22% long at ss_hot_low, because Mod2's kicks into the integrator were not resolved. Its
+bias sources scale with the corner's rppd sheet against the typical one, as the bias cell's will.
 
 The noise testbench holds CLK static, so .noise leaves the flicker noise of every device behind a chopper at
 baseband, where the running chopper would not. benches/noise_post.py moves it. For each device of the
