@@ -23,6 +23,7 @@ CAP_GAP = 1.0  # Metal5 between CF1/CF2 and the halves of CFa
 PAIR_GAP = 1.0  # between the two halves of each MOS pair
 LOAD_GAP = 2.0
 INT_GAP = 2.0
+MIRROR_GAP = 0.6  # M7's NWell to the mirror's ties, NW.f1 with the mirror's own oxide margin
 RES_GAP = 1.5  # between the two filter chains
 RES_SPACE = 0.82  # poly to poly within a chain, the SalBlock minimum
 WELL_GAP = 2.0  # NWell of one net to the NWell of another
@@ -60,6 +61,15 @@ def pair(top, device, centre, y, gap, flip_y):
     width = device[1].bbox.width()
     left = put(top, device, centre - gap / 2 - width, y, flip_x=True, flip_y=flip_y)
     right = put(top, device, centre + gap / 2, y, flip_y=flip_y)
+    return left, right
+
+
+def upright_pair(top, device, centre, y, gap):
+    """Two devices stood on end and mirrored about x = centre, drains outward and ties inward;
+    returns (left, right)."""
+    cell, terms = device
+    left = route.place(top, cell, terms, snap(centre - gap / 2), y, rot=90)
+    right = route.place(top, cell, terms, snap(centre + gap / 2), y, rot=90, mirror=True)
     return left, right
 
 
@@ -148,23 +158,26 @@ def build(layout, folder, sizes):
     rla = put(top, chain, res_left, y_res)
     rlb = put(top, chain, snap(xc + RES_GAP / 2), y_res, flip_x=True)
 
-    # Right side: M7B and M7A over Mod2, then the integrator pair (NWell at TI) and its mirror
+    # Right side: M7B and M7A over Mod2, the integrator's mirror on them with its drains up, and the
+    # integrator pair stood on end above the mirror (NWell at TI), its drains outward over the mirror's
     y_fn = snap(chop_h + 1.45)
     y_fp = snap(chop_h + 2.45)
     y_m7 = snap(y_fp + 0.9)
     m7b, m7a = pair(top, m7, xr, y_m7, PAIR_GAP, True)
     m7_box = well(top, (m7b, m7a))
-    y_mi = snap(m7_box.top + WELL_GAP + 0.5)
-    mia, mib = pair(top, mi, xr, y_mi, INT_GAP, False)
+    y_mm = snap(m7_box.top + MIRROR_GAP)
+    mma, mmb = pair(top, mm, xr, y_mm, INT_GAP, False)
+    y_mi = snap(mma.bbox.top + 0.1)
+    mia, mib = upright_pair(top, mi, xr, y_mi, INT_GAP)
     mi_box = well(top, (mia, mib))
-    y_mm = snap(mi_box.top + 0.8)
-    mma, mmb = pair(top, mm, xr, y_mm, INT_GAP, True)
     y_mti = 1.5
     mti_ = route.place(top, mti[0], mti[1], x_mti + mti_w, y_mti, rot=90)
 
     # VY comes down through the Metal4 of IBA and VDD, so its stack must stay below the IBA line
-    y_vy = snap(mmb.bbox.top + 1.2)
-    height = snap(max(big_h, rla.bbox.top + 2.5, mti_.bbox.top + 5.0, y_vy + 5.8, bias_box.top + 5.0))
+    y_vy = snap(mi_box.center().y)
+    y_ti = snap(y_vy - 3.0)
+    height = snap(max(big_h, rla.bbox.top + 2.5, mti_.bbox.top + 5.0, y_vy + 5.8, bias_box.top + 5.0,
+                      mi_box.top + 0.5))
     width = snap(max(xc + small_w / 2 + CAP_GAP + big_w, mti_.bbox.right + 0.8))
     y_iba = snap(height - 4.0)
     y_vdd = snap(height - 1.5)
@@ -286,18 +299,24 @@ def build(layout, folder, sizes):
     stack(top, "Metal1", "Metal3", xc - 0.35, a.bottom, xc + 0.35, a.top)
     route.wire(top, "Metal3", [(xc, snap(a.center().y)), (xc, height - TRACK / 2)], TRACK)
 
-    # IN up the left side of the integrator on Metal2, IP up its right side on Metal3
+    # IN up the left side of the integrator on Metal2, IP up its right side on Metal3. The upright gate
+    # bars run down past the pair's feet onto a line over the mirror's drain bars.
+    y_gates = snap(mma.bbox.top)
+    gates = {}
+    for name, part, x in (("A", mia, x_in), ("B", mib, x_ip)):
+        g = term(part, "G")
+        route.rect(top, "Metal1", box(g.left, y_gates, g.right, g.bottom + 0.01))
+        gates[name] = route.rect(top, "Metal1", box(min(g.left, x - 0.3), y_gates, max(g.right, x + 0.3),
+                                                   y_gates + 0.4))
     n = term(mod2, "N")
-    gate = term(mia, "G")
+    gate = gates["A"]
     route.rect(top, "Metal2", box(x_in - 0.25, n.bottom, n.right, n.top))
     route.wire(top, "Metal2", [(x_in, snap(n.center().y)), (x_in, snap(gate.center().y))], TRACK)
-    reach(top, "Metal1", gate, x_in - 0.3)
     stack(top, "Metal1", "Metal2", x_in - 0.3, gate.bottom, x_in + 0.3, gate.top)
     p = term(mod2, "P")
-    gate = term(mib, "G")
+    gate = gates["B"]
     route.rect(top, "Metal2", box(p.left, p.bottom, x_ip + 0.5, p.top))
     stack(top, "Metal2", "Metal3", x_ip - 0.5, p.bottom, x_ip + 0.5, p.top)
-    reach(top, "Metal1", gate, x_ip + 0.3)
     stack(top, "Metal1", "Metal3", x_ip - 0.3, gate.bottom, x_ip + 0.3, gate.top)
     route.wire(top, "Metal3", [(x_ip, snap(p.center().y)), (x_ip, snap(gate.center().y))], TRACK)
 
@@ -310,36 +329,37 @@ def build(layout, folder, sizes):
         route.wire(top, "Metal3", [(x, snap(line.center().y)), (x, TRACK / 2)], TRACK)
         clocks[pin] = x
 
-    # Integrator: DI and VY bridges between the pair and the mirror, MMA as a diode, TI over to MTI
+    # Integrator: DI and VY drops from the pair's drains onto the mirror's, MMA as a diode, TI over to MTI
     for upper, lower in ((mia, mma), (mib, mmb)):
         a, b = term(upper, "D"), term(lower, "D")
-        route.rect(top, "Metal2", box(max(a.left, b.left), a.bottom, min(a.right, b.right), b.top))
+        if not (b.left <= a.left and a.right <= b.right):
+            raise ValueError("the integrator pair's drains do not land on the mirror's")
+        route.rect(top, "Metal2", box(a.left, b.bottom, a.right, a.bottom + 0.01))
     ga, gb = term(mma, "G"), term(mmb, "G")
     bridge(top, "Metal1", ga, gb)
     d = term(mma, "D")
     x_diode = snap(mma.bbox.right + 0.1)
     reach(top, "Metal2", d, x_diode + 0.6)
-    route.rect(top, "Metal1", box(x_diode, d.bottom, x_diode + 0.6, ga.top))
+    route.rect(top, "Metal1", box(x_diode, ga.bottom, x_diode + 0.6, d.top))
     stack(top, "Metal1", "Metal2", x_diode, d.bottom, x_diode + 0.6, d.top)
     for part in (mia, mib):
         tie_source(top, part)
     bridge(top, "Metal1", term(mia, "B"), term(mib, "B"))
-    tie = term(mib, "B")
-    x_ti = snap(mib.bbox.right + 0.6)
-    reach(top, "Metal1", tie, x_ti + 0.3)
-    stack(top, "Metal1", "Metal2", x_ti - 0.3, tie.bottom, x_ti + 0.3, tie.top)
+    stack(top, "Metal1", "Metal3", xr - 0.4, y_ti - 0.25, xr + 0.4, y_ti + 0.25)
     d = term(mti_, "D")
-    route.rect(top, "Metal2", box(x_ti - 0.3, tie.bottom, d.right, tie.top))
+    x_ti = snap(d.center().x)
+    route.wire(top, "Metal3", [(xr, y_ti), (x_ti, y_ti)], TRACK)
+    stack(top, "Metal2", "Metal3", d.left, y_ti - 0.25, d.right, y_ti + 0.25)
 
     # VY: the CFa top plates bridged on TopMetal1 over the middle, down to Metal3 and over to MMB
     plate1, plate2 = cfa1["T_plate"][1], cfa2["T_plate"][1]
     route.rect(top, "TopMetal1", box(plate1.right - 1.0, y_vy - 2.0, plate2.left + 1.0, y_vy + 2.0))
     x_vy = snap(xc + 3.0)
     stack(top, "Metal3", "TopMetal1", x_vy - 1.1, y_vy - 1.1, x_vy + 1.1, y_vy + 1.1)
-    low = term(mmb, "D")
-    x_drop = snap(low.center().x)
-    route.wire(top, "Metal3", [(x_vy, y_vy), (x_drop, y_vy), (x_drop, snap(low.center().y))], TRACK)
-    stack(top, "Metal2", "Metal3", x_drop - 0.3, low.bottom, x_drop + 0.3, low.top)
+    drain = term(mib, "D")
+    x_drop = snap(drain.center().x)
+    route.wire(top, "Metal3", [(x_vy, y_vy), (x_drop, y_vy)], TRACK)
+    stack(top, "Metal2", "Metal3", drain.left, y_vy - 0.25, drain.right, y_vy + 0.25)
     route.wire(top, "Metal3", [(x_vy, y_vy), (x_vy, height - TRACK / 2)], TRACK)
 
     # IBA: MPB as a diode, gate lines of MPB and MT, M7A and M7B, MTI, on Metal4 along the top
@@ -376,10 +396,11 @@ def build(layout, folder, sizes):
     bridge(top, "Metal1", term(m7b, "B"), tie_m7)
     x_vdd_r = snap(m7a.bbox.right + 0.8)
     reach(top, "Metal1", tie_m7, x_vdd_r + 0.3)
-    stack(top, "Metal1", "Metal3", x_vdd_r - 0.3, tie_m7.bottom, x_vdd_r + 0.3, tie_m7.top)
-    route.wire(top, "Metal3", [(x_vdd_r, snap(tie_m7.center().y)), (x_vdd_r, y_vdd)], TRACK)
-    stack(top, "Metal3", "Metal4", x_vdd_r - 0.3, y_vdd - 0.3, x_vdd_r + 0.3, y_vdd + 0.3)
+    stack(top, "Metal1", "Metal4", x_vdd_r - 0.3, tie_m7.bottom, x_vdd_r + 0.3, tie_m7.top)
     tie = term(mti_, "B")
+    y_m7_tie = snap(tie_m7.center().y)
+    route.wire(top, "Metal4", [(x_vdd_r, y_m7_tie), (snap(tie.center().x), y_m7_tie)], TRACK)
+    stack(top, "Metal1", "Metal4", tie.left, tie_m7.bottom, tie.right, tie_m7.top)
     x_vdd_end = snap(tie.center().x)
     route.rect(top, "Metal1", box(tie.left, tie.top - 0.01, tie.right, y_vdd + 0.3))
     stack(top, "Metal1", "Metal4", tie.left - 0.1, y_vdd - 0.3, tie.right + 0.1, y_vdd + 0.3)

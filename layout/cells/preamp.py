@@ -209,13 +209,14 @@ def build(layout, folder, sizes):
         stack(top, "Metal2", "Metal3", x2 - CLOCK / 2, y - CLOCK / 2, x2 + CLOCK / 2, y + CLOCK / 2)
         route.wire(top, "Metal3", [(x2, y), (x2, aux.bbox.bottom + 0.3)], CLOCK)
 
-    # CLK across clock_gen and down beside neg_r
+    # CLK across clock_gen on Metal4 and down beside neg_r. Metal4, because the chopper's M1 and M1B lines
+    # run on Metal2 from the chopper to clock_gen's ports at whatever height the chopper stands.
     x1 = snap(term(clock, "CLK").center().x)
     y = snap(port_top + 1.4)
     route.wire(top, "Metal3", [(x1, port_top - 0.3), (x1, y)], CLOCK)
-    stack(top, "Metal2", "Metal3", x1 - CLOCK / 2, y - CLOCK / 2, x1 + CLOCK / 2, y + CLOCK / 2)
-    route.wire(top, "Metal2", [(x1, y), (x_clk, y)], CLOCK)
-    stack(top, "Metal2", "Metal3", x_clk - CLOCK / 2, y - CLOCK / 2, x_clk + CLOCK / 2, y + CLOCK / 2)
+    stack(top, "Metal3", "Metal4", x1 - CLOCK / 2, y - CLOCK / 2, x1 + CLOCK / 2, y + CLOCK / 2)
+    route.wire(top, "Metal4", [(x1, y), (x_clk, y)], CLOCK)
+    stack(top, "Metal3", "Metal4", x_clk - CLOCK / 2, y - CLOCK / 2, x_clk + CLOCK / 2, y + CLOCK / 2)
     route.wire(top, "Metal3", [(x_clk, y), (x_clk, CLOCK / 2)], CLOCK)
 
     # Channel from the track column to the gap

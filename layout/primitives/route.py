@@ -212,6 +212,9 @@ def save(layout, cell, output=None):
     """Write the layout to output (the -rd output= of klayout), or to build/gds/CELL.gds."""
     target = output or f"build/gds/{cell.name}.gds"
     os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
+    # Cells built only to measure a device (a probe of its width, say) are left out of the file
+    for other in [c for c in layout.top_cells() if c.cell_index() != cell.cell_index()]:
+        other.prune_cell()
     layout.write(target)
     print(f"{cell.name}: {cell.dbbox()} um -> {target}")
 
