@@ -7,7 +7,7 @@ are the findings of the review of the revised noise budget, rows 17 to 20 faults
 main_amp, rows 21 to 24 those of the review of the resized main_amp, row 25 a fault found in its last
 check, rows 26 to 31 those found while closing the first preamplifier and in the review of it, rows 32
 to 43 those found while adding the negative-R cell and in the review of it, and rows 44 to 51 those found
-while building the auxiliary path and the clock generator, and rows 52 to 56 from the review of them, made by a reviewer who had no part in the two cells. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
+while building the auxiliary path and the clock generator, and rows 52 to 56 from the review of them, made by a reviewer who had no part in the two cells. Rows 57 to 63 were found while placing clock_gen and aux_amp in the top cell, and rows 64 to 72 come from the review of that change by a reviewer who had no part in it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A row whose part is not built yet says so and names the part that brings it.
 
 .. list-table::
@@ -524,3 +524,161 @@ covers it. A row whose part is not built yet says so and names the part that bri
      - medium
      - None yet. A differential VY, or a nulling pair that needs about 0.3 V, sized to row 39's range.
      - Review DC sweeps; signoff/pending (risotron:case:vy_range, risotron:case:null_range).
+   * - 57
+     - The offset loop's sign: aux_amp's VY falls as XP - XN rises. On VYP it would be positive feedback
+       and rail VY.
+     - high
+     - VY is to drive VYN (MN2, on the C2 side) with VYP at REF. A static op of the schematic with VY on
+       VYN settled at REF - 71 mV at tt in the review of row 64 onwards, and the chopped step run
+       converged. The loop is drawn open for now (row 59).
+     - tests/test_offset_loop.py; the step testbench and the fault aux_demodulator_inverted once the loop
+       closes (signoff/pending, risotron:bench:step).
+   * - 58
+     - The nulling pair of least gm that meets the 2.0 nV line with Vgs at most 1.15 V at ss_hot_low has
+       about four times the old nulling gain (0.024 against 0.006), which forces the integrator's gm down
+       (pair 0.3 um by 20 um, tail 0.3 um by 50 um) and put the integrator's unity frequency at about 1.1
+       kHz against 4.3 kHz.
+     - medium
+     - risotron size sizes CFa from the integrator it characterises (53.5 um a side); the loop's speed is
+       judged only with the loop closed (row 66).
+     - design/chopping_budget.md from `risotron size`; signoff/pending (risotron:bench:step).
+   * - 59
+     - With VY on VYN, the integrator's device current noise reaches the input as i_n g_null / (omega CFa).
+       risotron size's noise run of the closed schematic gave 30.5 nV at 1 kHz at tt against the 8 nV
+       row (row 67 gives the review's own figures).
+     - high
+     - The loop is drawn open in the top cell: VYP and VYN at REF, VY unloaded, and aux_amp's chopped nets
+       leave the noise post script until the loop closes. A quieter integrator, or gain ahead of it, comes
+       first (rows 53 and 67).
+     - risotron size's preamp noise run (schematic); signoff/pending (risotron:case:integrator_noise).
+   * - 60
+     - With IBP and IBF scaled by the corner's rppd sheet (row R2 of the plan's review), clock_gen and
+       aux_amp running and the old cell, the supply testbench gave 203.6 uA at ff_hot_low and 202.3 uA at
+       ss_hot_low_bcs on the schematic.
+     - high
+     - risotron size gives the negative-R cell what is left of 190 uA at the worst corner (3.3 V, 85 C,
+       best-case rppd) after main_amp, aux_amp's 8 uA and clock_gen's 4 uA, and reports each share; the
+       cell went from 23 to 20 fingers. The cell's hand figures now follow the sheet as well.
+     - The supply testbench at seven corners after extraction (signoff run, doc/preamp.md); design/preamp_budget.md.
+   * - 61
+     - With clock_gen's edges in the supply transient, Gear with trtol 1 stopped on a time step too small at
+       ss_hot_low, ss_cold_low and ff_cold_high_wcs.
+     - low
+     - The trapezoidal rule with trtol 1, which ran at all ten corners on the schematic.
+     - The supply testbench at seven corners (signoff run).
+   * - 62
+     - The loop testbench found no operating point of the preamp at ss_hot_low with KLU: with CLK low at
+       the default reltol, and with CLK high at reltol 1e-4.
+     - low
+     - ngspice's default sparse solver, as in the ac testbench.
+     - risotron size's loop runs at tt and ss_hot_low; the loop testbench at seven corners (signoff run).
+   * - 63
+     - Row 28 with the tool's sizes (MTY 8 um by 4 um in two fingers, nulling pair 12 um by 22 um, MPC two
+       fingers) and VY at REF at 3.0 V on the schematic: MTY's vds - vdsat is +0.154 V at ss_hot_low,
+       +0.102 V at ss_hot_low_bcs, +0.204 V at ff_hot_low and +0.172 V at ss_cold_low. MPC's is +0.022 V
+       at ss_hot_low and -0.030 V at ss_hot_low_bcs.
+     - low
+     - MTY is settled with VY at REF. MPC stays open at ss_hot_low_bcs, and both margins must be taken
+       again at both ends of VY's range once the loop closes (row 69).
+     - Operating points of the ac testbench's schematic deck from risotron size at four 3.0 V corners;
+       signoff/pending (risotron:case:saturation_low_supply).
+   * - 64
+     - The static testbenches do not always hold the chopper state they claim: clock_gen's flip-flop has
+       two stable states for each level of CLK, and the nodesets are lost when ngspice falls back to gmin
+       stepping. In 13 of 28 bench and corner pairs (ac, noise and loop at seven corners, schematic, the
+       sizes before the rerun) the same state was solved twice, so a row takes one state twice.
+     - high
+     - None yet. A set or reset input on clock_gen that the static testbenches drive, which row 37 needs
+       for start-up too. Until then the rows stand on whichever state is solved.
+     - Review operating points; signoff/pending (risotron:case:static_state).
+   * - 65
+     - design/sizes.toml held sizes typed in (n = 8) and from older tool versions, and lacked the
+       [loop.aux_tau] table, so `make` stopped at the step testbench.
+     - high
+     - risotron size was rerun and its file committed; tests/test_size.py compares the committed file
+       with the tool's output.
+     - tests/test_size.py; `make all`.
+   * - 66
+     - The 0.3 um by 20 um integrator pair gives 73 nS at tt against about 281 nS that a CFa of 58.8 um
+       was sized for; the step testbench with VY on VYN measured aux_tau 3.65 ms at tt against the tool's
+       1.044 ms, which would take recovery to about 10.5 ms against 5 ms.
+     - high
+     - The rerun sized CFa from the characterised integrator (53.5 um a side, aux_tau 0.81 ms predicted at
+       tt); the integrator's gm and CFa must be sized together with its noise (row 67).
+     - Review step run at tt on the schematic; the step testbench once the loop closes
+       (signoff/pending, risotron:bench:step).
+   * - 67
+     - The integrator's noise through the closed loop does not reproduce row 59's 30.5 nV: with CFa at 58.8
+       um the closed-loop noise testbench gave 8.22 nV at tt, 8.03 nV at ss_hot_low and 8.77 nV at
+       ff_cold_high, because that loop was slow (row 66); with CFa cut to 30 um to restore the crossover it
+       gave 21.8 nV at tt. At a fixed crossover the term is v_n,int (f_c / f) / (A d), with A d about 6
+       (stage gain times demodulation gain), so a larger CFa helps only by slowing the loop. nef rose from
+       2.83 to 8.17 at tt with the loop closed.
+     - high
+     - None yet. About 26 dB less gate-referred integrator noise against A d, by a wider weak-inversion
+       pair at more current with CFa scaled to hold the crossover, or gain ahead of the integrator, with
+       the integrator as its own line of the noise budget.
+     - Review noise runs on the schematic; signoff/pending (risotron:case:integrator_noise).
+   * - 68
+     - The nulling range: a DC sweep of VYN with n = 8 and the older nulling pair gave -1.49 to +1.67 mV
+       at ss_hot_low against a 3 sigma of 4.63 mV, short on the negative side where the nulling tail
+       starves. The integrator swings VY to REF + 0.64 to 0.77 V, not the 0.35 V that the tool assumes,
+       and the range must also cover the residuals of rows 52 and 53.
+     - high
+     - The rerun chose n = 6 with the nulling pair of 12 um by 22 um, a range of 6.6 mV predicted at
+       ss_hot_low against 3 sigma of 5.35 mV. Still open: a range per volt of VY, the starving tail
+       below REF, and the residuals.
+     - Review DC sweeps; signoff/pending (risotron:case:null_range).
+   * - 69
+     - The tool bounds the nulling pair's Vgs with half the tail in each device, while the headroom is
+       least with the whole tail in one (about (sqrt(2) - 1) Vov higher), and MTY's margin falls by about
+       65 mV with VY at REF - 0.35 V.
+     - medium
+     - None yet. Check the bound with the whole tail in one device against MTY's vdsat at 3.0 V.
+     - Review operating points; signoff/pending (risotron:case:saturation_low_supply).
+   * - 70
+     - With n = 8 instances a side, each npn runs at a quarter of the current of n = 2, so E and the
+       collectors rise by about 44 mV and D2 - C2 fell to 0.080 V at ss_hot_low_bcs against the 0.1 V of
+       row N2. The mirror's Vsg bound takes C2 as fixed whatever n is.
+     - medium
+     - None yet. Take C2 from Vbe at Ic / n when bounding the mirror's Vsg; the rerun chose n = 6.
+     - Review operating points; d2_c2 is printed by the loop testbench but no row bounds it.
+   * - 71
+     - The supply share books aux_amp at a fixed 8 uA and clock_gen at 4 uA, while MBA makes aux_amp's
+       bias PTAT and sheet-following (9.3 uA measured at ff_hot_low) and clock_gen takes 2.7 uA there.
+     - low
+     - None yet; the two errors nearly cancel. Take aux_amp.supply at the worst corner and the clock
+       testbench's figure.
+     - The supply testbench at seven corners (signoff run).
+   * - 72
+     - main_amp's size() picks the tail, the nulling pair, n and CS at unscaled bias, while the benches'
+       sources give 9.1% less at ss_hot_low (wcs rppd). The bench scaling follows the sheet but not
+       rppd's temperature coefficient (about 1% at 85 C).
+     - low
+     - The bench test now covers every testbench, tb_step and tb_offset included. The sizing at the scaled
+       bias and the temperature coefficient are open.
+     - tests/test_offset_loop.py; noted for the bias cell (signoff/pending, risotron:cell:bias).
+   * - 73
+     - With n instances a side, the tool's compensation took gm1 as twice the gm of one npn at the
+       collector current of a two-instance probe, whatever n was drawn; its test took twice the gm at the
+       drawn n's collector current. Both read one side's transconductance wrong by n/2 for n other than 2,
+       and the test failed on the hand case by a factor of 2.
+     - medium
+     - gm1 is now n times one npn's gm at the drawn n's collector current, in the tool and in its test.
+       With the kit's npn near gm = Ic/VT the sized CS moves little; the rerun of risotron size gives the
+       committed sizes.
+     - tests/test_size.py (test_compensation_takes_the_worst_corner_in_either_order); risotron size.
+   * - 74
+     - The loop testbench's follower found no operating point at tt on the schematic (NaN at the first
+       iteration, then gmin and source stepping failed, with the matrix singular at a dummy npn13G2's
+       inner base) once main_amp carried its two dummy npn13G2 with every terminal on VSS and the
+       unpowered top cell, with clock_gen and aux_amp, stood in the same matrix. tests/test_loop_hand.py
+       errored on it. With the deck's gmin of 1e-10 the follower failed at tt, ss_hot_low, ss_cold_low
+       and ff_cold_high_wcs; with the default gmin it was found at tt, and rshunt of 1e9 did not help.
+     - high
+     - rshunt of 10 GOhm in place of 1 TOhm, and gmin of 1e-10 set in .control for the preamp's runs only
+       (an .option line inside .if is applied whatever the condition), so the follower's run keeps
+       ngspice's default. The follower then has an operating point at all seven corners on the schematic,
+       and the preamp's margins did not move (least 77.63 deg at ss_hot_low_bcs, 175 Ohm, before and after).
+     - tests/test_loop_hand.py; ``signoff sim signoff/preamp.toml loop --schematic`` at every corner, and
+       the loop testbench after extraction in the full ``signoff run``.

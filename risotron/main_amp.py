@@ -255,8 +255,8 @@ def size(spec, tables):
     # CS: the lowest gm1 over the largest capacitance of the characterised corners must still reach GBW
     worst = None
     for corner in (typical, slow):
-        collector = currents(replace(probe, tail=tail), corner)["collector"]
-        gm1 = 2 * tables["npn", corner["name"]].gm(collector)
+        collector = currents(replace(probe, tail=tail, instances=instances), corner)["collector"]
+        gm1 = instances * tables["npn", corner["name"]].gm(collector)
         factor = kit.mim_area_capacitance(corner) / kit.mim_area_capacitance(typical)
         if worst is None or gm1 / factor < worst:
             worst = gm1 / factor

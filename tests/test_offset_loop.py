@@ -56,7 +56,9 @@ def test_every_bench_takes_the_kits_typical_sheet():
     from pathlib import Path
     root = Path(__file__).resolve().parents[1]
     typical = kit.rppd_sheet({})
-    for bench in ("ac", "noise", "supply", "loop", "split", "amp_noise", "alpha", "aux", "clock"):
+    benches = sorted(path.stem[3:] for path in (root / "xschem").glob("tb_*.sch"))
+    assert {"ac", "noise", "supply", "loop", "split", "amp_noise", "alpha", "aux", "clock", "step", "offset"} <= set(benches)
+    for bench in benches:
         text = (root / f"xschem/tb_{bench}.sch").read_text()
         assert f".param rsh_typ={typical:g}" in text, bench
         assert "rsh_typ/rsh_rppd" in text, bench

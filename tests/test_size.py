@@ -114,9 +114,10 @@ def test_compensation_takes_the_worst_corner_in_either_order():
     backward = main_amp.size(replace(table, corners=dict(reversed(list(table.corners.items())))), tables)
     assert (forward.cap_side, forward.zero_length) == (backward.cap_side, backward.zero_length)
 
-    # CS: the least gm1 over MIM capacitance, here the slow corner with 10% more capacitance per um2
+    # CS: the least gm1, one side's instances together, over MIM capacitance, here the slow corner with 10%
+    # more capacitance per um2
     kit, typical = main_amp.kit, table.typical
-    worst = min(2 * tables["npn", corner["name"]].gm(main_amp.currents(forward, corner)["collector"])
+    worst = min(forward.instances * tables["npn", corner["name"]].gm(main_amp.currents(forward, corner)["collector"])
                 / (kit.mim_area_capacitance(corner) / kit.mim_area_capacitance(typical))
                 for corner in (table.typical, table.slow))
     assert forward.notes["cs"] == pytest.approx(worst / (2 * math.pi * forward.notes["gbw"]), rel=1e-9)

@@ -98,12 +98,19 @@ C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
 * power one and leave the other at zero volts. Solved together, the preamp's operating point
 * needs gmin stepping, under which the follower finds none at ss_cold_low in the compensation
 * fault's extraction; alone, each is found (review row 32).
-* 1 TOhm from every node to ground lets the extracted netlist find its operating point at -40 C.
-* Gmin is 100 times the default, because the off chopper switches' inner nodes left the matrix singular
-* at some corners. ngspice's default sparse solver, as in the ac testbench: with clock_gen in the cell,
-* KLU found no operating point at ss_hot_low on the schematic, with CLK low at the default reltol and
-* with CLK high at reltol 1e-4.
-.option rshunt=1e12 gmin=1e-10
+* 10 GOhm from every node to ground lets the extracted netlist find its operating point at -40 C, and
+* the follower with main_amp's two dummy npn13G2 (every terminal on VSS) find its at tt: with 1 TOhm
+* ngspice found none there on the schematic (NaN at the first iteration). 10 GOhm at N1 is some 600
+* times the node's own resistance (MP1's gds 61 nS at tt).
+* The preamp's runs set gmin to 100 times the default in .control, because the off chopper switches'
+* inner nodes left the matrix singular at some corners. The follower's run keeps the default: with
+* 1e-10 and the unpowered preamp cell in the matrix, ngspice found no operating point for it at tt on
+* the schematic. An .option line inside .if is applied whatever the condition, so the choice is made
+* in .control, after each reset.
+* ngspice's default sparse solver, as in the ac testbench: with clock_gen in the cell, KLU found no
+* operating point at ss_hot_low on the schematic, with CLK low at the default reltol and with CLK high
+* at reltol 1e-4.
+.option rshunt=1e10
 
 * CLK is a behavioural source, which source stepping does not ramp. In state a the switches on CLK then
 * stay closed while the supply ramps, and the cell does not latch on the way to the operating point.
@@ -166,6 +173,7 @@ else
 * preamp cell, with the follower unpowered: the amplifier's gain under its real loads from the
 * input run, the feedback ratio from the test-current run, where only OUT drives the network.
 * The negative-R cell's chopper is held in state a (CLK high), then in state b (CLK low).
+option gmin=1e-10
 op
 alter vs acmag=1
 ac dec 20 100 100meg
@@ -186,6 +194,7 @@ alterparam state=0
 reset
 alterparam npn13g2 selft=0
 reset
+option gmin=1e-10
 op
 alter vs acmag=1
 ac dec 20 100 100meg

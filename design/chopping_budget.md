@@ -4,21 +4,21 @@
 
 ## Pair length of the auxiliary stage (lead paper Eq. 22)
 
-One .noise run at L1 = 2 um at the slow corner gives Eq. 22's two flicker terms, which put the least at L1 = 4.32 um. The sweep below sums the same terms (the pair's and its diode loads' flicker at 1 kHz), and its least must lie within one step. The pair is drawn at 4.3 um.
+One .noise run at L1 = 2 um at the slow corner gives Eq. 22's two flicker terms, which put the least at L1 = 4.40 um. The sweep below sums the same terms (the pair's and its diode loads' flicker at 1 kHz), and its least must lie within one step. The pair is drawn at 4.4 um.
 
 | L1 | Eq. 22 terms, simulated |
 |---|---|
-| 0.5 um | 242.76 nV/rtHz |
-| 0.7 um | 198.71 nV/rtHz |
-| 1 um | 166.33 nV/rtHz |
-| 1.4 um | 144.55 nV/rtHz |
-| 2 um | 128.19 nV/rtHz |
-| 2.8 um | 117.87 nV/rtHz |
-| 4 um | 111.76 nV/rtHz |
-| 5.6 um | 110.33 nV/rtHz (least) |
-| 8 um | 113.35 nV/rtHz |
-| 11.2 um | 120.51 nV/rtHz |
-| 16 um | 132.77 nV/rtHz |
+| 0.5 um | 243.64 nV/rtHz |
+| 0.7 um | 199.58 nV/rtHz |
+| 1 um | 167.20 nV/rtHz |
+| 1.4 um | 145.40 nV/rtHz |
+| 2 um | 129.00 nV/rtHz |
+| 2.8 um | 118.65 nV/rtHz |
+| 4 um | 112.48 nV/rtHz |
+| 5.6 um | 111.01 nV/rtHz (least) |
+| 8 um | 114.02 nV/rtHz |
+| 11.2 um | 121.22 nV/rtHz |
+| 16 um | 133.57 nV/rtHz |
 
 ## Thermal noise of the stage at 120 kHz (second reference Eq. 2)
 
@@ -26,8 +26,8 @@ Eq. 2 with the pair's gamma from the kit's fitted hv PMOS, against .noise of the
 
 | Corner | gm1 | gm3 | gm7 | Eq. 2 | .noise | Error |
 |---|---|---|---|---|---|---|
-| tt | 16.26 uS | 3.83 uS | 7.49 uS | 60.55 nV | 60.83 nV | -0.5% |
-| ss_hot_low | 13.97 uS | 3.24 uS | 6.52 uS | 71.85 nV | 72.68 nV | -1.1% |
+| tt | 16.12 uS | 3.83 uS | 7.49 uS | 60.96 nV | 61.24 nV | -0.5% |
+| ss_hot_low | 14.58 uS | 3.38 uS | 6.81 uS | 70.40 nV | 71.31 nV | -1.3% |
 
 ## Spike filter and offset loop
 
@@ -35,24 +35,24 @@ The filter capacitor is sized on the testbench at the typical corner for 300 kHz
 
 | Figure | Value |
 |---|---|
-| nulling input gain, gm of a nulling device over the pair's side | 0.00600 |
-| nulling range at the input, tail over the side's gm | 3.54 mV |
-| longest time constant that recovers within the row | 1.566 ms |
-| time constant used, recovery in 70% of the row | 1.044 ms |
-| crossover of the offset loop | 152.5 Hz |
-| stage and filter gain at 120 kHz, typical | 7.427 |
+| nulling input gain, gm of a nulling device over the pair's side | 0.02427 |
+| nulling range at the input, tail over the side's gm | 8.15 mV |
+| longest time constant that recovers within the row | 1.214 ms |
+| time constant used, recovery in 70% of the row | 0.809 ms |
+| crossover of the offset loop | 196.7 Hz |
+| stage and filter gain at 120 kHz, typical | 7.357 |
 | demodulation gain, 1 - 4 dt/T | 0.7963 |
-| integrator unity-gain frequency that gives the crossover | 4299 Hz |
-| CFa, two MIMs of 58.8 um | 10.37 pF |
-| least stage gain at 120 kHz for the recovery row (row aux_gain) | 4.951 |
+| integrator unity-gain frequency that gives the crossover | 1383 Hz |
+| CFa, two MIMs of 53.5 um | 8.59 pF |
+| least stage gain at 120 kHz for the recovery row (row aux_gain) | 4.905 |
 
-| Corner | Gain at 120 kHz | Filter corner | Integrator unity | Crossover | Stage noise at 120 kHz | Noise line at 1 kHz |
-|---|---|---|---|---|---|---|
-| tt | 7.427 | 318.8 kHz | 4300 Hz | 153 Hz | 62.9 nV | 9.61 nV |
-| ss_hot_low | 6.902 | 268.6 kHz | 3055 Hz | 95 Hz | 75.2 nV | 7.12 nV |
-| ff_cold_high | 8.149 | 383.5 kHz | 6669 Hz | 274 Hz | 49.6 nV | 13.60 nV |
+| Corner | Gain at 120 kHz | Flat gain | Filter corner | Integrator unity | Demodulation | Crossover | aux_tau | Static crossover | Stage noise at 120 kHz | Noise line at 1 kHz |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 7.357 | 7.861 | 317.2 kHz | 1382 Hz | 0.7976 | 197 Hz | 0.808 ms | 264 Hz | 63.4 nV | 16.72 nV |
+| ss_hot_low | 7.196 | 7.881 | 267.7 kHz | 1068 Hz | 0.7485 | 140 Hz | 1.139 ms | 204 Hz | 73.7 nV | 15.07 nV |
+| ff_cold_high | 7.373 | 7.726 | 380.9 kHz | 1861 Hz | 0.8409 | 280 Hz | 0.568 ms | 349 Hz | 52.4 nV | 18.30 nV |
 
-Each corner's crossover scales the typical one by its stage gain, integrator and demodulation gain (from that corner's dt); the nulling gain is the typical corner's. The noise line is the stage's white noise times that crossover over 1 kHz, raw, before the negative-R cell's attenuation.
+Each corner's crossover scales the typical one by its stage gain at 120 kHz, its integrator's unity-gain frequency and its demodulation gain 1 - 4 dt/T (from that corner's dt), with the typical corner's nulling gain. aux_tau is 1/(2 pi crossover), which design/sizes.toml carries as [loop.aux_tau] for the step bench's row aux_tau (within 20%). With the choppers held, as in the noise testbench, the loop demodulates with gain 1 through the filter's flat gain, so its crossover is the static one. The noise line is the stage's white noise times the static crossover over 1 kHz, raw, before the negative-R cell's attenuation, and the closed preamplifier's prediction adds it to the main path.
 
 ## Clock generator
 
@@ -61,7 +61,7 @@ The delay capacitor is sized on the clock testbench at the typical corner for dt
 | Figure | Predicted | Simulated | Error |
 |---|---|---|---|
 | RC cell to half the supply, R C ln 2 | 4.441e-07 | 4.754e-07 | -6.6% |
-| dt/tau_c on the schematic for 0.8 after extraction | 0.8376 | 0.8447 | -0.8% |
+| dt/tau_c on the schematic for 0.8 after extraction | 0.8376 | 0.8406 | -0.4% |
 | Eq. 5 with 100 fF planted on one input of Mod1 | 5.255e-05 | 5.015e-05 | +4.8% |
 
 | Limit | Value | From |
@@ -75,14 +75,14 @@ The delay capacitor is sized on the clock testbench at the typical corner for dt
 
 | Corner | CLK duty | dt | tau_c | dt/tau_c | m1 duty error | m2 duty error | Current |
 |---|---|---|---|---|---|---|---|
-| tt | 40% | 421.7 ns | 499.2 ns | 0.8447 | +0.0056% | -0.0093% | 2.77 uA |
-| tt | 50% | 421.7 ns | 499.2 ns | 0.8447 | +0.0056% | -0.0093% | 2.77 uA |
-| tt | 60% | 421.7 ns | 499.2 ns | 0.8447 | +0.0056% | -0.0093% | 2.77 uA |
-| ss_hot_low | 40% | 524.0 ns | 592.5 ns | 0.8844 | +0.0075% | -0.0130% | 2.40 uA |
-| ss_hot_low | 50% | 524.0 ns | 592.5 ns | 0.8844 | +0.0075% | -0.0130% | 2.40 uA |
-| ss_hot_low | 60% | 524.0 ns | 592.5 ns | 0.8844 | +0.0075% | -0.0130% | 2.40 uA |
-| ff_cold_high | 40% | 331.4 ns | 415.0 ns | 0.7986 | +0.0044% | -0.0066% | 3.26 uA |
-| ff_cold_high | 50% | 331.4 ns | 415.0 ns | 0.7986 | +0.0044% | -0.0066% | 3.26 uA |
-| ff_cold_high | 60% | 331.4 ns | 415.0 ns | 0.7986 | +0.0044% | -0.0066% | 3.26 uA |
+| tt | 40% | 421.7 ns | 501.7 ns | 0.8406 | +0.0056% | -0.0093% | 2.77 uA |
+| tt | 50% | 421.7 ns | 501.7 ns | 0.8406 | +0.0056% | -0.0093% | 2.77 uA |
+| tt | 60% | 421.7 ns | 501.7 ns | 0.8406 | +0.0056% | -0.0093% | 2.77 uA |
+| ss_hot_low | 40% | 524.0 ns | 594.6 ns | 0.8813 | +0.0075% | -0.0131% | 2.40 uA |
+| ss_hot_low | 50% | 524.0 ns | 594.6 ns | 0.8813 | +0.0075% | -0.0131% | 2.40 uA |
+| ss_hot_low | 60% | 524.0 ns | 594.6 ns | 0.8813 | +0.0075% | -0.0131% | 2.40 uA |
+| ff_cold_high | 40% | 331.4 ns | 417.8 ns | 0.7932 | +0.0044% | -0.0066% | 3.26 uA |
+| ff_cold_high | 50% | 331.4 ns | 417.8 ns | 0.7932 | +0.0044% | -0.0066% | 3.26 uA |
+| ff_cold_high | 60% | 331.4 ns | 417.8 ns | 0.7932 | +0.0044% | -0.0066% | 3.26 uA |
 
-Sizing steps of the delay capacitor: 33 um gave 0.8447.
+Sizing steps of the delay capacitor: 33 um gave 0.8406.

@@ -6,10 +6,10 @@ Raw main path at 1 kHz, referred to the input, as predicted by risotron and as s
 
 | Group | Line | Predicted, ss_hot_low | Simulated, ss_hot_low | Predicted, tt | Simulated, tt |
 |---|---|---|---|---|---|
-| npn pair, four devices | 5.9 nV | 5.75 nV | 5.94 nV | 5.18 nV | 5.26 nV |
-| mirror, both devices | 4.0 nV | 4.00 nV | 4.06 nV | 3.51 nV | 3.57 nV |
-| nulling pair, both devices | 2.0 nV | 1.81 nV | 1.67 nV | 1.78 nV | 1.77 nV |
-| total, with the rest | 8 nV | 7.23 nV | 7.39 nV | 6.50 nV | 6.59 nV |
+| npn pair, 12 devices | 5.9 nV | 5.88 nV | 6.27 nV | 5.35 nV | 5.41 nV |
+| mirror, both devices | 4.0 nV | 3.97 nV | 4.20 nV | 3.53 nV | 3.57 nV |
+| nulling pair, both devices | 2.0 nV | 1.87 nV | 2.00 nV | 1.83 nV | 1.87 nV |
+| total, with the rest | 8 nV | 7.34 nV | 7.81 nV | 6.67 nV | 6.75 nV |
 
 The prediction leaves out the devices outside the three groups (cascodes, tail, bias and second stage), which the simulated total holds.
 
@@ -19,88 +19,132 @@ Every row must agree within 10%. Bias x0.5 is the half-current alternative: the 
 
 | Corner | Bias | Figure | Predicted | Simulated | Error |
 |---|---|---|---|---|---|
-| tt | x1 | supply current (A) | 9e-05 | 9.049e-05 | -0.5% |
-| tt | x1 | collector current of Q1A (A) | 9.375e-06 | 9.348e-06 | +0.3% |
-| tt | x1 | collector current of Q2A (A) | 9.375e-06 | 9.358e-06 | +0.2% |
-| tt | x1 | gm of one side (S) | 0.0007058 | 0.0007038 | +0.3% |
-| tt | x1 | mirror current, MP1 (A) | 2e-05 | 1.991e-05 | +0.4% |
-| tt | x1 | mirror current, MP2 (A) | 2e-05 | 1.993e-05 | +0.3% |
-| tt | x1 | mirror Vsg (V) | 1.126 | 1.125 | +0.0% |
-| tt | x1 | second-stage current, M6 (A) | 3.5e-05 | 3.555e-05 | -1.5% |
+| tt | x1 | supply current (A) | 8.75e-05 | 8.805e-05 | -0.6% |
+| tt | x1 | collector current of Q1A (A) | 2.708e-06 | 2.701e-06 | +0.3% |
+| tt | x1 | collector current of Q2A (A) | 2.708e-06 | 2.705e-06 | +0.1% |
+| tt | x1 | gm of one side (S) | 0.0006133 | 0.0006117 | +0.3% |
+| tt | x1 | mirror current, MP1 (A) | 1.875e-05 | 1.868e-05 | +0.3% |
+| tt | x1 | mirror current, MP2 (A) | 1.875e-05 | 1.87e-05 | +0.2% |
+| tt | x1 | mirror Vsg (V) | 1.151 | 1.152 | -0.1% |
+| tt | x1 | second-stage current, M6 (A) | 3.5e-05 | 3.555e-05 | -1.6% |
 | tt | x1 | second-stage gm, M6 (S) | 0.0004878 | 0.0004944 | -1.3% |
-| tt | x1 | noise of xdut.xq1a (V/rtHz) | 2.59e-09 | 2.629e-09 | -1.5% |
-| tt | x1 | noise of xdut.xq1b (V/rtHz) | 2.59e-09 | 2.629e-09 | -1.5% |
-| tt | x1 | noise of xdut.xq2a (V/rtHz) | 2.59e-09 | 2.627e-09 | -1.4% |
-| tt | x1 | noise of xdut.xq2b (V/rtHz) | 2.59e-09 | 2.627e-09 | -1.4% |
-| tt | x1 | noise of xdut.xmp1 (V/rtHz) | 2.48e-09 | 2.524e-09 | -1.8% |
-| tt | x1 | noise of xdut.xmp2 (V/rtHz) | 2.48e-09 | 2.522e-09 | -1.7% |
-| tt | x1 | noise of xdut.xmn1 (V/rtHz) | 1.259e-09 | 1.249e-09 | +0.8% |
-| tt | x1 | noise of xdut.xmn2 (V/rtHz) | 1.259e-09 | 1.249e-09 | +0.8% |
-| tt | x1 | raw noise, total (V/rtHz) | 6.504e-09 | 6.595e-09 | -1.4% |
-| ss_hot_low | x1 | supply current (A) | 9.87e-05 | 9.849e-05 | +0.2% |
-| ss_hot_low | x1 | collector current of Q1A (A) | 1.131e-05 | 1.123e-05 | +0.7% |
-| ss_hot_low | x1 | collector current of Q2A (A) | 1.131e-05 | 1.125e-05 | +0.5% |
-| ss_hot_low | x1 | gm of one side (S) | 0.000706 | 0.0007013 | +0.7% |
-| ss_hot_low | x1 | mirror current, MP1 (A) | 2.386e-05 | 2.352e-05 | +1.5% |
-| ss_hot_low | x1 | mirror current, MP2 (A) | 2.386e-05 | 2.355e-05 | +1.3% |
-| ss_hot_low | x1 | mirror Vsg (V) | 1.218 | 1.214 | +0.3% |
-| ss_hot_low | x1 | second-stage current, M6 (A) | 3.5e-05 | 3.546e-05 | -1.3% |
-| ss_hot_low | x1 | second-stage gm, M6 (S) | 0.0004258 | 0.0004311 | -1.2% |
-| ss_hot_low | x1 | noise of xdut.xq1a (V/rtHz) | 2.875e-09 | 2.97e-09 | -3.2% |
-| ss_hot_low | x1 | noise of xdut.xq1b (V/rtHz) | 2.875e-09 | 2.97e-09 | -3.2% |
-| ss_hot_low | x1 | noise of xdut.xq2a (V/rtHz) | 2.875e-09 | 2.968e-09 | -3.1% |
-| ss_hot_low | x1 | noise of xdut.xq2b (V/rtHz) | 2.875e-09 | 2.968e-09 | -3.1% |
-| ss_hot_low | x1 | noise of xdut.xmp1 (V/rtHz) | 2.827e-09 | 2.876e-09 | -1.7% |
-| ss_hot_low | x1 | noise of xdut.xmp2 (V/rtHz) | 2.827e-09 | 2.872e-09 | -1.6% |
-| ss_hot_low | x1 | noise of xdut.xmn1 (V/rtHz) | 1.28e-09 | 1.178e-09 | +8.7% |
-| ss_hot_low | x1 | noise of xdut.xmn2 (V/rtHz) | 1.28e-09 | 1.177e-09 | +8.8% |
-| ss_hot_low | x1 | raw noise, total (V/rtHz) | 7.234e-09 | 7.387e-09 | -2.1% |
-| tt | x0.5 | supply current (A) | 4.5e-05 | 4.547e-05 | -1.0% |
-| tt | x0.5 | collector current of Q1A (A) | 4.688e-06 | 4.688e-06 | -0.0% |
-| tt | x0.5 | collector current of Q2A (A) | 4.688e-06 | 4.692e-06 | -0.1% |
-| tt | x0.5 | gm of one side (S) | 0.0003536 | 0.0003536 | -0.0% |
-| tt | x0.5 | mirror current, MP1 (A) | 1e-05 | 9.993e-06 | +0.1% |
-| tt | x0.5 | mirror current, MP2 (A) | 1e-05 | 1e-05 | -0.0% |
-| tt | x0.5 | mirror Vsg (V) | 0.9838 | 0.9838 | -0.0% |
-| tt | x0.5 | second-stage current, M6 (A) | 1.75e-05 | 1.79e-05 | -2.2% |
-| tt | x0.5 | second-stage gm, M6 (S) | 0.0002965 | 0.0003031 | -2.2% |
-| tt | x0.5 | noise of xdut.xq1a (V/rtHz) | 3.563e-09 | 3.601e-09 | -1.0% |
-| tt | x0.5 | noise of xdut.xq1b (V/rtHz) | 3.563e-09 | 3.601e-09 | -1.0% |
-| tt | x0.5 | noise of xdut.xq2a (V/rtHz) | 3.563e-09 | 3.6e-09 | -1.0% |
-| tt | x0.5 | noise of xdut.xq2b (V/rtHz) | 3.563e-09 | 3.6e-09 | -1.0% |
-| tt | x0.5 | noise of xdut.xmp1 (V/rtHz) | 3.473e-09 | 3.523e-09 | -1.4% |
-| tt | x0.5 | noise of xdut.xmp2 (V/rtHz) | 3.473e-09 | 3.52e-09 | -1.3% |
-| tt | x0.5 | noise of xdut.xmn1 (V/rtHz) | 1.679e-09 | 1.664e-09 | +0.9% |
-| tt | x0.5 | noise of xdut.xmn2 (V/rtHz) | 1.679e-09 | 1.664e-09 | +0.9% |
-| tt | x0.5 | raw noise, total (V/rtHz) | 8.975e-09 | 9.066e-09 | -1.0% |
-| ss_hot_low | x0.5 | supply current (A) | 4.935e-05 | 4.961e-05 | -0.5% |
-| ss_hot_low | x0.5 | collector current of Q1A (A) | 5.654e-06 | 5.626e-06 | +0.5% |
-| ss_hot_low | x0.5 | collector current of Q2A (A) | 5.654e-06 | 5.632e-06 | +0.4% |
-| ss_hot_low | x0.5 | gm of one side (S) | 0.0003538 | 0.0003521 | +0.5% |
-| ss_hot_low | x0.5 | mirror current, MP1 (A) | 1.193e-05 | 1.186e-05 | +0.6% |
-| ss_hot_low | x0.5 | mirror current, MP2 (A) | 1.193e-05 | 1.187e-05 | +0.5% |
-| ss_hot_low | x0.5 | mirror Vsg (V) | 1.041 | 1.04 | +0.1% |
-| ss_hot_low | x0.5 | second-stage current, M6 (A) | 1.75e-05 | 1.785e-05 | -1.9% |
-| ss_hot_low | x0.5 | second-stage gm, M6 (S) | 0.0002556 | 0.0002609 | -2.0% |
-| ss_hot_low | x0.5 | noise of xdut.xq1a (V/rtHz) | 3.934e-09 | 3.996e-09 | -1.6% |
-| ss_hot_low | x0.5 | noise of xdut.xq1b (V/rtHz) | 3.934e-09 | 3.996e-09 | -1.6% |
-| ss_hot_low | x0.5 | noise of xdut.xq2a (V/rtHz) | 3.934e-09 | 3.994e-09 | -1.5% |
-| ss_hot_low | x0.5 | noise of xdut.xq2b (V/rtHz) | 3.934e-09 | 3.994e-09 | -1.5% |
-| ss_hot_low | x0.5 | noise of xdut.xmp1 (V/rtHz) | 3.88e-09 | 3.948e-09 | -1.7% |
-| ss_hot_low | x0.5 | noise of xdut.xmp2 (V/rtHz) | 3.88e-09 | 3.944e-09 | -1.6% |
-| ss_hot_low | x0.5 | noise of xdut.xmn1 (V/rtHz) | 1.715e-09 | 1.701e-09 | +0.8% |
-| ss_hot_low | x0.5 | noise of xdut.xmn2 (V/rtHz) | 1.715e-09 | 1.701e-09 | +0.8% |
-| ss_hot_low | x0.5 | raw noise, total (V/rtHz) | 9.894e-09 | 1.004e-08 | -1.4% |
+| tt | x1 | noise of xdut.xq1a (V/rtHz) | 1.544e-09 | 1.563e-09 | -1.2% |
+| tt | x1 | noise of xdut.xq1b (V/rtHz) | 1.544e-09 | 1.563e-09 | -1.2% |
+| tt | x1 | noise of xdut.xq1c (V/rtHz) | 1.544e-09 | 1.563e-09 | -1.2% |
+| tt | x1 | noise of xdut.xq1d (V/rtHz) | 1.544e-09 | 1.563e-09 | -1.2% |
+| tt | x1 | noise of xdut.xq1e (V/rtHz) | 1.544e-09 | 1.563e-09 | -1.2% |
+| tt | x1 | noise of xdut.xq1f (V/rtHz) | 1.544e-09 | 1.563e-09 | -1.2% |
+| tt | x1 | noise of xdut.xq2a (V/rtHz) | 1.544e-09 | 1.562e-09 | -1.2% |
+| tt | x1 | noise of xdut.xq2b (V/rtHz) | 1.544e-09 | 1.562e-09 | -1.2% |
+| tt | x1 | noise of xdut.xq2c (V/rtHz) | 1.544e-09 | 1.562e-09 | -1.2% |
+| tt | x1 | noise of xdut.xq2d (V/rtHz) | 1.544e-09 | 1.562e-09 | -1.2% |
+| tt | x1 | noise of xdut.xq2e (V/rtHz) | 1.544e-09 | 1.562e-09 | -1.2% |
+| tt | x1 | noise of xdut.xq2f (V/rtHz) | 1.544e-09 | 1.562e-09 | -1.2% |
+| tt | x1 | noise of xdut.xmp1 (V/rtHz) | 2.498e-09 | 2.525e-09 | -1.1% |
+| tt | x1 | noise of xdut.xmp2 (V/rtHz) | 2.498e-09 | 2.522e-09 | -1.0% |
+| tt | x1 | noise of xdut.xmn1 (V/rtHz) | 1.293e-09 | 1.321e-09 | -2.1% |
+| tt | x1 | noise of xdut.xmn2 (V/rtHz) | 1.293e-09 | 1.321e-09 | -2.1% |
+| tt | x1 | raw noise, total (V/rtHz) | 6.665e-09 | 6.748e-09 | -1.2% |
+| ss_hot_low | x1 | supply current (A) | 8.657e-05 | 8.68e-05 | -0.3% |
+| ss_hot_low | x1 | collector current of Q1A (A) | 2.974e-06 | 2.955e-06 | +0.6% |
+| ss_hot_low | x1 | collector current of Q2A (A) | 2.974e-06 | 2.96e-06 | +0.5% |
+| ss_hot_low | x1 | gm of one side (S) | 0.000559 | 0.0005554 | +0.6% |
+| ss_hot_low | x1 | mirror current, MP1 (A) | 2.012e-05 | 1.997e-05 | +0.7% |
+| ss_hot_low | x1 | mirror current, MP2 (A) | 2.012e-05 | 2e-05 | +0.6% |
+| ss_hot_low | x1 | mirror Vsg (V) | 1.218 | 1.217 | +0.1% |
+| ss_hot_low | x1 | second-stage current, M6 (A) | 3.182e-05 | 3.227e-05 | -1.4% |
+| ss_hot_low | x1 | second-stage gm, M6 (S) | 0.0003981 | 0.0004034 | -1.3% |
+| ss_hot_low | x1 | noise of xdut.xq1a (V/rtHz) | 1.778e-09 | 1.811e-09 | -1.8% |
+| ss_hot_low | x1 | noise of xdut.xq1b (V/rtHz) | 1.778e-09 | 1.811e-09 | -1.8% |
+| ss_hot_low | x1 | noise of xdut.xq1c (V/rtHz) | 1.778e-09 | 1.811e-09 | -1.8% |
+| ss_hot_low | x1 | noise of xdut.xq1d (V/rtHz) | 1.778e-09 | 1.811e-09 | -1.8% |
+| ss_hot_low | x1 | noise of xdut.xq1e (V/rtHz) | 1.778e-09 | 1.811e-09 | -1.8% |
+| ss_hot_low | x1 | noise of xdut.xq1f (V/rtHz) | 1.778e-09 | 1.811e-09 | -1.8% |
+| ss_hot_low | x1 | noise of xdut.xq2a (V/rtHz) | 1.778e-09 | 1.809e-09 | -1.7% |
+| ss_hot_low | x1 | noise of xdut.xq2b (V/rtHz) | 1.778e-09 | 1.809e-09 | -1.7% |
+| ss_hot_low | x1 | noise of xdut.xq2c (V/rtHz) | 1.778e-09 | 1.809e-09 | -1.7% |
+| ss_hot_low | x1 | noise of xdut.xq2d (V/rtHz) | 1.778e-09 | 1.809e-09 | -1.7% |
+| ss_hot_low | x1 | noise of xdut.xq2e (V/rtHz) | 1.778e-09 | 1.809e-09 | -1.7% |
+| ss_hot_low | x1 | noise of xdut.xq2f (V/rtHz) | 1.778e-09 | 1.809e-09 | -1.7% |
+| ss_hot_low | x1 | noise of xdut.xmp1 (V/rtHz) | 2.936e-09 | 2.971e-09 | -1.2% |
+| ss_hot_low | x1 | noise of xdut.xmp2 (V/rtHz) | 2.936e-09 | 2.967e-09 | -1.1% |
+| ss_hot_low | x1 | noise of xdut.xmn1 (V/rtHz) | 1.387e-09 | 1.417e-09 | -2.1% |
+| ss_hot_low | x1 | noise of xdut.xmn2 (V/rtHz) | 1.387e-09 | 1.417e-09 | -2.1% |
+| ss_hot_low | x1 | raw noise, total (V/rtHz) | 7.683e-09 | 7.808e-09 | -1.6% |
+| tt | x0.5 | supply current (A) | 4.375e-05 | 4.424e-05 | -1.1% |
+| tt | x0.5 | collector current of Q1A (A) | 1.354e-06 | 1.355e-06 | -0.1% |
+| tt | x0.5 | collector current of Q2A (A) | 1.354e-06 | 1.356e-06 | -0.2% |
+| tt | x0.5 | gm of one side (S) | 0.0003068 | 0.000307 | -0.1% |
+| tt | x0.5 | mirror current, MP1 (A) | 9.375e-06 | 9.374e-06 | +0.0% |
+| tt | x0.5 | mirror current, MP2 (A) | 9.375e-06 | 9.381e-06 | -0.1% |
+| tt | x0.5 | mirror Vsg (V) | 1.002 | 1.003 | -0.1% |
+| tt | x0.5 | second-stage current, M6 (A) | 1.75e-05 | 1.79e-05 | -2.3% |
+| tt | x0.5 | second-stage gm, M6 (S) | 0.0002965 | 0.0003032 | -2.2% |
+| tt | x0.5 | noise of xdut.xq1a (V/rtHz) | 2.165e-09 | 2.186e-09 | -1.0% |
+| tt | x0.5 | noise of xdut.xq1b (V/rtHz) | 2.165e-09 | 2.186e-09 | -1.0% |
+| tt | x0.5 | noise of xdut.xq1c (V/rtHz) | 2.165e-09 | 2.186e-09 | -1.0% |
+| tt | x0.5 | noise of xdut.xq1d (V/rtHz) | 2.165e-09 | 2.186e-09 | -1.0% |
+| tt | x0.5 | noise of xdut.xq1e (V/rtHz) | 2.165e-09 | 2.186e-09 | -1.0% |
+| tt | x0.5 | noise of xdut.xq1f (V/rtHz) | 2.165e-09 | 2.186e-09 | -1.0% |
+| tt | x0.5 | noise of xdut.xq2a (V/rtHz) | 2.165e-09 | 2.185e-09 | -0.9% |
+| tt | x0.5 | noise of xdut.xq2b (V/rtHz) | 2.165e-09 | 2.185e-09 | -0.9% |
+| tt | x0.5 | noise of xdut.xq2c (V/rtHz) | 2.165e-09 | 2.185e-09 | -0.9% |
+| tt | x0.5 | noise of xdut.xq2d (V/rtHz) | 2.165e-09 | 2.185e-09 | -0.9% |
+| tt | x0.5 | noise of xdut.xq2e (V/rtHz) | 2.165e-09 | 2.185e-09 | -0.9% |
+| tt | x0.5 | noise of xdut.xq2f (V/rtHz) | 2.165e-09 | 2.185e-09 | -0.9% |
+| tt | x0.5 | noise of xdut.xmp1 (V/rtHz) | 3.59e-09 | 3.628e-09 | -1.1% |
+| tt | x0.5 | noise of xdut.xmp2 (V/rtHz) | 3.59e-09 | 3.625e-09 | -1.0% |
+| tt | x0.5 | noise of xdut.xmn1 (V/rtHz) | 1.816e-09 | 1.852e-09 | -1.9% |
+| tt | x0.5 | noise of xdut.xmn2 (V/rtHz) | 1.816e-09 | 1.852e-09 | -1.9% |
+| tt | x0.5 | raw noise, total (V/rtHz) | 9.415e-09 | 9.514e-09 | -1.0% |
+| ss_hot_low | x0.5 | supply current (A) | 4.329e-05 | 4.359e-05 | -0.7% |
+| ss_hot_low | x0.5 | collector current of Q1A (A) | 1.487e-06 | 1.481e-06 | +0.4% |
+| ss_hot_low | x0.5 | collector current of Q2A (A) | 1.487e-06 | 1.483e-06 | +0.3% |
+| ss_hot_low | x0.5 | gm of one side (S) | 0.0002797 | 0.0002786 | +0.4% |
+| ss_hot_low | x0.5 | mirror current, MP1 (A) | 1.006e-05 | 1.001e-05 | +0.4% |
+| ss_hot_low | x0.5 | mirror current, MP2 (A) | 1.006e-05 | 1.002e-05 | +0.4% |
+| ss_hot_low | x0.5 | mirror Vsg (V) | 1.041 | 1.04 | +0.0% |
+| ss_hot_low | x0.5 | second-stage current, M6 (A) | 1.591e-05 | 1.624e-05 | -2.1% |
+| ss_hot_low | x0.5 | second-stage gm, M6 (S) | 0.0002375 | 0.0002427 | -2.1% |
+| ss_hot_low | x0.5 | noise of xdut.xq1a (V/rtHz) | 2.491e-09 | 2.524e-09 | -1.3% |
+| ss_hot_low | x0.5 | noise of xdut.xq1b (V/rtHz) | 2.491e-09 | 2.524e-09 | -1.3% |
+| ss_hot_low | x0.5 | noise of xdut.xq1c (V/rtHz) | 2.491e-09 | 2.524e-09 | -1.3% |
+| ss_hot_low | x0.5 | noise of xdut.xq1d (V/rtHz) | 2.491e-09 | 2.524e-09 | -1.3% |
+| ss_hot_low | x0.5 | noise of xdut.xq1e (V/rtHz) | 2.491e-09 | 2.524e-09 | -1.3% |
+| ss_hot_low | x0.5 | noise of xdut.xq1f (V/rtHz) | 2.491e-09 | 2.524e-09 | -1.3% |
+| ss_hot_low | x0.5 | noise of xdut.xq2a (V/rtHz) | 2.491e-09 | 2.522e-09 | -1.2% |
+| ss_hot_low | x0.5 | noise of xdut.xq2b (V/rtHz) | 2.491e-09 | 2.522e-09 | -1.2% |
+| ss_hot_low | x0.5 | noise of xdut.xq2c (V/rtHz) | 2.491e-09 | 2.522e-09 | -1.2% |
+| ss_hot_low | x0.5 | noise of xdut.xq2d (V/rtHz) | 2.491e-09 | 2.522e-09 | -1.2% |
+| ss_hot_low | x0.5 | noise of xdut.xq2e (V/rtHz) | 2.491e-09 | 2.522e-09 | -1.2% |
+| ss_hot_low | x0.5 | noise of xdut.xq2f (V/rtHz) | 2.491e-09 | 2.522e-09 | -1.2% |
+| ss_hot_low | x0.5 | noise of xdut.xmp1 (V/rtHz) | 4.177e-09 | 4.229e-09 | -1.2% |
+| ss_hot_low | x0.5 | noise of xdut.xmp2 (V/rtHz) | 4.177e-09 | 4.226e-09 | -1.2% |
+| ss_hot_low | x0.5 | noise of xdut.xmn1 (V/rtHz) | 1.952e-09 | 1.994e-09 | -2.1% |
+| ss_hot_low | x0.5 | noise of xdut.xmn2 (V/rtHz) | 1.952e-09 | 1.994e-09 | -2.1% |
+| ss_hot_low | x0.5 | raw noise, total (V/rtHz) | 1.082e-08 | 1.096e-08 | -1.3% |
+
+## Pair and nulling range
+
+The kit gives every npn13G2 instance 10% area mismatch, so n instances a side leave the pair a Vbe sigma of VT 0.1 sqrt(2/n). The fewest even n whose 3 sigma at ss_hot_low fits the usable nulling range is drawn.
+
+| Figure | Value |
+|---|---|
+| Instances a side | 6 |
+| Pair offset sigma at ss_hot_low | 1.78 mV |
+| Nulling range at ss_hot_low, the tail's share that VY's swing steers over the side's gm | 6.62 mV |
+| VY's swing about REF that the range counts | 0.35 V |
+| Nulling pair's Vgs at ss_hot_low, at most | 1.15 V |
 
 ## Second stage and compensation
 
 | Figure | Value |
 |---|---|
 | GBW that the gain row needs | 7.55 MHz |
-| CS | 13.52 pF, two MIMs of 67 um |
+| CS | 11.78 pF, two MIMs of 62.5 um |
 | Second-stage current, Eq. 10's output term with its pole at GBW | 35.0 uA |
 | M6 effective overdrive 2 I/gm | 0.143 V |
-| RZ, zero on the output pole | 4.28 kOhm |
-| Eq. 10, whole amplifier at this GBW and overdrive | 573 uA |
+| RZ, zero on the output pole | 4.56 kOhm |
+| Eq. 10, whole amplifier at this GBW and overdrive | 525 uA |
 | Eq. 16, the uncompensated alternative (lambda from the typical run) | 0.6 uA |
-| Supply current at tt with the bench's two bias sources | 90.0 uA |
+| Supply current at tt with the bench's two bias sources | 87.5 uA |

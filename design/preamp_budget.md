@@ -6,31 +6,31 @@ The feedback array has R of 2 rppd units in parallel and RF of 50 in series, eac
 
 | Corner | Unit | R | R and RF, input-referred | Raw main path | Main path after the cell | Cell and switches | Collector sources | Closed preamplifier |
 |---|---|---|---|---|---|---|---|---|
-| tt | 994.9 Ohm | 497.5 Ohm | 4.08 nV | 6.50 nV | 3.50 nV | 2.51 nV | 0.88 nV | 6.00 nV |
-| ss_hot_low | 1094.9 Ohm | 547.5 Ohm | 4.68 nV | 7.23 nV | 3.51 nV | 3.25 nV | 1.05 nV | 6.77 nV |
+| tt | 994.9 Ohm | 497.5 Ohm | 4.08 nV | 6.67 nV | 3.94 nV | 2.31 nV | 0.82 nV | 6.18 nV |
+| ss_hot_low | 1094.9 Ohm | 547.5 Ohm | 4.68 nV | 7.68 nV | 4.48 nV | 2.80 nV | 0.98 nV | 7.12 nV |
 
 Magic extracts no resistance in the wires to an npn13G2, so the layout's own estimate of that wiring (layout/cells/npn_wiring.py, squares and cuts at the kit's sheet and via targets) is added here by hand:
 
 | Corner | main_amp pair wiring | Its noise after the cell | neg_r wiring | Closed preamplifier with the wiring |
 |---|---|---|---|---|
-| tt | 22.9 Ohm | 0.33 nV | 22.9 Ohm, 0.29 nV | 6.01 nV |
-| ss_hot_low | 22.9 Ohm | 0.33 nV | 22.9 Ohm, 0.35 nV | 6.79 nV |
+| tt | 13.9 Ohm | 0.29 nV | 22.9 Ohm, 0.25 nV | 6.19 nV |
+| ss_hot_low | 13.9 Ohm | 0.31 nV | 22.9 Ohm, 0.28 nV | 7.13 nV |
 
 RF/R is 100 by construction. The unit resistance comes from an operating point of two unit lengths at each corner. Every figure is at rsrc = 0, and the cell counts white noise only, because its chopper moves its flicker noise to 120 kHz.
 
 ## Negative-R cell
 
-The cell runs 28.75 uA a side at 27 C (23 fingers in the tail and in each collector source), PTAT, and 60.0 uA in all with its PMOS bias leg. Each emitter resistor is rppd 2 um by 1 um, and each chopper switch 12 fingers of 5 um by 0.45 um. These give the least noise at ss_hot_low within the cell's current share of 62 uA while alpha stays at 1.20 or more at every corner with rsrc = 175 Ohm and the bias current 10% high.
+The cell runs 25.00 uA a side at 27 C (20 fingers in the tail and in each collector source), PTAT, and 52.5 uA in all with its PMOS bias leg. Each emitter resistor is rppd 2 um by 1 um, and each chopper switch 12 fingers of 5 um by 0.45 um. These give the least noise at ss_hot_low within the cell's current share of 54.4 uA at 27 C while alpha stays at 1.20 or more at every corner with rsrc = 175 Ohm and the bias current 10% high.
 
 | Corner | RS | 2/gm of the pair | 2 Ron | abs(RN) - 2 Ron | alpha, rsrc 0 | alpha, rsrc 175 | alpha, rsrc 175 and bias high | Switch charge |
 |---|---|---|---|---|---|---|---|---|
-| tt | 328 Ohm | 1924 Ohm | 121 Ohm | 2131 Ohm | 2.164 | 1.606 | 1.480 | 73 fC |
-| ss_hot_low | 354 Ohm | 1964 Ohm | 214 Ohm | 2104 Ohm | 1.941 | 1.475 | 1.356 | 52 fC |
-| ff_cold_high | 305 Ohm | 1884 Ohm | 69 Ohm | 2119 Ohm | 2.381 | 1.721 | 1.586 | 98 fC |
-| ss_cold_low | 356 Ohm | 1922 Ohm | 134 Ohm | 2144 Ohm | 2.001 | 1.517 | 1.399 | 49 fC |
-| ff_hot_low | 301 Ohm | 1927 Ohm | 154 Ohm | 2074 Ohm | 2.307 | 1.672 | 1.535 | 72 fC |
-| ss_hot_low_bcs | 301 Ohm | 1927 Ohm | 214 Ohm | 2014 Ohm | 2.240 | 1.623 | 1.487 | 52 fC |
-| ff_cold_high_wcs | 356 Ohm | 1922 Ohm | 69 Ohm | 2208 Ohm | 2.061 | 1.562 | 1.445 | 98 fC |
+| tt | 328 Ohm | 2201 Ohm | 121 Ohm | 2408 Ohm | 2.445 | 1.815 | 1.669 | 73 fC |
+| ss_hot_low | 354 Ohm | 2461 Ohm | 214 Ohm | 2600 Ohm | 2.398 | 1.823 | 1.672 | 52 fC |
+| ff_cold_high | 305 Ohm | 1948 Ohm | 69 Ohm | 2183 Ohm | 2.453 | 1.772 | 1.633 | 98 fC |
+| ss_cold_low | 356 Ohm | 2406 Ohm | 134 Ohm | 2628 Ohm | 2.453 | 1.859 | 1.711 | 49 fC |
+| ff_hot_low | 301 Ohm | 1992 Ohm | 154 Ohm | 2139 Ohm | 2.380 | 1.724 | 1.583 | 72 fC |
+| ss_hot_low_bcs | 301 Ohm | 1992 Ohm | 214 Ohm | 2079 Ohm | 2.313 | 1.676 | 1.535 | 52 fC |
+| ff_cold_high_wcs | 356 Ohm | 2406 Ohm | 69 Ohm | 2692 Ohm | 2.513 | 1.905 | 1.756 | 98 fC |
 
 The switch charge is one closed switch's channel charge, Cgg (VDD/2 - Vth) from its operating point, which each clock edge moves (for the Eq. 5 residual of the auxiliary path).
 
@@ -38,12 +38,12 @@ abs(RN) - 2 Ron of the relation against an AC run of neg_r through its chopper, 
 
 | Corner | Relation | Predicted | AC run |
 |---|---|---|---|
-| tt | abs(RN) - 2 Ron, characterised pair (Ohm) | 2131.3 | 2133.4 |
-| tt | abs(RN) - 2 Ron, gm of the .op (Ohm) | 2072.4 | 2133.4 |
-| ss_hot_low | abs(RN) - 2 Ron, characterised pair (Ohm) | 2104.0 | 2113.8 |
-| ss_hot_low | abs(RN) - 2 Ron, gm of the .op (Ohm) | 2036.9 | 2113.8 |
-| ff_cold_high | abs(RN) - 2 Ron, characterised pair (Ohm) | 2119.4 | 2113.2 |
-| ff_cold_high | abs(RN) - 2 Ron, gm of the .op (Ohm) | 2065.5 | 2113.2 |
+| tt | abs(RN) - 2 Ron, characterised pair (Ohm) | 2408.3 | 2410.4 |
+| tt | abs(RN) - 2 Ron, gm of the .op (Ohm) | 2349.0 | 2410.4 |
+| ss_hot_low | abs(RN) - 2 Ron, characterised pair (Ohm) | 2600.1 | 2395.6 |
+| ss_hot_low | abs(RN) - 2 Ron, gm of the .op (Ohm) | 2317.7 | 2395.6 |
+| ff_cold_high | abs(RN) - 2 Ron, characterised pair (Ohm) | 2183.2 | 2385.4 |
+| ff_cold_high | abs(RN) - 2 Ron, gm of the .op (Ohm) | 2337.6 | 2385.4 |
 
 ## Hand figures against the schematic's benches
 
@@ -51,25 +51,44 @@ The testbenches are xschem/tb_ac.sch, tb_noise.sch (with benches/noise_post.py),
 
 | Corner | Figure | Hand or second run | Bench | Tolerance |
 |---|---|---|---|---|
-| tt | noise at 1 kHz (nV/rtHz) | 5.997 | 6.052 | 10% |
-| tt | noise at 1 kHz without the negative-R cell (nV/rtHz) | 7.678 | 7.755 | 10% |
-| tt | main path attenuation, Eq. 8 ((alpha - 1)/alpha)^2 | 0.2893 | 0.2925 | 10% |
-| tt | negative-R cell and switches, white (nV/rtHz) | 2.66 | 2.683 | 10% |
-| tt | supply current (uA) | 150 | 151.7 | 10% |
-| tt | gain at 20 kHz | 99.16 | 99.11 | 3% |
+| tt | noise at 1 kHz (nV/rtHz) | 6.179 | 6.227 | 10% |
+| tt | noise at 1 kHz without the negative-R cell (nV/rtHz) | 7.815 | 7.887 | 10% |
+| tt | main path attenuation, Eq. 8 ((alpha - 1)/alpha)^2 | 0.3493 | 0.3507 | 10% |
+| tt | negative-R cell and switches, white (nV/rtHz) | 2.452 | 2.471 | 10% |
+| tt | supply current (uA) | 149.8 | 151.3 | 10% |
+| tt | gain at 20 kHz | 98.99 | 99 | 3% |
 | tt | gain at 20 Hz | 100 | 99.96 | 3% |
-| tt | loop crossover (kHz) | 153.3 | 140.5 | 25% |
-| tt | NEF, Eq. 23 on the post script's noise and the current | 2.795 | 2.795 | 1% |
-| tt | loop margin, one pole and the next at GBW (deg) | 88.84 | 86.22 | 5 deg |
-| tt | loop margin, Tian probe on the split cells (deg) | 86.22 | 86.22 | 1 deg |
-| ss_hot_low | noise at 1 kHz (nV/rtHz) | 6.771 | 6.922 | 10% |
-| ss_hot_low | noise at 1 kHz without the negative-R cell (nV/rtHz) | 8.614 | 8.757 | 10% |
-| ss_hot_low | main path attenuation, Eq. 8 ((alpha - 1)/alpha)^2 | 0.235 | 0.256 | 10% |
-| ss_hot_low | negative-R cell and switches, white (nV/rtHz) | 3.417 | 3.446 | 10% |
-| ss_hot_low | supply current (uA) | 170.3 | 170.8 | 10% |
-| ss_hot_low | gain at 20 kHz | 99.17 | 99.08 | 3% |
-| ss_hot_low | gain at 20 Hz | 100 | 99.95 | 3% |
-| ss_hot_low | loop crossover (kHz) | 154.7 | 139.5 | 25% |
-| ss_hot_low | NEF, Eq. 23 on the post script's noise and the current | 2.837 | 2.837 | 1% |
-| ss_hot_low | loop margin, one pole and the next at GBW (deg) | 88.83 | 86.32 | 5 deg |
-| ss_hot_low | loop margin, Tian probe on the split cells (deg) | 86.32 | 86.32 | 1 deg |
+| tt | loop crossover (kHz) | 139.3 | 128.1 | 25% |
+| tt | NEF, Eq. 23 on the post script's noise and the current | 2.853 | 2.853 | 1% |
+| tt | loop margin, one pole and the next at GBW (deg) | 88.94 | 84.87 | 5 deg |
+| tt | loop margin, Tian probe on the split cells (deg) | 84.89 | 84.87 | 1 deg |
+| ss_hot_low | noise at 1 kHz (nV/rtHz) | 7.122 | 7.21 | 10% |
+| ss_hot_low | noise at 1 kHz without the negative-R cell (nV/rtHz) | 8.994 | 9.106 | 10% |
+| ss_hot_low | main path attenuation, Eq. 8 ((alpha - 1)/alpha)^2 | 0.34 | 0.3465 | 10% |
+| ss_hot_low | negative-R cell and switches, white (nV/rtHz) | 2.964 | 2.98 | 10% |
+| ss_hot_low | supply current (uA) | 153.5 | 154.3 | 10% |
+| ss_hot_low | gain at 20 kHz | 98.57 | 98.51 | 3% |
+| ss_hot_low | gain at 20 Hz | 100 | 99.94 | 3% |
+| ss_hot_low | loop crossover (kHz) | 117 | 106.1 | 25% |
+| ss_hot_low | NEF, Eq. 23 on the post script's noise and the current | 2.795 | 2.795 | 1% |
+| ss_hot_low | loop margin, one pole and the next at GBW (deg) | 89.11 | 85.41 | 5 deg |
+| ss_hot_low | loop margin, Tian probe on the split cells (deg) | 85.43 | 85.41 | 1 deg |
+
+## Supply shares
+
+The block must draw at most 190 uA at its worst corner (ff_hot_low, 3.3 V, where the PTAT lines peak and the bench's sources follow best-case rppd). main_amp's share is predicted from its branch currents, aux_amp and clock_gen take the plan's lines, and the negative-R cell gets the rest, which risotron size turns into the cell's tail fingers at 27 C.
+
+| Part | Share at ff_hot_low |
+|---|---|
+| main_amp with the bench's two bias sources | 105.8 uA |
+| aux_amp, plan's line | 8.0 uA |
+| clock_gen, plan's line | 4.0 uA |
+| negative-R cell, what is left | 72.2 uA, 54.4 uA at 27 C |
+| negative-R cell as sized, 20 fingers | 69.6 uA |
+
+Predicted against the supply testbench at the corners that risotron size runs:
+
+| Corner | main_amp | Cell | aux_amp and clock_gen | Total, hand | Supply testbench |
+|---|---|---|---|---|---|
+| tt | 87.5 uA | 52.5 uA | 9.8 uA | 149.8 uA | 151.3 uA |
+| ss_hot_low | 86.6 uA | 56.9 uA | 10.0 uA | 153.5 uA | 154.3 uA |

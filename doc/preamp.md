@@ -1,10 +1,16 @@
 # preamp
 
-preamp is the top cell. For now it holds main_amp closed by the rppd feedback array as an inverting
-difference amplifier, so OUT - REF = (RF/R) (INP - INN) with RF/R = 100, and the negative-R cell neg_r,
-which is joined to XP and XN through one chopper clocked by CLK and its inverse. The other two choppers,
-the auxiliary path, the clock generator and the bias cell are placed in later steps, and signoff/pending
-lists each of them.
+preamp is the top cell. main_amp is closed by the rppd feedback array as an inverting difference
+amplifier, so OUT - REF = (RF/R) (INP - INN) with RF/R = 100. The negative-R cell neg_r is joined to XP and
+XN through a chopper clocked by m1 and m1b. clock_gen makes m1, m1b, m2 and m2b from CLK, and aux_amp
+(Mod1, its stage and spike filter, Mod2 and the integrator) takes XP and XN through Mod1. MBA mirrors
+aux_amp's 1 uA bias off main_amp's IBP diode. The bias cell is still to come, and signoff/pending lists it.
+
+The offset loop is drawn open. VYP and VYN of main_amp both sit at REF, which is the loop's static state,
+and aux_amp's VY is left unloaded. Closed, VY would drive VYN (VY falls as XP - XN rises, so the loop is
+negative there), but the integrator's own noise then reaches the input at several times the noise row
+(review rows 59 and 67, risotron:case:integrator_noise). aux_amp and clock_gen run and draw their current
+in every testbench, and the noise post script leaves aux_amp's nets out while the loop is open.
 
 ## Ports
 
@@ -13,12 +19,10 @@ lists each of them.
 | INP, INN | input | differential input, common mode at REF, up to 175 Ohm source resistance per leg |
 | OUT | output | OUT - REF = 100 (INP - INN) from an ideal source |
 | REF | input | output reference and input common mode, VDD/2 in every testbench |
-| CLK | input | 240 kHz clock; drives the chopper between XP, XN and neg_r, and the inverter that makes CLKB |
+| CLK | input | 240 kHz clock into clock_gen, which divides it to the 120 kHz chopping clocks |
 | VDD, VSS | supply | 3.0 V to 3.6 V; VSS is also the substrate |
-| IBP | input | temporary: 5 uA PTAT bias for main_amp's tail and neg_r's NB, until the bias cell is placed |
+| IBP | input | temporary: 5 uA PTAT bias for main_amp's tail, neg_r's NB and, through MBA, aux_amp, until the bias cell is placed |
 | IBF | input | temporary: 5 uA flat bias for main_amp's other stages, until the bias cell is placed |
-
-VYP and VYN of main_amp are tied to REF inside the cell, which is the static state of the offset loop.
 
 The input resistance is 2R differential (about 1 kOhm) and the gain is RF/(R + rsrc), so a source
 resistance lowers it: 175 Ohm per leg takes 2.6 dB. The specification's gain row holds at rsrc = 0.
@@ -51,29 +55,35 @@ to the R units adds to R directly, so it is kept wide and short (under 0.5 Ohm, 
 | xschem/tb_alpha.sch | AC of neg_r through its chopper across the feedback array | alpha, abs(RN) - 2 Ron and Vce of the cell's pair, each state (doc/neg_r.md) |
 | xschem/tb_split.sch | AC, run by `risotron size` only | pm_split |
 | xschem/tb_step.sch | two chopped transients of 18 periods, VY from REF + s and from REF - s, with benches/step_post.py | aux_tau (ms), and aux_tau_ratio against the tool's prediction |
+| xschem/tb_offset.sch | prototype, timed only: one chopped transient of 24 periods from the operating point | vos_uv and drift_uv over the last two blocks of 10 periods |
 
-Every preamp testbench loads OUT with 10 pF and 100 kOhm to REF, feeds IBP with a PTAT 5 uA and IBF with
-5 uA, both from VDD, and puts rsrc (0 by default) in each input leg. The source resistors and the load are
-noiseless in the noise testbench. CLK high holds the cell's chopper in state a (A to XP, B to XN) and CLK
-low in state b, and every figure of the two states is judged. The testbenches start from nodesets for the
-amplifier and the cell and, except the ac and noise testbenches, solve with KLU, because the extracted preamp's operating point needs gmin
-stepping, which took about 170 of the loop testbench's 211 CPU seconds a run with ngspice's default solver
-at tt (70 s with KLU, with the same figures). Skipping gmin stepping was faster still, but at ff_hot_low
-source stepping alone then failed in a clean build. Gmin is 1e-10, a hundred times ngspice's default,
-because the inner nodes of the off chopper switches left the matrix singular at tt and ff_hot_low in
-another build. That moves the figures by less than 0.01%. Source stepping ramps every independent source,
-so below about 2 V the chopper's switches opened and the cell latched on the way to the operating point at
-ss_cold_low. CLK is therefore a behavioural source in the ac, noise and loop testbenches, which source
-stepping leaves at its full value. The loop testbench holds the main_amp follower and the preamp, which share no node,
-and powers one at a time (parameters fol and pre): solved together, the preamp needed gmin stepping, under
-which the follower of the compensation fault's copy found no operating point at ss_cold_low in every build
-tried, while each alone is found (the follower by Newton's method or a transient operating point, the
-preamp by gmin stepping). The noise testbench keeps the default solver,
-because ngspice runs no noise analysis with KLU. The ac testbench went back to the default solver, which found the
-operating point at ff_cold_high in a clean clone's extraction where KLU found none (review row 32). The supply testbench integrates with Gear, because the trapezoidal rule
-stalled at one corner on the cell's regeneration before the hold capacitor was added (doc/neg_r.md).
+Every preamp testbench loads OUT with 10 pF and 100 kOhm to REF and puts rsrc (0 by default) in each
+input leg. IBP is a PTAT 5 uA and IBF a flat 5 uA, both from VDD, and both scale with the typical rppd
+sheet over the corner's (260 Ohm against rsh_rppd of the corner's cornerRES.lib section), as the bias
+cell's currents will. The source resistors and the load are noiseless in the noise testbench.
 
-The step testbench starts the integrator at VY = REF + s and then, after alterparam and reset, at
+The ac, noise and loop testbenches hold CLK static, CLK high for state a (A to XP, B to XN) and low for
+state b, and start clock_gen's flip-flop from nodesets in the matching state. The flip-flop is bistable
+for either CLK level, and where ngspice falls back to gmin stepping the nodesets are lost, so a run may
+solve the other state (review row 64). Until clock_gen has a set input, each row stands on the states
+that were solved. The supply and step testbenches run CLK at 240 kHz.
+
+The testbenches start from nodesets for the amplifier and the cell. The supply testbench solves with
+KLU, because the extracted preamp's operating point needs gmin stepping, which KLU takes about three times
+faster. The ac and loop testbenches keep ngspice's default solver: KLU found no operating point at
+ff_cold_high in a clean clone's extraction (review row 32), and none at ss_hot_low with clock_gen in the
+cell (review row 62). The noise testbench keeps it because ngspice runs no noise analysis with KLU. Gmin
+is 1e-10, a hundred times ngspice's default, because the inner nodes of the off chopper switches left the
+matrix singular at some corners. That moves the figures by less than 0.01%. Source stepping ramps every
+independent source, so below about 2 V the chopper's switches opened and the cell latched on the way to the
+operating point at ss_cold_low. CLK is therefore a behavioural source in the static testbenches, which
+source stepping leaves at its full value. The loop testbench holds the main_amp follower and the preamp,
+which share no node, and each run solves one of them: without rsrc the follower (phase_margin), with rsrc
+the preamp (loop_margin), while the other is left unpowered. The supply testbench integrates with the
+trapezoidal rule and trtol 1. Gear stalled at three corners on clock_gen's edges (review row 61).
+
+The step testbench is built but sign-off does not run it while the offset loop is open, since VY then
+drives nothing (risotron:bench:step). It starts the integrator at VY = REF + s and then, after alterparam and reset, at
 REF - s. s = 1 mV / null_gain puts 1 mV at the input through the nulling pair. The netlister takes
 null_gain from [loop.aux_tau] of design/sizes.toml, where a figure of the tool's is written
 key=table.group.name in the deck. Each run averages VY over chopping periods 2 and 17. For a first-order
