@@ -7,7 +7,7 @@ are the findings of the review of the revised noise budget, rows 17 to 20 faults
 main_amp, rows 21 to 24 those of the review of the resized main_amp, row 25 a fault found in its last
 check, rows 26 to 31 those found while closing the first preamplifier and in the review of it, rows 32
 to 43 those found while adding the negative-R cell and in the review of it, and rows 44 to 51 those found
-while building the auxiliary path and the clock generator, and rows 52 to 56 from the review of them, made by a reviewer who had no part in the two cells. Rows 57 to 63 were found while placing clock_gen and aux_amp in the top cell, and rows 64 to 72 come from the review of that change by a reviewer who had no part in it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
+while building the auxiliary path and the clock generator, and rows 52 to 56 from the review of them, made by a reviewer who had no part in the two cells. Rows 57 to 63 were found while placing clock_gen and aux_amp in the top cell, and rows 64 to 72 come from the review of that change by a reviewer who had no part in it. Rows 73 to 75 were found while running that top cell through sign-off. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A row whose part is not built yet says so and names the part that brings it.
 
 .. list-table::
@@ -674,11 +674,27 @@ covers it. A row whose part is not built yet says so and names the part that bri
        inner base) once main_amp carried its two dummy npn13G2 with every terminal on VSS and the
        unpowered top cell, with clock_gen and aux_amp, stood in the same matrix. tests/test_loop_hand.py
        errored on it. With the deck's gmin of 1e-10 the follower failed at tt, ss_hot_low, ss_cold_low
-       and ff_cold_high_wcs; with the default gmin it was found at tt, and rshunt of 1e9 did not help.
+       and ff_cold_high_wcs; with the default gmin it was found at all seven corners on the schematic,
+       but in the extraction of the compensation fault (comp_cap_quarter) it still failed at tt, where
+       ngspice fell back to a transient operating point that ran over 18 minutes.
      - high
-     - rshunt of 10 GOhm in place of 1 TOhm, and gmin of 1e-10 set in .control for the preamp's runs only
-       (an .option line inside .if is applied whatever the condition), so the follower's run keeps
-       ngspice's default. The follower then has an operating point at all seven corners on the schematic,
-       and the preamp's margins did not move (least 77.63 deg at ss_hot_low_bcs, 175 Ohm, before and after).
+     - The follower's run no longer holds the preamp cell: the instance line and its nodesets stand in the
+       deck inside .if (rsrc >= 0), and the symbol is kept with spice_ignore so that xschem still writes
+       the cells. rshunt is 10 GOhm in place of 1 TOhm, and gmin of 1e-10 is set in .control for the
+       preamp's runs only (an .option line inside .if is applied whatever the condition). The fault's
+       follower at tt then solved in 9 CPU seconds (hand-edited copy of its deck), and on the schematic the
+       margins of all seven corners did not move (phase_margin least 80.75 deg, loop_margin least 77.63 deg,
+       both at ss_hot_low_bcs).
      - tests/test_loop_hand.py; ``signoff sim signoff/preamp.toml loop --schematic`` at every corner, and
-       the loop testbench after extraction in the full ``signoff run``.
+       the loop testbench and the fault comp_cap_quarter after extraction in the full ``signoff run``.
+   * - 75
+     - After extraction of the top cell with clock_gen and aux_amp, the supply testbench's trapezoidal rule
+       stopped on a time step too small at six of seven corners (``signoff run`` on commit fb30eb5), with
+       main_amp's pair at XN named, near m2's edges. The offset prototype stopped in the same way at 4.58 us.
+     - high
+     - Gear with trtol 1 and reltol 1e-4, as in the step testbench, in the supply and offset testbenches. The
+       supply transient was cut from 10 chopping periods after the first to 2: at tt after extraction the
+       averages over 2, 5 and 10 periods were 152.547, 152.546 and 152.545 uA, and one corner costs about
+       90 CPU seconds in place of about 330.
+     - ``signoff sim signoff/preamp.toml supply`` after extraction at seven corners (least margin 190.79 uA
+       at ff_hot_low against 200); the full ``signoff run``.

@@ -50,15 +50,9 @@ T {RSRC is the source resistance that drives the follower's input (rsrc per leg)
 T {RFB stands for RF + R of the feedback network (50 kOhm + 500 Ohm) as seen from OUT} 450 140 0 0 0.2 0.2 {}
 T {Preamp cell: gain and feedback ratio from probes at XP, XN and OUT, with a test current (Io) into OUT} -400 1000 0 0 0.3 0.3 {}
 T {The loop closes inside the cell, where no series probe can go. xschem/tb_split.sch checks the method with a Tian probe.} -400 1030 0 0 0.2 0.2 {}
-C {preamp.sym} 0 1200 0 0 {name=xpre}
-C {lab_pin.sym} -80 1140 0 0 {name=l70 lab=pp}
-C {lab_pin.sym} -80 1160 0 0 {name=l71 lab=pn}
-C {lab_pin.sym} 80 1200 0 1 {name=l72 lab=po}
-C {lab_pin.sym} -80 1200 0 0 {name=l73 lab=ref3}
-C {lab_pin.sym} -80 1220 0 0 {name=l74 lab=clk3}
-C {lab_pin.sym} -80 1240 0 0 {name=l75 lab=ibp3}
-C {lab_pin.sym} -80 1260 0 0 {name=l76 lab=ibf3}
-C {lab_pin.sym} 0 1100 0 0 {name=l77 lab=vdd3}
+C {preamp.sym} 0 1200 0 0 {name=xpre spice_ignore=true}
+T {xpre is netlisted from the code block, inside .if (rsrc >= 0), so that only the preamp's runs hold it:} -400 1060 0 0 0.2 0.2 {}
+T {xpre pp pn po ref3 clk3 vdd3 0 ibp3 ibf3 preamp. The symbol stays so that xschem writes the cells.} -400 1080 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1300 0 0 {name=l78 lab=0}
 C {res.sym} -300 1140 1 0 {name=RSPP value=\{max(rsrc,0)+1m\} m=1}
 C {lab_pin.sym} -330 1140 0 0 {name=l79 lab=sp3}
@@ -97,7 +91,12 @@ C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
 * The follower and the preamp cell share no node, and each is solved on its own: fol and pre
 * power one and leave the other at zero volts. Solved together, the preamp's operating point
 * needs gmin stepping, under which the follower finds none at ss_cold_low in the compensation
-* fault's extraction; alone, each is found (review row 32).
+* fault's extraction; alone, each is found (review row 32). The preamp cell, with clock_gen and
+* aux_amp, is left out of the follower's run altogether: unpowered in the same matrix it kept the
+* follower from its operating point at tt in the compensation fault's extraction (review row 74).
+.if (rsrc >= 0)
+xpre pp pn po ref3 clk3 vdd3 0 ibp3 ibf3 preamp
+.endif
 * 10 GOhm from every node to ground lets the extracted netlist find its operating point at -40 C, and
 * the follower with main_amp's two dummy npn13G2 (every terminal on VSS) find its at tt: with 1 TOhm
 * ngspice found none there on the schematic (NaN at the first iteration). 10 GOhm at N1 is some 600
@@ -133,12 +132,14 @@ Vlo ref lo 0.3
 .nodeset v(y)=\{fol*vdd/2\} v(x)=\{fol*vdd/2\} v(inn)=\{fol*vdd/2\} v(xdut.e)=\{fol*(vdd/2-0.7)\} v(xdut.c1)=\{fol*(vdd/2+0.1)\} v(xdut.c2)=\{fol*(vdd/2+0.1)\}
 .nodeset v(xdut.n1)=\{fol*(vdd-0.75)\} v(xdut.d2)=\{fol*(vdd-1.05)\} v(xdut.vcg)=\{fol*(vdd/2+1.15)\} v(xdut.nz)=\{fol*(vdd-0.75)\}
 
+.if (rsrc >= 0)
 .nodeset v(po)=\{pre*vdd/2\} v(xpre.xp)=\{pre*vdd/2\} v(xpre.xn)=\{pre*vdd/2\} v(xpre.xamp.e)=\{pre*(vdd/2-0.7)\} v(xpre.xamp.c1)=\{pre*(vdd/2+0.1)\} v(xpre.xamp.c2)=\{pre*(vdd/2+0.1)\}
 .nodeset v(xpre.ra)=\{pre*vdd/2\} v(xpre.rb)=\{pre*vdd/2\} v(xpre.xnr.e1)=\{pre*(vdd/2-0.78)\} v(xpre.xnr.e2)=\{pre*(vdd/2-0.78)\} v(xpre.xnr.t)=\{pre*(vdd/2-0.8)\} v(xpre.xnr.pg)=\{pre*(vdd-1.27)\}
 .nodeset v(xpre.xamp.n1)=\{pre*(vdd-0.75)\} v(xpre.xamp.d2)=\{pre*(vdd-1.05)\} v(xpre.xamp.vcg)=\{pre*(vdd/2+1.15)\} v(xpre.xamp.nz)=\{pre*(vdd-0.75)\}
 * clock_gen's flip-flop and latches in the state that CLK holds: m1 and m2 follow it
 .nodeset v(xpre.xclk.ma)=\{pre*vdd\} v(xpre.xclk.mb)=\{pre*0\} v(xpre.xclk.mf)=\{pre*vdd\} v(xpre.xclk.sa)=\{pre*((1-state)*vdd)\} v(xpre.xclk.sb)=\{pre*(state*vdd)\} v(xpre.xclk.sf)=\{pre*((1-state)*vdd)\} v(xpre.xclk.d)=\{pre*((1-state)*vdd)\} v(xpre.xclk.x)=\{pre*(state*vdd)\} v(xpre.xclk.xb)=\{pre*((1-state)*vdd)\}
 .nodeset v(xpre.m1)=\{pre*(state*vdd)\} v(xpre.m1b)=\{pre*((1-state)*vdd)\} v(xpre.m2)=\{pre*(state*vdd)\} v(xpre.m2b)=\{pre*((1-state)*vdd)\} v(xpre.xclk.risea)=\{pre*(state*vdd)\} v(xpre.xclk.riseb)=\{pre*((1-state)*vdd)\} v(xpre.xclk.topa)=\{pre*(state*vdd)\} v(xpre.xclk.topb)=\{pre*((1-state)*vdd)\} v(xpre.xclk.s)=\{pre*(state*vdd)\} v(xpre.xclk.r)=\{pre*((1-state)*vdd)\} v(xpre.vy)=\{pre*vdd/2\}
+.endif
 
 .control
 * Newton's method fails above 27 C with the kit's npn self-heating network in this loop,

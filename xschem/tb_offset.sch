@@ -48,8 +48,9 @@ C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
 * Gmin is 100 times the default, because the off chopper switches' inner nodes left the matrix singular
 * at some corners.
 .option rshunt=1e12 klu gmin=1e-10
-* integration as in the supply testbench
-.option method=trap trtol=1
+* Integration as in the supply and step testbenches. After extraction the trapezoidal rule stopped on a
+* time step too small at 4.58 us at tt (main_amp's pair at XN, at m2's first edge).
+.option method=gear trtol=1 reltol=1e-4
 
 * Starting guesses for the operating point, which the cross-coupled cell makes hard to find
 .nodeset v(out)=\{vdd/2\} v(xdut.xp)=\{vdd/2\} v(xdut.xn)=\{vdd/2\} v(xdut.xamp.e)=\{vdd/2-0.7\} v(xdut.xamp.c1)=\{vdd/2+0.1\} v(xdut.xamp.c2)=\{vdd/2+0.1\}

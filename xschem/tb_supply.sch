@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {tb_supply: preamp supply current averaged over 10 chopping periods (20 periods of the 240 kHz CLK) after the first} -400 -420 0 0 0.35 0.35 {}
+T {tb_supply: preamp supply current averaged over 2 chopping periods (4 periods of the 240 kHz CLK) after the first} -400 -420 0 0 0.35 0.35 {}
 C {preamp.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -80 -60 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} -80 -40 0 0 {name=l2 lab=inn}
@@ -51,8 +51,10 @@ C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
 * Integration: without clock_gen the trapezoidal rule stalled on a 1e-20 s time step at ss_cold_low while
 * the negative-R cell regenerated with both chopper switches off, and Gear went through. With clock_gen in
 * the cell, Gear with trtol=1 stopped on a time step too small at ss_hot_low, ss_cold_low and
-* ff_cold_high_wcs, and the trapezoidal rule with trtol=1 ran at all ten corners on the schematic.
-.option method=trap trtol=1
+* ff_cold_high_wcs on the schematic, and the trapezoidal rule with trtol=1 ran there. After extraction
+* of the top cell with clock_gen and aux_amp, the trapezoidal rule stopped at six of seven corners (main_amp's
+* pair at XN, near m2's edges), and Gear at reltol 1e-4, as in the step testbench, ran.
+.option method=gear trtol=1 reltol=1e-4
 
 * Starting guesses for the operating point, which the cross-coupled cell makes hard to find
 .nodeset v(out)=\{vdd/2\} v(xdut.xp)=\{vdd/2\} v(xdut.xn)=\{vdd/2\} v(xdut.xamp.e)=\{vdd/2-0.7\} v(xdut.xamp.c1)=\{vdd/2+0.1\} v(xdut.xamp.c2)=\{vdd/2+0.1\}
@@ -72,9 +74,11 @@ Bibp vdd ibp I=5u*(temper+273.15)/300.15*\{rsh_typ/rsh_rppd\}
 * npn self-heating off, as in the loop bench: about 0.1 K at this bias
 alterparam npn13g2 selft=0
 reset
-* the first chopping period is left out, so that start-up of the clock path does not count
-tran 20n 91.6667u
-meas tran iavg avg i(vdd) from=8.3333u to=91.6667u
+* The first chopping period is left out, so that start-up of the clock path does not count, and the
+* next two are averaged. After extraction at tt the average over 2, 5 and 10 chopping periods agreed
+* within 0.001% (152.547, 152.546 and 152.545 uA).
+tran 20n 25u
+meas tran iavg avg i(vdd) from=8.3333u to=25u
 let idd = -iavg*1e6
 print idd
 .endc

@@ -58,7 +58,7 @@ The testbenches are xschem/tb_ac.sch, tb_noise.sch (with benches/noise_post.py),
 | tt | supply current (uA) | 149.8 | 151.3 | 10% |
 | tt | gain at 20 kHz | 98.99 | 99 | 3% |
 | tt | gain at 20 Hz | 100 | 99.96 | 3% |
-| tt | loop crossover (kHz) | 139.3 | 128.1 | 25% |
+| tt | loop crossover (kHz) | 139.3 | 128 | 25% |
 | tt | NEF, Eq. 23 on the post script's noise and the current | 2.853 | 2.853 | 1% |
 | tt | loop margin, one pole and the next at GBW (deg) | 88.94 | 84.87 | 5 deg |
 | tt | loop margin, Tian probe on the split cells (deg) | 84.89 | 84.87 | 1 deg |

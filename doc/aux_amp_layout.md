@@ -3,7 +3,8 @@
 aux_amp is drawn by layout/cells/aux_amp.py from our own primitives, with the two modulators placed as
 instances of the built chopper cell, which the script reads from build/gds/chopper.gds. Every size comes
 from design/sizes.toml and the chain length from FILTER_UNITS in xschem/cells_sch.py, so the script
-follows the sizing tool without edits. The cell is 143.6 um x 61.2 um (8788 um2 as signoff counts it).
+follows the sizing tool without edits. At the sizes of commit 4383197 (integrator pair 0.3 um by 20 um,
+CFa 53.5 um) the cell is 137.42 um x 60.96 um.
 
 ## Floorplan
 
@@ -15,9 +16,12 @@ above the pair, and MT's drain bar drops onto the pair's ties at the pair's cent
 The middle column holds the four loads at the bottom and the two filter chains above them. Each chain is
 one rppd primitive of 20 segments, so LVS merges the units of the schematic into one length. CF1 and CF2
 stand over the loads between the two halves of CFa, and their stacked pads land directly on the drain
-bars of M5A and M5B. Mod2 sits in the lower right corner, unturned, with M7B and M7A, the integrator pair
-(NWell at TI) and its mirror above it. MTI is turned upright along the right edge because of its 50 um
-gate.
+bars of M5A and M5B. Mod2 sits in the lower right corner, unturned, with M7B and M7A above it, the
+integrator's mirror on them with its drains up, and the integrator pair (NWell at TI) stood on end above
+the mirror, drains outward, so that each drain drops straight onto the mirror drain below it. The pair's
+gate bars run down past its feet onto a Metal1 line over the mirror's drains, where IN and IP reach them.
+TI leaves the pair's well tie on Metal3 for MTI's drain. MTI is turned upright along the right edge
+because of its 50 um gate.
 
 CFa1 and CFa2 cover the two sides on Metal5 and TopMetal1. Their bottom plates are tied to VSS through
 stacks from the bottom rail and from the mirror's ties. Their top plates are bridged on TopMetal1 across
@@ -49,6 +53,10 @@ from M2 than the chopper alone shows, where IP's riser crosses the M2 line.
 | REF, VY | top, near the centre | Metal3 |
 
 ## Results
+
+The table below is for the layout of commit a999ac9, before the integrator was stood on end. The layout of
+commit 4383197 was judged inside the top cell only: `signoff run signoff/preamp.toml --only drc,lvs` passed
+DRC and LVS for all 11 cells, and `make check-rules` passed.
 
 The cell alone was judged with an uncommitted configuration, signoff/aux_only.toml, which holds kind =
 "analog", kit = "ihp-sg13g2" and a library of cells = ["chopper", "aux_amp"] with the layout and netlist

@@ -50,8 +50,8 @@ to the R units adds to R directly, so it is kept wide and short (under 0.5 Ohm, 
 |---|---|---|
 | xschem/tb_ac.sch | AC, balanced input, CLK high and then low | gain_db, printed four times: least and greatest from 20 Hz to 20 kHz in each state |
 | xschem/tb_noise.sch | .noise from INP - INN to OUT, CLK high and then low, with benches/noise_post.py | vn_1k (nV/rtHz) and nef over 20 Hz to 20 kHz with the whole supply current, for each state |
-| xschem/tb_supply.sch | transient over 10 chopping periods of a 240 kHz CLK | idd (uA), averaged |
-| xschem/tb_loop.sch | AC of the follower, then of the preamp with CLK high and then low; each circuit is solved with the other unpowered | pm (main_amp follower), pm_closed (preamp, each state) |
+| xschem/tb_supply.sch | transient of a 240 kHz CLK, averaged over chopping periods 2 and 3 | idd (uA), averaged |
+| xschem/tb_loop.sch | AC of the follower, or of the preamp with CLK high and then low; the preamp cell stands in the deck only in the runs with rsrc | pm (main_amp follower), pm_closed (preamp, each state) |
 | xschem/tb_alpha.sch | AC of neg_r through its chopper across the feedback array | alpha, abs(RN) - 2 Ron and Vce of the cell's pair, each state (doc/neg_r.md) |
 | xschem/tb_split.sch | AC, run by `risotron size` only | pm_split |
 | xschem/tb_step.sch | two chopped transients of 18 periods, VY from REF + s and from REF - s, with benches/step_post.py | aux_tau (ms), and aux_tau_ratio against the tool's prediction |
@@ -74,13 +74,20 @@ faster. The ac and loop testbenches keep ngspice's default solver: KLU found no 
 ff_cold_high in a clean clone's extraction (review row 32), and none at ss_hot_low with clock_gen in the
 cell (review row 62). The noise testbench keeps it because ngspice runs no noise analysis with KLU. Gmin
 is 1e-10, a hundred times ngspice's default, because the inner nodes of the off chopper switches left the
-matrix singular at some corners. That moves the figures by less than 0.01%. Source stepping ramps every
+matrix singular at some corners. That moves the figures by less than 0.01%. The loop testbench's follower
+run keeps ngspice's default gmin, so the loop testbench sets gmin in .control for the preamp's runs only
+(review row 74). Source stepping ramps every
 independent source, so below about 2 V the chopper's switches opened and the cell latched on the way to the
 operating point at ss_cold_low. CLK is therefore a behavioural source in the static testbenches, which
 source stepping leaves at its full value. The loop testbench holds the main_amp follower and the preamp,
 which share no node, and each run solves one of them: without rsrc the follower (phase_margin), with rsrc
-the preamp (loop_margin), while the other is left unpowered. The supply testbench integrates with the
-trapezoidal rule and trtol 1. Gear stalled at three corners on clock_gen's edges (review row 61).
+the preamp (loop_margin), while the follower is left unpowered. The preamp's instance line and its
+nodesets stand inside .if (rsrc >= 0) in the deck's code block, so the follower's run does not hold the
+cell at all: unpowered in the same matrix, it kept the follower from an operating point in an extraction
+(review row 74). The symbol stays in the schematic with spice_ignore, so that xschem still writes the
+cells. The supply and offset testbenches integrate with Gear at trtol 1 and reltol 1e-4, as the step
+testbench does. The trapezoidal rule stopped at six of seven corners after extraction (review row 75), and
+Gear at the default reltol stalled at three corners on the schematic (review row 61).
 
 The step testbench is built but sign-off does not run it while the offset loop is open, since VY then
 drives nothing (risotron:bench:step). It starts the integrator at VY = REF + s and then, after alterparam and reset, at
