@@ -76,7 +76,8 @@ covers it. A row whose part is not built yet says so and names the part that bri
      - 240 kHz CLK, a toggle flip-flop for m1, two RC cells that each switch on a rising node into a latch.
        clock_gen does this, with a NOR latch for m2 (row 44).
      - Rows clock_duty_m1 and clock_duty_m2 on the clock testbench after extraction at the three
-       specification corners with CLK at 40, 50 and 60% (signoff run on commit 175794e), and the four crossings on
+       specification corners with CLK at 40, 50 and 60% (signoff run on commit 175794e, and again with clock_gen
+       in the top cell on commit 7dd64e7: m1 and m2 within 0.02% of half), and the four crossings on
        the schematic (doc/clock_gen.md). The offset run with a +3 sigma auxiliary-offset sample comes with
        the offset bench.
    * - 9
@@ -175,9 +176,13 @@ covers it. A row whose part is not built yet says so and names the part that bri
    * - N5
      - The recovery row sets a floor under the offset loop's crossover that "well below 1 kHz" misses.
      - medium
-     - Not built yet: the crossover and the nulling tail are sized with the auxiliary path and the bias cell.
-       main_amp keeps a one-finger nulling tail (2.5 uA).
-     - Comes with aux_amp and the startup bench (signoff/pending).
+     - risotron size takes the longest time constant that recovers within the row (1.214 ms), uses 70% of
+       it (0.809 ms, a crossover of 196.7 Hz at tt) and writes each corner's time constant to
+       [loop.aux_tau] of design/sizes.toml with its derivation in design/chopping_budget.md. The step
+       testbench that measures it is written but not run by sign-off, because the offset loop is drawn
+       open in the top cell (row 59).
+     - tests/test_offset_loop.py (the relation by hand); the step testbench and its row aux_tau come with
+       the closed loop (signoff/pending, risotron:bench:step).
    * - 17
      - With the long mirror the follower's unity-gain frequency falls well under GBW (4.4 MHz against
        7.6 MHz at tt), because above the mirror's pole (0.9 MHz) only one side's current reaches N1.
@@ -285,8 +290,10 @@ covers it. A row whose part is not built yet says so and names the part that bri
      - low
      - None yet. The auxiliary path sets VY's common mode, and finding N5 resizes the nulling tail; both come
        with aux_amp. MPC can be widened then.
-     - Operating points of the ac testbench at the 3.0 V corners, made in the review;
-       signoff/pending (risotron:case:saturation_low_supply).
+     - Operating points of the ac testbench at the 3.0 V corners, made in the review; with the tool's sizes,
+       rows 63 and 69 (MTY settled with VY at REF, MPC -0.030 V at ss_hot_low_bcs); signoff/pending
+       (risotron:case:saturation_low_supply). The integrator's common mode is not settled, because the
+       offset loop is drawn open (row 59).
    * - 29
      - The supply testbench averaged 10 periods of the 240 kHz CLK from t = 0, which is 5 chopping periods
        and will include the clock path's start-up.
@@ -384,8 +391,11 @@ covers it. A row whose part is not built yet says so and names the part that bri
      - main_amp's offset at XP - XN has sigma 2.7 mV over 40 samples at ss_hot_low (largest 5.4 mV), against
        a planned nulling range of 3.0 to 3.5 mV.
      - medium
-     - Size the nulling tail for at least 8 mV with the auxiliary path.
-     - Not built yet; signoff/pending (risotron:case:null_range).
+     - Size the nulling tail for at least 8 mV with the auxiliary path. risotron size now draws n = 6
+       instances a side and a nulling pair of 12 um by 22 um for a range of 6.6 mV at ss_hot_low against
+       3 sigma of 5.35 mV (design/main_amp_budget.md, row 68).
+     - risotron size and tests/test_offset_loop.py (the instance count just either side of the range); no
+       bench judges the range while the offset loop is open; signoff/pending (risotron:case:null_range).
    * - 40
      - With NMOS switches alpha depends on the common mode: at ss_hot_low and 175 Ohm it is 1.20 with REF
        0.3 V above VDD/2 and 0.73 (latched) at 0.4 V above.
@@ -694,7 +704,26 @@ covers it. A row whose part is not built yet says so and names the part that bri
      - high
      - Gear with trtol 1 and reltol 1e-4, as in the step testbench, in the supply and offset testbenches. The
        supply transient was cut from 10 chopping periods after the first to 2: at tt after extraction the
-       averages over 2, 5 and 10 periods were 152.547, 152.546 and 152.545 uA, and one corner costs about
-       90 CPU seconds in place of about 330.
-     - ``signoff sim signoff/preamp.toml supply`` after extraction at seven corners (least margin 190.79 uA
+       averages over 2, 5 and 10 periods were 152.547, 152.546 and 152.545 uA. The long run took 325 to
+       343 CPU seconds a corner (hand-edited copies of the decks); the short one at seven corners took 11
+       CPU-minutes in all, extraction included.
+     - ``signoff sim signoff/preamp.toml supply`` after extraction at seven corners (highest 190.79 uA
        at ff_hot_low against 200); the full ``signoff run``.
+   * - R2
+     - Finding R2 of the plan's review: the measured supply current came from ideal bench sources, while
+       the bias cell's rppd-made currents rise about 10% at res bcs.
+     - high
+     - Every testbench's IBP and IBF follow the corner's rppd sheet against typical, and risotron size gives
+       each part its share at ff_hot_low, the negative-R cell what is left of 190 uA (row 60).
+     - The supply testbench after extraction at seven corners with the scaled sources, 190.79 uA at
+       ff_hot_low and 189.76 uA at ss_hot_low_bcs (``signoff sim signoff/preamp.toml supply`` on commit
+       7dd64e7, and the full ``signoff run``); tests/test_offset_loop.py (the sheet ratio and the shares).
+       The run with the bias cell comes with that cell.
+   * - R5
+     - Finding R5 of the plan's review, offset-loop half: no check could see a dead or inverted offset loop.
+     - medium
+     - xschem/tb_step.sch starts the integrator a known step off its null from both sides and prints aux_tau;
+       tests/faults/aux_demodulator_inverted.patch swaps Mod2's clock phases. Neither is run by sign-off
+       while the loop is drawn open (row 59), so the own row aux_tau and the fault are not registered.
+     - benches/step_post.py's hand cases in the tests; signoff/pending (risotron:bench:step,
+       risotron:fault:aux_demodulator_inverted).

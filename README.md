@@ -6,17 +6,17 @@ down to a layout that is clean in DRC and LVS and re-simulated after extraction.
 
 The top cell `preamp` is built for now as the main amplifier `main_amp` closed by the rppd feedback array
 `feedback` (gain RF/R = 100), with the negative-R cell `neg_r` across the amplifier's inputs behind its
-`chopper`. The offset loop's two cells are built and judged on their own: `clock_gen` divides CLK into the
-chopping clock m1 and the delayed m2, and `aux_amp` is the auxiliary path from Mod1 through the spike filter
-and Mod2 to the integrator's output VY. All are sized by the tool: `risotron size` writes design/sizes.toml,
+`chopper`. The top cell also holds the offset loop's two cells: `clock_gen` divides CLK into the chopping
+clock m1 and the delayed m2, and `aux_amp` is the auxiliary path from Mod1 through the spike filter and Mod2
+to the integrator's output VY. Both run and draw their current in every testbench. All are sized by the tool: `risotron size` writes design/sizes.toml,
 with the budgets in design/main_amp_budget.md, design/preamp_budget.md and design/chopping_budget.md. Each
 cell has an xschem schematic and a klayout.db layout. The ac, noise, supply and loop testbenches judge the
 preamplifier, the alpha testbench the negative-R cell, and the clock and aux testbenches the two new cells,
 after extraction. doc/sizing.md explains the tool, doc/main_amp.md the amplifier, doc/neg_r.md the
 negative-R cell and its chopper, doc/clock_gen.md and doc/aux_amp.md the offset loop's cells, doc/preamp.md
 the top cell and doc/preamp_layout.md, doc/clock_gen_layout.md and doc/aux_amp_layout.md the layouts. The
-offset loop is not closed in the top cell yet and the bias cell is not built; signoff/pending lists them
-with every other open item.
+offset loop is drawn open in the top cell (VY drives nothing, because closed it carries the integrator's
+noise to the input), and the bias cell is not built; signoff/pending lists them with every other open item.
 
 ## Set-up and use
 

@@ -126,50 +126,85 @@ the array that the preamp extraction holds (review row 30).
 ## Current budget
 
 The supply row holds at 3.3 V at every corner, 85 C included, where the PTAT currents are 1.19 times their
-27 C value. main_amp and the negative-R cell are measured, and the parts still to come keep the shares
-they were given before the cell was designed:
+27 C value and the bench's IBP and IBF follow the corner's rppd sheet. `risotron size` gives each part a
+share at the worst corner, ff_hot_low (3.3 V, 85 C, res bcs): main_amp is predicted from its branch
+currents, aux_amp and clock_gen keep the plan's lines, and the negative-R cell gets what is left of 190 uA
+(design/preamp_budget.md). The parts' own currents were read once on the schematic, from a hand-edited copy
+of the supply testbench's run at commit 7dd64e7 with a 0 V source in each part's VDD line inside the cell
+(`signoff sim signoff/preamp.toml supply --schematic`, then ngspice on the edited copy):
 
-| Part | Share at 85 C and 3.3 V |
-|---|---|
-| main_amp with IBP and IBF, and the negative-R cell (measured, ff_hot_low) | 172.6 uA |
-| auxiliary path and integrator | 12 uA |
-| clock divider and delay, averaged | 5 uA |
-| bias core and start-up, beyond IBP and IBF | 6 uA |
-| total | 195.6 uA |
+| Part | Share, ff_hot_low | Schematic, ff_hot_low | Schematic, tt |
+|---|---|---|---|
+| main_amp with the bench's IBP and IBF | 105.8 uA | 106.5 uA (94.4 + 6.6 + 5.6) | 88.0 uA |
+| negative-R cell | 69.6 uA as sized (72.2 left) | 70.7 uA | 53.5 uA |
+| aux_amp with its 1 uA bias (MBA) | 8.0 uA, plan's line | 9.3 uA | 7.1 uA |
+| clock_gen, averaged | 4.0 uA, plan's line | 2.7 uA | 2.8 uA |
+| total | 187.4 uA | 189.3 uA | 151.3 uA |
+| bias core and start-up, still to come | room left under 200 uA | 10.7 uA | |
 
-The cell takes 60 uA at 27 C, against its share of 62 uA. That leaves 4.4 uA against the row's 200 uA.
+After extraction the supply testbench gives 190.8 uA at ff_hot_low (see Figures), so the bias core has
+9.2 uA of room. aux_amp takes 1.3 uA more than its line and clock_gen 1.3 uA less.
 
 ## Figures
 
-After extraction, from `signoff run signoff/preamp.toml` on commit 0031016 (its layout in
-doc/preamp_layout.md), at the specification's three corners and the four crossings. Each figure of the
-preamp is the worse of the two chopper states.
+After extraction, from `signoff run signoff/preamp.toml` on commit 7dd64e7 (spec OPEN, 18 of 21 items
+passed, the three open ones being the offset, startup and recovery rows on the pending list), at the
+specification's three corners and the four crossings. The top cell holds clock_gen and aux_amp, running,
+with the offset loop drawn open, and IBP and IBF follow the corner's rppd sheet. Each figure of the preamp
+is the worse of the two chopper states.
 
 | Row | Limit | tt | ss_hot_low | ff_cold_high | Worst of all seven |
 |---|---|---|---|---|---|
-| noise_1k | 8 nV/rtHz | 6.06 | 6.94 | 5.17 | 6.94 (ss_hot_low) |
-| supply_current at 3.3 V | 200 uA | 151.9 | 171.8 | 128.8 | 172.6 (ff_hot_low) |
-| gain, band least and greatest | 39.5 to 40.5 dB | 40.01 to 40.08 | 40.00 to 40.07 | 40.02 to 40.09 | 39.99 (ff_cold_high_wcs), 40.09 (ff_cold_high) |
-| loop_margin, rsrc 0 and 175 Ohm | 55 deg | 86.5, 82.7 | 86.5, 82.4 | 86.3, 82.4 | 80.3 (ss_hot_low_bcs, 175 Ohm) |
-| phase_margin (main_amp follower) | 55 deg | 87.8 | 89.0 | 87.2 | 72.3 (ss_hot_low_bcs) |
-| alpha_corners, rsrc 0 and 175 Ohm | 1.15 | 2.14, 1.59 | 1.93, 1.47 | 2.34, 1.70 | 1.469 (ss_hot_low, 175 Ohm) |
-| alpha_mismatch, 40 samples at tt, 175 Ohm | 1.15 | 1.586 to 1.756 | | | 1.586 |
-| vce of the cell's pair | 0.4 to 1.5 V | 0.755 | 0.706 | 0.816 | 0.688 to 0.827 |
-| nef (stretch) | 4 | 2.80 | 2.85 | 2.84 | 3.05 (ss_cold_low) |
-| area | 80,000 um2 | | | | 45,695 (preamp's box) |
+| noise_1k | 8 nV/rtHz | 6.23 | 7.22 | 5.17 | 7.22 (ss_hot_low) |
+| supply_current at 3.3 V | 200 uA | 152.5 | 156.3 | 144.6 | 190.8 (ff_hot_low; 189.8 at ss_hot_low_bcs) |
+| gain, band least and greatest | 39.5 to 40.5 dB | 39.98 to 40.06 | 39.93 to 40.05 | 40.02 to 40.07 | 39.929 (ss_cold_low, ff_cold_high_wcs), 40.065 (ff_cold_high) |
+| loop_margin, rsrc 0 and 175 Ohm | 55 deg | 84.5, 80.4 | 85.1, 81.7 | 83.7, 78.6 | 76.4 (ss_hot_low_bcs, 175 Ohm) |
+| phase_margin (main_amp follower) | 55 deg | 90.2 | 86.9 | 93.6 | 80.3 (ss_hot_low_bcs) |
+| alpha_corners, rsrc 0 and 175 Ohm | 1.15 | 2.42, 1.80 | 2.38, 1.82 | 2.41, 1.75 | 1.665 (ss_hot_low_bcs, 175 Ohm) |
+| alpha_mismatch, 40 samples at tt, 175 Ohm | 1.15 | 1.753 to 1.983 | | | 1.753 |
+| vce of the cell's pair | 0.4 to 1.5 V | 0.751 | 0.698 | 0.815 | 0.687 to 0.822 |
+| vce of main_amp's pair | 0.4 to 1.5 V | 0.822 | 0.820 | 0.816 | 0.696 to 0.875 |
+| nef (stretch) | 4 | 2.87 | 2.81 | 2.99 | 3.01 (ff_cold_high_wcs) |
+| area | 80,000 um2 | | | | 60,875 (preamp's box, 304.83 um x 199.70 um) |
+
+The clock and aux rows of clock_gen and aux_amp are in doc/clock_gen.md and doc/aux_amp.md; in this run
+they were all met (clock_delay_ratio 0.746 to 0.838, duty errors of m1 and m2 under 0.02%, the spike
+filter's corner 249 to 351 kHz, the stage's gain at 120 kHz 6.92 or more).
 
 The negative-R cell brought the noise row in: at ss_hot_low it went from 8.76 nV without the cell to
-6.94 nV. The npn wiring that the extraction leaves out adds about 0.5 nV in power there (doc/neg_r.md),
-which would make it about 6.96 nV. With the cell the noise gain is about 45, so the loop's crossover rose
-to about 140 kHz and pm_closed fell by 2 to 7 degrees.
+6.94 nV in the run on commit 0031016, before the cell was resized for the supply shares. The npn wiring
+that the extraction leaves out adds about 0.5 nV in power there (doc/neg_r.md). With the cell the noise
+gain is about 45, so the loop's crossover rose to about 140 kHz and pm_closed fell by 2 to 7 degrees.
 
 Extraction raises the gain by about 0.07 dB against the schematic, mostly through the jumpers and returns
 in each RF chain. The wiring in series with R is under 0.5 Ohm a side, and each ohm there costs 0.017 dB.
 
+## Offset bench prototype
+
+The next issue's offset bench was timed as a prototype, xschem/tb_offset.sch: one mismatch sample of the
+extracted preamp at tt, the operating point and 200 us of chopped transient (24 chopping periods), with the
+offset loop open and without the presets that the real bench takes from two static operating points. The
+command `signoff sim signoff/offset_prototype.toml offset --corner tt --samples 2 --out build/offset_prototype`
+on commit 7dd64e7 took 1437 CPU seconds on two cores (12.6 minutes of wall time), extraction included.
+Sample 2's deck, run again alone with ngspice on one core, took 624 CPU seconds, and sample 1's deck, in a
+hand-edited copy with the same options, 726. At about 10 to 12 CPU-minutes a sample, 40 samples would take
+400 to 480 CPU-minutes, against the 110 CPU-minutes that the whole CI run aims at (finding R3): the real
+bench must run much shorter after its preset, or fewer samples must gate CI. With the trapezoidal rule the
+transient stopped at 4.58 us (review row 75). The samples printed vos_uv of -1426 and +662 uV, the open
+loop's offset, and drift_uv of 0, since nothing integrates while the loop is open.
+
 ## Faults
+
+From the same run on commit 7dd64e7; each fault is patched into a copy of the project and judged on its row.
 
 | Fault | Patch | Result in the same run |
 |---|---|---|
-| rppd_ratio_skewed | 54 RF units a side in place of 50 (RF/R = 108) | caught by the gain row: 40.65 to 40.76 dB, all 28 values over 40.5 |
-| comp_cap_quarter | CS cut to a quarter | caught by the phase-margin row: 43.6 deg at ss_hot_low_bcs, 2 of 7 corners under 55 |
+| rppd_ratio_skewed | 54 RF units a side in place of 50 (RF/R = 108) | caught by the gain row: 40.57 to 40.73 dB, all 25 values over 40.5 |
+| comp_cap_quarter | CS cut to a quarter (31.25 um MIMs) | caught by the phase-margin row: 47.5 deg at ss_hot_low_bcs, 48.9 at ff_hot_low and 54.95 at ss_hot_low, 3 of 7 corners under 55 |
+| clock_ratio_test | clock_gen's delay capacitors cut to a quarter | caught by the clock_delay_ratio row: 0.237 to 0.258 against at least 0.6 |
 | guard_ring_deleted | main_amp's ring removed | caught by the own ring check |
+
+comp_cap_quarter is caught at ss_hot_low by only 0.05 deg, and at tt (56.5 deg) and ff_cold_high (58.3)
+it is not: the row catches it at the three 85 C corners. The fault
+aux_demodulator_inverted is written (tests/faults/aux_demodulator_inverted.patch) but not registered,
+because the row that must catch it, aux_tau, waits for the offset loop to close (signoff/pending).
