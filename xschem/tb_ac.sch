@@ -77,7 +77,6 @@ reset
 * the negative-R cell's chopper held in each state in turn, CLK high (a) and low (b)
 let runs = 0
 while runs < 2
-  op
   ac dec 20 20 20k
   let gain = db((v(out) - v(ref))/(v(sp) - v(sn)))
   meas ac gain_min min gain from=20 to=20k

@@ -95,20 +95,20 @@ alter VREFA dc=0
 alter VVY dc=0
 alter VAUXON dc=0
 
-* a little over four m1 periods, the first two left for start-up; the adaptive step keeps the edges
+* a little over three m1 periods, the first left for start-up; the adaptive step keeps the edges
 * within a nanosecond, and a 2 ns step limit took three times as long after extraction for the same figures
-tran 5n 36u
+tran 5n 27.7u
 let period = 1/120k
 let tau_c = 1/(2*pi*ac1.f3db)
-meas tran m1_up when v(m1)=v(half) rise=1 td=16.7u
-meas tran m1_down when v(m1)=v(half) fall=1 td=16.7u
-meas tran m1_next when v(m1)=v(half) rise=2 td=16.7u
-meas tran m2_up when v(m2)=v(half) rise=1 td=16.7u
-meas tran m2_down when v(m2)=v(half) fall=1 td=16.7u
-meas tran m2_next when v(m2)=v(half) rise=2 td=16.7u
-meas tran iavg avg i(vdd) from=16.6667u to=33.3333u
+meas tran m1_up when v(m1)=v(half) rise=1 td=8.4u
+meas tran m1_down when v(m1)=v(half) fall=1 td=8.4u
+meas tran m1_next when v(m1)=v(half) rise=2 td=8.4u
+meas tran m2_up when v(m2)=v(half) rise=1 td=8.4u
+meas tran m2_down when v(m2)=v(half) fall=1 td=8.4u
+meas tran m2_next when v(m2)=v(half) rise=2 td=8.4u
+meas tran iavg avg i(vdd) from=8.3333u to=25u
 * the A cell's own RC: from its driver's input edge to the rising node at half the supply
-meas tran start_a when v(xdut.xb)=v(half) fall=1 td=16.7u
+meas tran start_a when v(xdut.xb)=v(half) fall=1 td=8.4u
 meas tran half_a when v(xdut.risea)=v(half) rise=1 td=$&start_a
 
 * m2 lags m1 by dt at both edges; m1 is high from m1_up to m1_down unless it fell first

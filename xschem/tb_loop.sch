@@ -173,14 +173,15 @@ print d2_c2 vce_q1 vce_q2
 else
 * preamp cell, with the follower unpowered: the amplifier's gain under its real loads from the
 * input run, the feedback ratio from the test-current run, where only OUT drives the network.
-* The negative-R cell's chopper is held in state a (CLK high), then in state b (CLK low).
+* The negative-R cell's chopper is held in state a (CLK high), then in state b (CLK low). Each ac
+* analysis finds its own operating point, so no op runs ahead of them; the sweep spans the crossover
+* (about 100 to 300 kHz) by two decades either side on the follower's grid of points.
 option gmin=1e-10
-op
 alter vs acmag=1
-ac dec 20 100 100meg
+ac dec 20 1k 10meg
 alter vs acmag=0
 alter io acmag=1
-ac dec 20 100 100meg
+ac dec 20 1k 10meg
 let gain_open = ac1.v(po)/(ac1.v(xpre.xp) - ac1.v(xpre.xn))
 let ratio = -(ac2.v(xpre.xp) - ac2.v(xpre.xn))/ac2.v(po)
 let loop_closed = gain_open*ratio
@@ -196,12 +197,11 @@ reset
 alterparam npn13g2 selft=0
 reset
 option gmin=1e-10
-op
 alter vs acmag=1
-ac dec 20 100 100meg
+ac dec 20 1k 10meg
 alter vs acmag=0
 alter io acmag=1
-ac dec 20 100 100meg
+ac dec 20 1k 10meg
 let gain_open = ac3.v(po)/(ac3.v(xpre.xp) - ac3.v(xpre.xn))
 let ratio = -(ac4.v(xpre.xp) - ac4.v(xpre.xn))/ac4.v(po)
 let loop_closed = gain_open*ratio

@@ -80,7 +80,11 @@ On the schematic at the three specification corners, CLK at 40, 50 and 60% (the 
 | ff_cold_high | 331.4 ns | 415.0 ns | 0.799 | +0.0044% | -0.0066% | 3.28 uA |
 
 CLK's duty cycle moves none of these figures in the fourth digit. The current is the cell's alone,
-averaged over four m1 periods, with the three choppers that it will drive as its load.
+averaged over two m1 periods (four CLK periods), with the three choppers that it will drive as its load.
+The testbench's transient is 27.7 us and measures after the first m1 period. Up to commit 93fe8c6 it was
+36 us and measured after the first two; on the schematic at the three corners and the three duty cycles
+the two gave the same figures within 0.0001 in dt_tau, 0.00007% in the duty errors and 0.0004 uA in the
+current (`signoff sim signoff/preamp.toml clock --schematic`, before and after).
 
 The sign-off rows run at the three specification corners only, because the clock testbench is the
 longest transient per corner. clock_delay_ratio runs with CLK at
