@@ -7,7 +7,7 @@ are the findings of the review of the revised noise budget, rows 17 to 20 faults
 main_amp, rows 21 to 24 those of the review of the resized main_amp, row 25 a fault found in its last
 check, rows 26 to 31 those found while closing the first preamplifier and in the review of it, rows 32
 to 43 those found while adding the negative-R cell and in the review of it, and rows 44 to 51 those found
-while building the auxiliary path and the clock generator, and rows 52 to 56 from the review of them, made by a reviewer who had no part in the two cells. Rows 57 to 63 were found while placing clock_gen and aux_amp in the top cell, and rows 64 to 72 come from the review of that change by a reviewer who had no part in it. Rows 73 to 75 were found while running that top cell through sign-off. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
+while building the auxiliary path and the clock generator, and rows 52 to 56 from the review of them, made by a reviewer who had no part in the two cells. Rows 57 to 63 were found while placing clock_gen and aux_amp in the top cell, and rows 64 to 72 come from the review of that change by a reviewer who had no part in it. Rows 73 to 76 were found while running that top cell through sign-off. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A row whose part is not built yet says so and names the part that brings it.
 
 .. list-table::
@@ -189,7 +189,9 @@ covers it. A row whose part is not built yet says so and names the part that bri
      - low
      - None needed for the gain row: the preamplifier's loop crosses near GBW / 101, about 67 kHz, far below
        the mirror's pole. risotron.miller now carries the mirror's pole and zero.
-     - tests/test_loop_hand.py (5.55 MHz and 93.8 degrees by hand against 4.40 MHz and 87.9 degrees); the
+     - tests/test_loop_hand.py (5.55 MHz and 93.8 degrees by hand against 4.40 MHz and 87.9 degrees at the
+       sizes of that time; at commit 8de14c9 with n = 6, and with the load conductance of RL and RFB that
+       the estimate now takes, 5.01 MHz and 95.4 degrees against 4.13 MHz and 90.6 degrees); the
        review of rows 21 to 24 ran the closed preamplifier loop on the sizes before row 21 (85 degrees or
        more, crossing at up to 139 kHz with R from 500 to 1,000 Ohm); the ac bench comes with the preamp top
        cell.
@@ -709,6 +711,19 @@ covers it. A row whose part is not built yet says so and names the part that bri
        CPU-minutes in all, extraction included.
      - ``signoff sim signoff/preamp.toml supply`` after extraction at seven corners (highest 190.79 uA
        at ff_hot_low against 200); the full ``signoff run``.
+   * - 76
+     - With clock_gen and aux_amp in the top cell, ``signoff run signoff/preamp.toml`` on commit 7dd64e7
+       took 145 CPU-minutes (8659 s user and 67 s system), which on two cores is over the CI run's 60
+       minutes. Per-run wall times read from the run folders: the loop testbench 53 minutes (21 runs, the
+       preamp's runs about 3 minutes each), the clock testbench 33 and its fault copy 15, the gain fault's
+       ac testbench 18, the ac testbench 13, noise 11 and supply 11.
+     - medium
+     - Each ac analysis finds its own operating point, so the op ahead of it in the ac and loop testbenches
+       went; the preamp's loop sweep spans 1 kHz to 10 MHz on the same grid of points; the clock transient
+       measures after the first m1 period. A preamp loop run at tt took 115 CPU seconds in place of 180 with
+       the same pm_closed; the gain, loop and clock figures on the schematic did not move (clock within
+       0.0001 in dt_tau).
+     - The clean-clone CI run on commit 8de14c9 (CPU-minutes in the closing note).
    * - R2
      - Finding R2 of the plan's review: the measured supply current came from ideal bench sources, while
        the bias cell's rppd-made currents rise about 10% at res bcs.

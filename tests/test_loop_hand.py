@@ -42,17 +42,15 @@ def estimate(bench):
     # first-stage output node: M6's gate plus about as much again of drain and wiring
     c1 = 2 * bench["cgg_m6"]
     cl = 10e-12
+    # the bench's RL (100 kOhm) and RFB (50.5 kOhm) from OUT to REF
+    gl = 1 / 100e3 + 1 / 50.5e3
 
     # mirror pole: the diode's gm over both gates at D2
     mirror = bench["gm_mp2"] / (2 * math.pi * (bench["cgg_mp1"] + bench["cgg_mp2"]))
 
-    return miller.loop(bench["gm_side"], bench["gm_m6"], cs, cl, c1, rz, mirror)
+    return miller.loop(bench["gm_side"], bench["gm_m6"], cs, cl, c1, rz, mirror, gl)
 
 
-@pytest.mark.xfail(reason="listed miss: with the mirror pole at 0.63 MHz and the zero at 4.5 MHz the hand estimate "
-                          "reads 5.40 MHz against the bench's 4.13 MHz at tt (31%); it is 0.6 dB high at 100 kHz and "
-                          "1.9 dB high at 4 MHz, and the element it lacks is not found (signoff/pending, "
-                          "risotron:prediction)", strict=False)
 def test_hand_unity_frequency_matches_the_bench(bench, estimate):
     assert estimate[0] == pytest.approx(bench["ugf"], rel=0.3)
 
@@ -61,8 +59,6 @@ def test_hand_margin_matches_the_bench(bench, estimate):
     assert estimate[1] == pytest.approx(bench["pm"], abs=12)
 
 
-@pytest.mark.xfail(reason="listed miss: the hand estimate reads the margin about 6 degrees high at every corner, "
-                          "the missing lag is not found yet (signoff/pending, risotron:prediction)", strict=False)
 def test_hand_margin_within_five_degrees(bench, estimate):
     assert estimate[1] == pytest.approx(bench["pm"], abs=5)
 
@@ -92,3 +88,13 @@ def test_zero_sign_follows_the_resistor():
 def test_bad_element_is_refused():
     with pytest.raises(ValueError):
         miller.loop(0.75e-3, 0.4e-3, 0, 10e-12, 0.15e-12, 5e3)
+    with pytest.raises(ValueError):
+        miller.loop(0.75e-3, 0.4e-3, 15e-12, 10e-12, 0.15e-12, 5e3, gl=-1e-6)
+
+
+def test_load_equal_to_gm2_halves_the_mid_band_gain():
+    # a second stage of gain 1 leaves the Miller integrator half its gain, by hand
+    args = (0.75e-3, 0.4e-3, 15e-12, 10e-12, 0.15e-12, 4.2e3)
+    ideal = miller.transfer(1e4, *args)
+    loaded = miller.transfer(1e4, *args, gl=0.4e-3)
+    assert abs(loaded) == pytest.approx(abs(ideal) / 2, rel=1e-9)
