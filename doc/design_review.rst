@@ -7,7 +7,7 @@ are the findings of the review of the revised noise budget, rows 17 to 20 faults
 main_amp, rows 21 to 24 those of the review of the resized main_amp, row 25 a fault found in its last
 check, rows 26 to 31 those found while closing the first preamplifier and in the review of it, rows 32
 to 43 those found while adding the negative-R cell and in the review of it, and rows 44 to 51 those found
-while building the auxiliary path and the clock generator, and rows 52 to 56 from the review of them, made by a reviewer who had no part in the two cells. Rows 57 to 63 were found while placing clock_gen and aux_amp in the top cell, and rows 64 to 72 come from the review of that change by a reviewer who had no part in it. Rows 73 to 76 were found while running that top cell through sign-off. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
+while building the auxiliary path and the clock generator, and rows 52 to 56 from the review of them, made by a reviewer who had no part in the two cells. Rows 57 to 63 were found while placing clock_gen and aux_amp in the top cell, and rows 64 to 72 come from the review of that change by a reviewer who had no part in it. Rows 73 to 77 were found while running that top cell through sign-off. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A row whose part is not built yet says so and names the part that brings it.
 
 .. list-table::
@@ -724,6 +724,18 @@ covers it. A row whose part is not built yet says so and names the part that bri
        the same pm_closed; the gain, loop and clock figures on the schematic did not move (clock within
        0.0001 in dt_tau).
      - The clean-clone CI run on commit 8de14c9 (CPU-minutes in the closing note).
+   * - 77
+     - In the clean-clone CI run on commit 8de14c9, the preamp's loop run at ff_cold_high with rsrc 0 found
+       no operating point (gmin and source stepping failed, the transient operating point stopped) and was
+       stopped at 30 minutes, so loop_margin had no value there and CI failed. The same corner passed in
+       the working tree's extraction; the unpowered follower, whose npn13G2 all sit at zero bias, stood in
+       the matrix.
+     - high
+     - The follower's instance line and nodesets stand inside .if (rsrc < 0), as the preamp's do inside
+       the .else, so each run holds only its own circuit. The failing deck of that run, with the follower's
+       lines taken out by hand, found its operating point by dynamic gmin stepping. The figures on the
+       schematic did not move (phase_margin 80.75 deg, loop_margin 77.63 deg, both least at ss_hot_low_bcs).
+     - ``signoff sim signoff/preamp.toml loop --schematic``; the final clean-clone CI run.
    * - R2
      - Finding R2 of the plan's review: the measured supply current came from ideal bench sources, while
        the bias cell's rppd-made currents rise about 10% at res bcs.

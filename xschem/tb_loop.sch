@@ -6,16 +6,8 @@ V {}
 S {}
 E {}
 T {tb_loop: main_amp as a unity-gain follower with the preamplifier's load, loop broken at OUT by a Tian probe (Vi, Ii)} -400 -420 0 0 0.35 0.35 {}
-C {main_amp.sym} 0 0 0 0 {name=xdut}
-C {lab_pin.sym} -80 -60 0 0 {name=l1 lab=inp}
-C {lab_pin.sym} -80 -40 0 0 {name=l2 lab=inn}
-C {lab_pin.sym} 80 0 0 1 {name=l3 lab=y}
-C {lab_pin.sym} -80 0 0 0 {name=l4 lab=ref}
-C {lab_pin.sym} -80 20 0 0 {name=l5 lab=ref}
-C {lab_pin.sym} -80 40 0 0 {name=l6 lab=ibp}
-C {lab_pin.sym} -80 60 0 0 {name=l7 lab=ibf}
-C {lab_pin.sym} 0 -100 0 0 {name=l8 lab=vdd}
-C {lab_pin.sym} 0 100 0 0 {name=l9 lab=0}
+C {main_amp.sym} 0 0 0 0 {name=xdut spice_ignore=true}
+T {xdut is netlisted from the code block, inside .if (rsrc < 0): xdut inp inn y ref ref ibp ibf vdd 0 main_amp} -400 -460 0 0 0.2 0.2 {}
 C {vsource.sym} -300 -200 0 0 {name=VDD value=\{vdd*fol\}}
 C {lab_pin.sym} -300 -230 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} -300 -170 0 0 {name=l11 lab=0}
@@ -91,10 +83,13 @@ C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
 * The follower and the preamp cell share no node, and each is solved on its own: fol and pre
 * power one and leave the other at zero volts. Solved together, the preamp's operating point
 * needs gmin stepping, under which the follower finds none at ss_cold_low in the compensation
-* fault's extraction; alone, each is found (review row 32). The preamp cell, with clock_gen and
-* aux_amp, is left out of the follower's run altogether: unpowered in the same matrix it kept the
-* follower from its operating point at tt in the compensation fault's extraction (review row 74).
-.if (rsrc >= 0)
+* fault's extraction; alone, each is found (review row 32). Each run holds only its own circuit:
+* unpowered in the same matrix, the preamp cell kept the follower from its operating point at tt in
+* the compensation fault's extraction (review row 74), and the follower, with its npn13G2 at zero
+* bias, kept the preamp from its own at ff_cold_high in a clean clone's extraction (review row 77).
+.if (rsrc < 0)
+xdut inp inn y ref ref ibp ibf vdd 0 main_amp
+.else
 xpre pp pn po ref3 clk3 vdd3 0 ibp3 ibf3 preamp
 .endif
 * 10 GOhm from every node to ground lets the extracted netlist find its operating point at -40 C, and
@@ -129,8 +124,10 @@ Dlo lo inn dclamp
 Vlo ref lo 0.3
 .model dclamp d is=1e-15
 
+.if (rsrc < 0)
 .nodeset v(y)=\{fol*vdd/2\} v(x)=\{fol*vdd/2\} v(inn)=\{fol*vdd/2\} v(xdut.e)=\{fol*(vdd/2-0.7)\} v(xdut.c1)=\{fol*(vdd/2+0.1)\} v(xdut.c2)=\{fol*(vdd/2+0.1)\}
 .nodeset v(xdut.n1)=\{fol*(vdd-0.75)\} v(xdut.d2)=\{fol*(vdd-1.05)\} v(xdut.vcg)=\{fol*(vdd/2+1.15)\} v(xdut.nz)=\{fol*(vdd-0.75)\}
+.endif
 
 .if (rsrc >= 0)
 .nodeset v(po)=\{pre*vdd/2\} v(xpre.xp)=\{pre*vdd/2\} v(xpre.xn)=\{pre*vdd/2\} v(xpre.xamp.e)=\{pre*(vdd/2-0.7)\} v(xpre.xamp.c1)=\{pre*(vdd/2+0.1)\} v(xpre.xamp.c2)=\{pre*(vdd/2+0.1)\}

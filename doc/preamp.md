@@ -51,7 +51,7 @@ to the R units adds to R directly, so it is kept wide and short (under 0.5 Ohm, 
 | xschem/tb_ac.sch | AC, balanced input, CLK high and then low | gain_db, printed four times: least and greatest from 20 Hz to 20 kHz in each state |
 | xschem/tb_noise.sch | .noise from INP - INN to OUT, CLK high and then low, with benches/noise_post.py | vn_1k (nV/rtHz) and nef over 20 Hz to 20 kHz with the whole supply current, for each state |
 | xschem/tb_supply.sch | transient of a 240 kHz CLK, averaged over chopping periods 2 and 3 | idd (uA), averaged |
-| xschem/tb_loop.sch | AC of the follower, or of the preamp with CLK high and then low; the preamp cell stands in the deck only in the runs with rsrc | pm (main_amp follower), pm_closed (preamp, each state) |
+| xschem/tb_loop.sch | AC of the follower, or of the preamp with CLK high and then low; each run holds only its own circuit | pm (main_amp follower), pm_closed (preamp, each state) |
 | xschem/tb_alpha.sch | AC of neg_r through its chopper across the feedback array | alpha, abs(RN) - 2 Ron and Vce of the cell's pair, each state (doc/neg_r.md) |
 | xschem/tb_split.sch | AC, run by `risotron size` only | pm_split |
 | xschem/tb_step.sch | two chopped transients of 18 periods, VY from REF + s and from REF - s, with benches/step_post.py | aux_tau (ms), and aux_tau_ratio against the tool's prediction |
@@ -81,11 +81,10 @@ independent source, so below about 2 V the chopper's switches opened and the cel
 operating point at ss_cold_low. CLK is therefore a behavioural source in the static testbenches, which
 source stepping leaves at its full value. The loop testbench holds the main_amp follower and the preamp,
 which share no node, and each run solves one of them: without rsrc the follower (phase_margin), with rsrc
-the preamp (loop_margin), while the follower is left unpowered. The preamp's instance line and its
-nodesets stand inside .if (rsrc >= 0) in the deck's code block, so the follower's run does not hold the
-cell at all: unpowered in the same matrix, it kept the follower from an operating point in an extraction
-(review row 74). The symbol stays in the schematic with spice_ignore, so that xschem still writes the
-cells. The supply and offset testbenches integrate with Gear at trtol 1 and reltol 1e-4, as the step
+the preamp (loop_margin). The two instance lines and their nodesets stand inside .if (rsrc < 0) and its
+.else in the deck's code block, so each run holds only its own circuit: unpowered in the same matrix,
+either one kept the other from an operating point in some extraction (review rows 74 and 77). Both
+symbols stay in the schematic with spice_ignore, so that xschem still writes the cells. The supply and offset testbenches integrate with Gear at trtol 1 and reltol 1e-4, as the step
 testbench does. The trapezoidal rule stopped at six of seven corners after extraction (review row 75), and
 Gear at the default reltol stalled at three corners on the schematic (review row 61).
 
