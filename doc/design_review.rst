@@ -735,7 +735,12 @@ covers it. A row whose part is not built yet says so and names the part that bri
        the .else, so each run holds only its own circuit. The failing deck of that run, with the follower's
        lines taken out by hand, found its operating point by dynamic gmin stepping. The figures on the
        schematic did not move (phase_margin 80.75 deg, loop_margin 77.63 deg, both least at ss_hot_low_bcs).
-     - ``signoff sim signoff/preamp.toml loop --schematic``; the final clean-clone CI run.
+       The clean-clone CI run on that commit, 5adf353, then found no operating point at tt (rsrc 175) and
+       ss_cold_low (rsrc 0), source stepping stopping on a singular matrix at the follower clamps' Vlo
+       branch. The clamps now stand only in the follower's runs too; the two failing decks of that run,
+       with the clamps taken out by hand, passed their first operating points by dynamic gmin stepping.
+     - ``signoff sim signoff/preamp.toml loop --schematic``; hand runs of the failing decks. No clean-clone
+       CI run was made on the commit that moves the clamps.
    * - R2
      - Finding R2 of the plan's review: the measured supply current came from ideal bench sources, while
        the bias cell's rppd-made currents rise about 10% at res bcs.

@@ -117,12 +117,17 @@ Bibp vdd ibp I=5u*fol*(temper+273.15)/300.15*\{rsh_typ/rsh_rppd\}
 Bibp3 vdd3 ibp3 I=5u*pre*(temper+273.15)/300.15*\{rsh_typ/rsh_rppd\}
 
 * The follower has a second, latched DC solution with OUT at VDD, where the saturated
-* pair starves the mirror. These clamps keep inn out of it and are off at the operating point.
+* pair starves the mirror. These clamps keep inn out of it and are off at the operating point. They
+* stand only in the follower's runs: in a clean clone's extraction the preamp's runs at tt (rsrc 175)
+* and ss_cold_low (rsrc 0) found no operating point with them in the matrix, source stepping stopping
+* on a singular matrix at Vlo's branch (review row 77).
+.model dclamp d is=1e-15
+.if (rsrc < 0)
 Dhi inn hi dclamp
 Vhi hi ref 0.3
 Dlo lo inn dclamp
 Vlo ref lo 0.3
-.model dclamp d is=1e-15
+.endif
 
 .if (rsrc < 0)
 .nodeset v(y)=\{fol*vdd/2\} v(x)=\{fol*vdd/2\} v(inn)=\{fol*vdd/2\} v(xdut.e)=\{fol*(vdd/2-0.7)\} v(xdut.c1)=\{fol*(vdd/2+0.1)\} v(xdut.c2)=\{fol*(vdd/2+0.1)\}
