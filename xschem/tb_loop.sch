@@ -87,11 +87,7 @@ C {code_shown.sym} -400 200 0 0 {name=bench only_toplevel=false value="
 * unpowered in the same matrix, the preamp cell kept the follower from its operating point at tt in
 * the compensation fault's extraction (review row 74), and the follower, with its npn13G2 at zero
 * bias, kept the preamp from its own at ff_cold_high in a clean clone's extraction (review row 77).
-.if (rsrc < 0)
-xdut inp inn y ref ref ibp ibf vdd 0 main_amp
-.else
-xpre pp pn po ref3 clk3 vdd3 0 ibp3 ibf3 preamp
-.endif
+* Both instance lines, the follower's clamps and each circuit's nodesets stand in one .if below.
 * 10 GOhm from every node to ground lets the extracted netlist find its operating point at -40 C, and
 * the follower with main_amp's two dummy npn13G2 (every terminal on VSS) find its at tt: with 1 TOhm
 * ngspice found none there on the schematic (NaN at the first iteration). 10 GOhm at N1 is some 600
@@ -123,18 +119,15 @@ Bibp3 vdd3 ibp3 I=5u*pre*(temper+273.15)/300.15*\{rsh_typ/rsh_rppd\}
 * on a singular matrix at Vlo's branch (review row 77).
 .model dclamp d is=1e-15
 .if (rsrc < 0)
+xdut inp inn y ref ref ibp ibf vdd 0 main_amp
 Dhi inn hi dclamp
 Vhi hi ref 0.3
 Dlo lo inn dclamp
 Vlo ref lo 0.3
-.endif
-
-.if (rsrc < 0)
 .nodeset v(y)=\{fol*vdd/2\} v(x)=\{fol*vdd/2\} v(inn)=\{fol*vdd/2\} v(xdut.e)=\{fol*(vdd/2-0.7)\} v(xdut.c1)=\{fol*(vdd/2+0.1)\} v(xdut.c2)=\{fol*(vdd/2+0.1)\}
 .nodeset v(xdut.n1)=\{fol*(vdd-0.75)\} v(xdut.d2)=\{fol*(vdd-1.05)\} v(xdut.vcg)=\{fol*(vdd/2+1.15)\} v(xdut.nz)=\{fol*(vdd-0.75)\}
-.endif
-
-.if (rsrc >= 0)
+.else
+xpre pp pn po ref3 clk3 vdd3 0 ibp3 ibf3 preamp
 .nodeset v(po)=\{pre*vdd/2\} v(xpre.xp)=\{pre*vdd/2\} v(xpre.xn)=\{pre*vdd/2\} v(xpre.xamp.e)=\{pre*(vdd/2-0.7)\} v(xpre.xamp.c1)=\{pre*(vdd/2+0.1)\} v(xpre.xamp.c2)=\{pre*(vdd/2+0.1)\}
 .nodeset v(xpre.ra)=\{pre*vdd/2\} v(xpre.rb)=\{pre*vdd/2\} v(xpre.xnr.e1)=\{pre*(vdd/2-0.78)\} v(xpre.xnr.e2)=\{pre*(vdd/2-0.78)\} v(xpre.xnr.t)=\{pre*(vdd/2-0.8)\} v(xpre.xnr.pg)=\{pre*(vdd-1.27)\}
 .nodeset v(xpre.xamp.n1)=\{pre*(vdd-0.75)\} v(xpre.xamp.d2)=\{pre*(vdd-1.05)\} v(xpre.xamp.vcg)=\{pre*(vdd/2+1.15)\} v(xpre.xamp.nz)=\{pre*(vdd-0.75)\}
